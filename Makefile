@@ -1,0 +1,64 @@
+# ============================================================================
+# Makefile
+# Netlists, logic, tests and sign-off of the converter
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+LEAVES   := ota1 cmfb1 bootstrap strongarm compnet ota2 cmfb2 clockgen decode bias
+CONFIG   := signoff/adc.toml
+
+.PHONY: all netlists rtl test signoff clean code-seeds
+.DELETE_ON_ERROR:
+
+all: netlists rtl
+
+# ----------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ----------------------------------------------------------------------------
+
+netlists: $(LEAVES:%=build/xschem/%.spice)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
+	@! grep -i -E 'not found|error' build/xschem/$*.log || (echo "xschem: $* has errors"; exit 1)
+	@grep -q '^\.subckt $* ' $@ || (echo "xschem: no .subckt $* in $@"; exit 1)
+
+# ----------------------------------------------------------------------------
+# Correction logic for d_cosim
+# ----------------------------------------------------------------------------
+
+rtl: build/rtl/adc_correct.vvp
+
+build/rtl/adc_correct.vvp: rtl/adc_correct.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+sim-%: all
+	signoff sim $(CONFIG) $* --corner tt
+
+clean:
+	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Long runs outside CI, results recorded in doc/
+# ----------------------------------------------------------------------------
+
+# code test over 10 fixed mismatch seeds
+code-seeds: all
+	signoff sim $(CONFIG) code --corner tt --samples 10 | tee build/code-seeds.log

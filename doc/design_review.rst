@@ -1,0 +1,132 @@
+==============================
+acastage design review results
+==============================
+
+1. Scope
+========
+
+The architecture was reviewed before design work against the specification and
+the locked limits, by reading and hand calculation. Every finding below was
+fixed in the architecture before the first circuit was drawn. The last column
+names the bench or test that covers the finding, or says that the covering run
+is still to come.
+
+2. Findings
+===========
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Flash ran with the even stages and decided on a stale stage-6 residue,
+       3 LSB code errors and about 37 dB SNDR.
+     - serious
+     - The flash samples in phase 1 while stage 6 holds and decides as
+       phase 2 starts; its digits are aligned with stages 1, 3 and 5.
+     - ``code`` bench at tt; ``adc_correct`` alignment.
+   * - DR-2
+     - Feedback, short and CMFB switches at 0.6 V with a plain gate barely
+       conduct at ss, 1.14 V, -40 C; the 10 kohm switch costs about 40
+       degrees of phase margin.
+     - serious
+     - Every switch on a node between 0.35 and 0.85 V is an NMOS on a
+       bootstrapped gate, fed from the signal or from ``vcm``.
+     - ``loop`` and ``settle`` benches; the slow-cold corner runs are in CI.
+   * - DR-3
+     - Input drive of 0.5 V peak per side is +5.5 dBFS and overloads stage 1.
+     - serious
+     - 0.25 V peak per side at full scale, 0.236 V at -0.5 dBFS.
+     - ``code``, ``code60`` and ``front`` sources.
+   * - DR-4
+     - An OTA1 offset budget of 0.5 LSB needs a pair too large for the
+       feedback factor, and stages 2 to 6 were left out of the tally.
+     - serious
+     - OTA1 gets 1.0 LSB with a pair of about 10 um2, stages 2 to 6 get
+       0.81 LSB, and the tally closes at 1.82 LSB.
+     - ``front`` prints the residue offset; mismatch code runs still to come.
+   * - DR-5
+     - OTA1 open loop while sampling starts each hold from a 1.24 V step,
+       which does not settle in the window.
+     - serious
+     - The OTA outputs are shorted while the stage samples.
+     - ``settle`` bench (step from zero).
+   * - DR-6
+     - Speed was budgeted at slow and cold, where mobility is highest; at
+       ss, 1.14 V, 85 C the residue settles to 8 mV.
+     - serious
+     - The amplifiers are sized at slow and hot too; ``*_slow_hot`` rows.
+     - ``settle``, ``loop`` and ``code`` at ss, 1.14 V, 85 C in CI.
+   * - DR-7
+     - No slewing line in the hold budget; 2.5 ns of slewing overruns it.
+     - serious
+     - 320 MHz at slow and cold, 1 ns of slewing at 250 V/us, output
+       branch of at least 160 uA per side.
+     - ``settle`` bench.
+   * - DR-8
+     - The 1.23 mV rms left after quantization was never divided; the worst
+       case gives 45.6 dB.
+     - serious
+     - Stage-1 gain error 0.56% and settling to 1/512 of Vref at slow and
+       cold, 47.0 dB in the same case.
+     - Model bench, still to come.
+   * - DR-9
+     - CI did not fit in time.
+     - serious
+     - ``code`` and ``code60`` hold 40 periods; faults aim at short benches;
+       CPU time of every bench is recorded.
+     - CPU times in the datasheet, section 4.
+   * - DR-10
+     - Scaling text and table disagreed.
+     - minor
+     - Stages 2 to 6 are half of stage 1.
+     - ``stage`` netlist (50 fF units).
+   * - DR-11
+     - Thermal-noise budget held only at 27 C.
+     - minor
+     - 0.44 mV rms at 85 C.
+     - Model bench, still to come.
+
+3. Second review
+================
+
+The cases of the second review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - An unbounded delay fit turns an inverted converter, or one with one
+       period more latency, back into a passing code test.
+     - serious
+     - The latency (5 periods from the sampling edge to the read) and the
+       polarity are fixed, and the delay is searched only within 1 ns of
+       the sampling clock edge.
+     - ``tests/test_adcmeas.py`` (inverted and late records fail).
+   * - DR-13
+     - No gating row sees amplifier offset, the largest share of the 2 LSB
+       budget.
+     - serious
+     - ``front`` prints the stage-1 residue offset; a binding row over the
+       mismatch samples and the 10-seed code run are still to come.
+     - Listed in ``signoff/pending``.
+   * - DR-14
+     - A NAND SR latch behind a PMOS-input StrongARM loses the digits at
+       reset, because both latch outputs reset low.
+     - serious
+     - ``strongarm`` has a NOR SR latch, which holds the digits through
+       reset until the next decision.
+     - Comparator block runs; ``code`` bench.

@@ -1,0 +1,108 @@
+* ============================================================================
+* mdac1_core.spice
+* First-stage MDAC with its comparator sampling networks
+* ============================================================================
+
+* otap/otan are the amplifier outputs; the converter ties them to outp/outn,
+* and the loop bench opens the loop between them.
+
+.subckt mdac1_core inp inn outp outn otap otan hilatp hilatn lolatp lolatn
++ pa_u pa_d pb_u pb_d na_u na_d nb_u nb_d ps ps_b pse ph ph_b
++ vrefp vrefn vcm vcmx vbn vbncas vbp vbpcas vdda vss
+
+* ----------------------------------------------------------------------------
+* Gate drives
+* ----------------------------------------------------------------------------
+
+* input switches, from the signal
+xbootp   inp  gp  ps ps_b vdda vss bootstrap
+xbootn   inn  gn  ps ps_b vdda vss bootstrap
+
+* feedback, short and CMFB switches, from vcm
+xboots   vcm  bs  ps ps_b vdda vss bootstrap
+xbooth   vcm  bh  ph ph_b vdda vss bootstrap
+
+* ----------------------------------------------------------------------------
+* Sampling switches, 2 um per 100 fF
+* ----------------------------------------------------------------------------
+
+xsfp     inp  cfp   gp  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xsap     inp  csap  gp  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsbp     inp  csbp  gp  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsfn     inn  cfn   gn  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xsan     inn  csan  gn  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsbn     inn  csbn  gn  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
+* bottom plate at vcmx, 1 um per 100 fF, opened first by pse
+xbpp     sump vcmx  pse vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xbpn     sumn vcmx  pse vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+
+* ----------------------------------------------------------------------------
+* Flip-around array, 100 fF units
+* ----------------------------------------------------------------------------
+
+* Cf, two units per side
+xcf1p    cfp  sump  cap_cmim w=8.11u l=8.11u m=1
+xcf2p    cfp  sump  cap_cmim w=8.11u l=8.11u m=1
+xcf1n    cfn  sumn  cap_cmim w=8.11u l=8.11u m=1
+xcf2n    cfn  sumn  cap_cmim w=8.11u l=8.11u m=1
+
+* Cs, split into halves a and b for the three DAC levels
+xcsap    csap sump  cap_cmim w=8.11u l=8.11u m=1
+xcsbp    csbp sump  cap_cmim w=8.11u l=8.11u m=1
+xcsan    csan sumn  cap_cmim w=8.11u l=8.11u m=1
+xcsbn    csbn sumn  cap_cmim w=8.11u l=8.11u m=1
+
+* ----------------------------------------------------------------------------
+* Hold: feedback and DAC switches
+* ----------------------------------------------------------------------------
+
+* feedback switch inside the loop, about 150 ohm at Vgs 1.2 V
+xfbp     cfp  outp  bh  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xfbn     cfn  outn  bh  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+
+* DAC to vrefp (PMOS, 0.85 V source) and vrefn (NMOS)
+xdapu    csap vrefp pa_u vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xdapd    csap vrefn pa_d vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xdbpu    csbp vrefp pb_u vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xdbpd    csbp vrefn pb_d vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xdanu    csan vrefp na_u vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xdand    csan vrefn na_d vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xdbnu    csbn vrefp nb_u vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xdbnd    csbn vrefn nb_d vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
+* output short while sampling, so every hold starts from zero
+xshort   outp outn  bs  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
+* ----------------------------------------------------------------------------
+* Amplifier and common-mode feedback
+* ----------------------------------------------------------------------------
+
+* summing nodes drive the inverting sides, so the residue follows the input
+xota     sumn sump  otap otan cmfb vbn vbncas vbp vbpcas vdda vss ota1
+xcmfb    outp outn  vcm  vbn cmfb bs bh vdda vss cmfb1
+
+* ----------------------------------------------------------------------------
+* Comparator sampling networks, two 25 fF units per comparator
+* ----------------------------------------------------------------------------
+
+* hi (+Vref/4): Cb unit 1 p plate vrefn to vrefp, n plate the reverse
+xcnh1    inp inn hilatp hilatn gp gn pse ph ph_b ps ps_b ph vdda vdda vdda vdda vrefp vrefn vcmx vdda vss compnet
+xcnh2    inp inn hilatp hilatn gp gn pse ph ph_b ps ps_b ph vdda vdda vdda vdda vrefp vrefn vcmx vdda vss compnet
+
+* lo (-Vref/4): unit 1 flips the other way
+xcnl1    inp inn lolatp lolatn gp gn pse ph ps_b ph ph_b ps vdda vdda vdda vdda vrefp vrefn vcmx vdda vss compnet
+xcnl2    inp inn lolatp lolatn gp gn pse ph ps_b ph ph_b ps vdda vdda vdda vdda vrefp vrefn vcmx vdda vss compnet
+
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+
+cwsump   sump vss 5f
+cwsumn   sumn vss 5f
+cwoutp   outp vss 15f
+cwoutn   outn vss 15f
+cwgp     gp   vss 4f
+cwgn     gn   vss 4f
+
+.ends mdac1_core

@@ -1,0 +1,92 @@
+* ============================================================================
+* stage.spice
+* Pipeline stage 2 to 6, half-scale MDAC
+* ============================================================================
+
+.subckt stage inp inn outp outn otap otan dhi dlo ps ps_b pse ph ph_b lat
++ vrefp vrefn vcm vcmx vbn vbncas vbp vbpcas vdda vddd vss
+
+* ----------------------------------------------------------------------------
+* Gate drives
+* ----------------------------------------------------------------------------
+
+xbootp   inp  gp  ps ps_b vdda vss bootstrap
+xbootn   inn  gn  ps ps_b vdda vss bootstrap
+xboots   vcm  bs  ps ps_b vdda vss bootstrap
+xbooth   vcm  bh  ph ph_b vdda vss bootstrap
+
+* ----------------------------------------------------------------------------
+* Sampling switches, 2 um per 100 fF
+* ----------------------------------------------------------------------------
+
+xsfp     inp  cfp   gp  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsap     inp  csap  gp  vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xsbp     inp  csbp  gp  vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xsfn     inn  cfn   gn  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsan     inn  csan  gn  vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xsbn     inn  csbn  gn  vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
+* bottom plate, 1 um per 100 fF
+xbpp     sump vcmx  pse vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xbpn     sumn vcmx  pse vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
+* ----------------------------------------------------------------------------
+* Flip-around array, 50 fF units
+* ----------------------------------------------------------------------------
+
+xcf1p    cfp  sump  cap_cmim w=5.72u l=5.72u m=1
+xcf2p    cfp  sump  cap_cmim w=5.72u l=5.72u m=1
+xcf1n    cfn  sumn  cap_cmim w=5.72u l=5.72u m=1
+xcf2n    cfn  sumn  cap_cmim w=5.72u l=5.72u m=1
+xcsap    csap sump  cap_cmim w=5.72u l=5.72u m=1
+xcsbp    csbp sump  cap_cmim w=5.72u l=5.72u m=1
+xcsan    csan sumn  cap_cmim w=5.72u l=5.72u m=1
+xcsbn    csbn sumn  cap_cmim w=5.72u l=5.72u m=1
+
+* ----------------------------------------------------------------------------
+* Hold: feedback and DAC switches
+* ----------------------------------------------------------------------------
+
+xfbp     cfp  outp  bh  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xfbn     cfn  outn  bh  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
+xdapu    csap vrefp pa_u vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xdapd    csap vrefn pa_d vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xdbpu    csbp vrefp pb_u vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xdbpd    csbp vrefn pb_d vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xdanu    csan vrefp na_u vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xdand    csan vrefn na_d vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xdbnu    csbn vrefp nb_u vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xdbnd    csbn vrefn nb_d vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
+xshort   outp outn  bs  vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
+* ----------------------------------------------------------------------------
+* Amplifier and common-mode feedback
+* ----------------------------------------------------------------------------
+
+xota     sumn sump  otap otan cmfb vbn vbncas vbp vbpcas vdda vss ota2
+xcmfb    outp outn  vcm  vbn cmfb bs bh vdda vss cmfb2
+
+* ----------------------------------------------------------------------------
+* Sub-ADC
+* ----------------------------------------------------------------------------
+
+xcnh     inp inn hilatp hilatn gp gn pse ph ph_b ps ps_b ph vdda vdda vdda vdda vrefp vrefn vcmx vdda vss compnet
+xcnl     inp inn lolatp lolatn gp gn pse ph ps_b ph ph_b ps vdda vdda vdda vdda vrefp vrefn vcmx vdda vss compnet
+
+xcmph    hilatp hilatn lat dhi hiq_n hip hin vddd vss strongarm
+xcmpl    lolatp lolatn lat dlo loq_n lop lon vddd vss strongarm
+
+xdec     hip hin lop lon ph pa_u pa_d pb_u pb_d na_u na_d nb_u nb_d vddd vss decode
+
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+
+cwsump   sump vss 3f
+cwsumn   sumn vss 3f
+cwoutp   outp vss 10f
+cwoutn   outn vss 10f
+
+.ends stage
