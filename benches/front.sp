@@ -25,9 +25,19 @@ rinn     srcn    inn  50
 vclk     clk_src 0  pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk     clk_src clk  50
 
+* Every clocked state leaves bootstrap and summing nodes floating, so no
+* operating point exists: the run starts from initial conditions (uic).
+.option reltol=1e-3
+* start from a settled bias and common mode; the startup bench covers the
+* power-up from zero
+.ic v(vbn)=0.58 v(vbncas)=0.66 v(vbp)=0.61 v(vbpcas)=0.26 v(vcmx)=0.3
++ v(r1p)=0.6 v(r1n)=0.6 v(r2p)=0.6 v(r2n)=0.6 v(xmdac1.cmfb)=0.58 v(xstage2.cmfb)=0.58
+
+
 .control
 set num_threads=1
-tran 20p 900n
+set xtrtol=7
+tran 0.1n 900n uic
 
 * charge held on Cf against that on each comparator's Ca
 let mdac    = (v(xmdac1.cfp) - v(xmdac1.sump)) - (v(xmdac1.cfn) - v(xmdac1.sumn))

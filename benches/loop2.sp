@@ -14,8 +14,19 @@ xbias    ibias vbn vbncas vbp vbpcas vcmx vdda 0 bias
 xcref    vrefp vrefn cap_cmim w=57.7u l=57.7u m=1
 xcvcm    vcm   0     cap_cmim w=36.46u l=36.46u m=1
 
-* the clock is held high: stages 2 and 6 hold, stage 3 and the flash sample
-vclk     clk_src 0  {vddd}
+* eight clock periods, then the clock stays high: stages 2 and 6 hold,
+* stage 3 and the flash sample; the state is taken 10 ns into that hold.
+* The clock starts high, because the AC operating point takes the source's
+* value at time zero.
+vclk     clk_src 0  pwl(0 {vddd} 12.45n {vddd} 12.55n 0
++        25n 0 25.1n {vddd} 37.45n {vddd} 37.55n 0
++        50n 0 50.1n {vddd} 62.45n {vddd} 62.55n 0
++        75n 0 75.1n {vddd} 87.45n {vddd} 87.55n 0
++        100n 0 100.1n {vddd} 112.45n {vddd} 112.55n 0
++        125n 0 125.1n {vddd} 137.45n {vddd} 137.55n 0
++        150n 0 150.1n {vddd} 162.45n {vddd} 162.55n 0
++        175n 0 175.1n {vddd} 187.45n {vddd} 187.55n 0
++        200n 0 200.1n {vddd})
 rclk     clk_src clk  50
 vsrcp    srcp    0  0.6
 vsrcn    srcn    0  0.6
@@ -54,8 +65,120 @@ vprb6n   ota6n r6n dc 0 ac 0
 iprb6p   0 r6p dc 0 ac 0
 iprb6n   0 r6n dc 0 ac 0
 
+* ----------------------------------------------------------------------------
+* Hold-state mimics, as in the loop bench
+* ----------------------------------------------------------------------------
+
+.param choke = 1e12
+lsum2p   xstage2.sump  fl_sum2  {choke}
+lsum2n   xstage2.sumn  fl_sum2  {choke}
+lsum6p   xstage6.sump  fl_sum6  {choke}
+lsum6n   xstage6.sumn  fl_sum6  {choke}
+vsum2    fl_sum2  0  0.3
+vsum6    fl_sum6  0  0.3
+
+* CMFB steady state, kept above 0.4 V so that no sample-phase switch turns on
+ecmfb2   cm2  0  vol='max(v(vbn) + (v(r2p) + v(r2n))/2 - v(vcm), 0.4)'
+ecmfb3   cm3  0  vol='max(v(vbn) + (v(r3p) + v(r3n))/2 - v(vcm), 0.4)'
+ecmfb6   cm6  0  vol='max(v(vbn) + (v(r6p) + v(r6n))/2 - v(vcm), 0.4)'
+lcmfb2   xstage2.cmfb  cm2  {choke}
+lcmfb3   xstage3.cmfb  cm3  {choke}
+lcmfb6   xstage6.cmfb  cm6  {choke}
+
+lfl1     xstage2.xbooth.top     fl1    {choke}
+lfl2     xstage2.hilatp         fl2    {choke}
+lfl3     xstage2.hilatn         fl3    {choke}
+lfl4     xstage2.lolatp         fl4    {choke}
+lfl5     xstage2.lolatn         fl5    {choke}
+lfl6     xstage2.hip            fl6    {choke}
+lfl7     xstage2.hin            fl7    {choke}
+lfl8     xstage2.lop            fl8    {choke}
+lfl9     xstage2.lon            fl9    {choke}
+lfl10    xstage6.xbooth.top     fl10   {choke}
+lfl11    xstage6.hilatp         fl11   {choke}
+lfl12    xstage6.hilatn         fl12   {choke}
+lfl13    xstage6.lolatp         fl13   {choke}
+lfl14    xstage6.lolatn         fl14   {choke}
+lfl15    xstage6.hip            fl15   {choke}
+lfl16    xstage6.hin            fl16   {choke}
+lfl17    xstage6.lop            fl17   {choke}
+lfl18    xstage6.lon            fl18   {choke}
+lfl19    xstage3.xbootp.top     fl19   {choke}
+lfl20    xstage3.xbootn.top     fl20   {choke}
+lfl21    xstage3.xboots.top     fl21   {choke}
+lfl22    xflash.xboostp.top     fl22   {choke}
+lfl23    xflash.xboostn.top     fl23   {choke}
+vfl1     fl1    0 0
+vfl2     fl2    0 0
+vfl3     fl3    0 0
+vfl4     fl4    0 0
+vfl5     fl5    0 0
+vfl6     fl6    0 0
+vfl7     fl7    0 0
+vfl8     fl8    0 0
+vfl9     fl9    0 0
+vfl10    fl10   0 0
+vfl11    fl11   0 0
+vfl12    fl12   0 0
+vfl13    fl13   0 0
+vfl14    fl14   0 0
+vfl15    fl15   0 0
+vfl16    fl16   0 0
+vfl17    fl17   0 0
+vfl18    fl18   0 0
+vfl19    fl19   0 0
+vfl20    fl20   0 0
+vfl21    fl21   0 0
+vfl22    fl22   0 0
+vfl23    fl23   0 0
+
+.nodeset v(r2p)=0.6 v(r2n)=0.6 v(xstage2.cmfb)=0.6 v(r3p)=0.6 v(r3n)=0.6 v(xstage3.cmfb)=0.6
++ v(r6p)=0.6 v(r6n)=0.6 v(xstage6.cmfb)=0.6
+
+.option reltol=1e-3
+.ic v(vbn)=0.58 v(vbncas)=0.66 v(vbp)=0.61 v(vbpcas)=0.26 v(vcmx)=0.3
++ v(r2p)=0.6 v(r2n)=0.6 v(r3p)=0.6 v(r3n)=0.6 v(r6p)=0.6 v(r6n)=0.6
++ v(xstage2.cmfb)=0.58 v(xstage3.cmfb)=0.58 v(xstage6.cmfb)=0.58
+
 .control
 set num_threads=1
+tran 0.1n 210n uic
+let last = length(time) - 1
+let held = vector(23)
+let held[0] = v(xstage2.xbooth.top)[last]
+let held[1] = v(xstage2.hilatp)[last]
+let held[2] = v(xstage2.hilatn)[last]
+let held[3] = v(xstage2.lolatp)[last]
+let held[4] = v(xstage2.lolatn)[last]
+let held[5] = v(xstage2.hip)[last]
+let held[6] = v(xstage2.hin)[last]
+let held[7] = v(xstage2.lop)[last]
+let held[8] = v(xstage2.lon)[last]
+let held[9] = v(xstage6.xbooth.top)[last]
+let held[10] = v(xstage6.hilatp)[last]
+let held[11] = v(xstage6.hilatn)[last]
+let held[12] = v(xstage6.lolatp)[last]
+let held[13] = v(xstage6.lolatn)[last]
+let held[14] = v(xstage6.hip)[last]
+let held[15] = v(xstage6.hin)[last]
+let held[16] = v(xstage6.lop)[last]
+let held[17] = v(xstage6.lon)[last]
+let held[18] = v(xstage3.xbootp.top)[last]
+let held[19] = v(xstage3.xbootn.top)[last]
+let held[20] = v(xstage3.xboots.top)[last]
+let held[21] = v(xflash.xboostp.top)[last]
+let held[22] = v(xflash.xboostn.top)[last]
+let index = 0
+while index < 23
+  let value = held[index]
+  let number = index + 1
+  alter vfl{$&number} = $&value
+  let index = index + 1
+end
+let summing = (v(xstage2.sump)[last] + v(xstage2.sumn)[last]) / 2
+alter vsum2 = $&summing
+let summing = (v(xstage6.sump)[last] + v(xstage6.sumn)[last]) / 2
+alter vsum6 = $&summing
 set probe = 2
 set drive = ota2
 set load = r2

@@ -32,11 +32,22 @@ vclk     clk_src 0  pwl(0 0 0.1n {vddd} 12.45n {vddd} 12.55n 0
 +        287.5n 0 287.6n {vddd})
 rclk     clk_src clk  50
 
+* Every clocked state leaves bootstrap and summing nodes floating, so no
+* operating point exists: the run starts from initial conditions (uic).
+.option reltol=1e-3
+* start from a settled bias and common mode; the startup bench covers the
+* power-up from zero
+.ic v(vbn)=0.58 v(vbncas)=0.66 v(vbp)=0.61 v(vbpcas)=0.26 v(vcmx)=0.3
++ v(r1p)=0.6 v(r1n)=0.6 v(r2p)=0.6 v(r2n)=0.6 v(xmdac1.cmfb)=0.58 v(xstage2.cmfb)=0.58
+
+
 .control
 set num_threads=1
-tran 20p 290n
-meas tran normal  find par('v(r1p)-v(r1n)') at=200n
-meas tran settled find par('v(r1p)-v(r1n)') at=285n
+set xtrtol=7
+tran 0.1n 290n uic
+let residue = v(r1p) - v(r1n)
+meas tran normal  find residue at=200n
+meas tran settled find residue at=285n
 let error_mv = abs(normal - settled)*1e3
 print normal settled error_mv
 .endc

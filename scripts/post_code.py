@@ -43,7 +43,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", help="wrdata file (default: code.dat in SIGNOFF_DIR)")
     parser.add_argument("--vref", type=float, default=0.5)
-    parser.add_argument("--first", type=int, default=3, help="first sampled clock period")
+    parser.add_argument("--first", type=int, default=6, help="first sampled clock period")
     parser.add_argument("--record", type=int, default=32)
     parser.add_argument("--latency", type=int, default=5, help="clock periods from sample to read")
     parser.add_argument("--bin", type=int, default=15, help="signal bin of the record")

@@ -26,16 +26,16 @@ xbooth   vcm  bh  ph ph_b vdda vss bootstrap
 * Sampling switches, 2 um per 100 fF
 * ----------------------------------------------------------------------------
 
-xsfp     inp  cfp   gp  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xsap     inp  csap  gp  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xsbp     inp  csbp  gp  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xsfn     inn  cfn   gn  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xsan     inn  csan  gn  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xsbn     inn  csbn  gn  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsfp     inp  gp   cfp  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xsap     inp  gp  csap  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsbp     inp  gp  csbp  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsfn     inn  gn   cfn  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xsan     inn  gn  csan  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsbn     inn  gn  csbn  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * bottom plate at vcmx, 1 um per 100 fF, opened first by pse
-xbpp     sump vcmx  pse vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xbpn     sumn vcmx  pse vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xbpp     sump pse  vcmx vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xbpn     sumn pse  vcmx vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 
 * ----------------------------------------------------------------------------
 * Flip-around array, 100 fF units
@@ -58,21 +58,21 @@ xcsbn    csbn sumn  cap_cmim w=8.11u l=8.11u m=1
 * ----------------------------------------------------------------------------
 
 * feedback switch inside the loop, about 150 ohm at Vgs 1.2 V
-xfbp     cfp  outp  bh  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xfbn     cfn  outn  bh  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xfbp     cfp  bh  outp  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xfbn     cfn  bh  outn  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 
 * DAC to vrefp (PMOS, 0.85 V source) and vrefn (NMOS)
-xdapu    csap vrefp pa_u vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-xdapd    csap vrefn pa_d vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xdbpu    csbp vrefp pb_u vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-xdbpd    csbp vrefn pb_d vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xdanu    csan vrefp na_u vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-xdand    csan vrefn na_d vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xdbnu    csbn vrefp nb_u vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-xdbnd    csbn vrefn nb_d vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xdapu    csap pa_u vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xdapd    csap pa_d vrefn vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xdbpu    csbp pb_u vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xdbpd    csbp pb_d vrefn vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xdanu    csan na_u vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xdand    csan na_d vrefn vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xdbnu    csbn nb_u vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xdbnd    csbn nb_d vrefn vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * output short while sampling, so every hold starts from zero
-xshort   outp outn  bs  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xshort   outp bs  outn  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * ----------------------------------------------------------------------------
 * Amplifier and common-mode feedback

@@ -587,3 +587,28 @@ C {lab_pin.sym} 800 2050 0 1 {name=l_M108_s sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 760 2080 0 0 {name=l_M108_g sig_type=std_logic lab=lat1_b}
 C {lab_pin.sym} 800 2110 0 1 {name=l_M108_d sig_type=std_logic lab=lat1}
 C {lab_pin.sym} 800 2080 0 1 {name=l_M108_b sig_type=std_logic lab=vddd}
+T {wire estimates: phase lines across six stages} 0 2340 0 0 0.2 0.2 {}
+C {capa.sym} 0 2400 0 0 {name=Cw1 m=1 value=15f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 2370 0 1 {name=l_Cw1_p sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 0 2430 0 1 {name=l_Cw1_m sig_type=std_logic lab=vss}
+C {capa.sym} 120 2400 0 0 {name=Cw2 m=1 value=15f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 120 2370 0 1 {name=l_Cw2_p sig_type=std_logic lab=ph1_b}
+C {lab_pin.sym} 120 2430 0 1 {name=l_Cw2_m sig_type=std_logic lab=vss}
+C {capa.sym} 240 2400 0 0 {name=Cw3 m=1 value=15f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 240 2370 0 1 {name=l_Cw3_p sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 240 2430 0 1 {name=l_Cw3_m sig_type=std_logic lab=vss}
+C {capa.sym} 360 2400 0 0 {name=Cw4 m=1 value=15f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 360 2370 0 1 {name=l_Cw4_p sig_type=std_logic lab=ph2_b}
+C {lab_pin.sym} 360 2430 0 1 {name=l_Cw4_m sig_type=std_logic lab=vss}
+C {capa.sym} 480 2400 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 480 2370 0 1 {name=l_Cw5_p sig_type=std_logic lab=ph1e}
+C {lab_pin.sym} 480 2430 0 1 {name=l_Cw5_m sig_type=std_logic lab=vss}
+C {capa.sym} 600 2400 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 600 2370 0 1 {name=l_Cw6_p sig_type=std_logic lab=ph2e}
+C {lab_pin.sym} 600 2430 0 1 {name=l_Cw6_m sig_type=std_logic lab=vss}
+C {capa.sym} 720 2400 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 720 2370 0 1 {name=l_Cw7_p sig_type=std_logic lab=lat1}
+C {lab_pin.sym} 720 2430 0 1 {name=l_Cw7_m sig_type=std_logic lab=vss}
+C {capa.sym} 840 2400 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 840 2370 0 1 {name=l_Cw8_p sig_type=std_logic lab=lat2}
+C {lab_pin.sym} 840 2430 0 1 {name=l_Cw8_m sig_type=std_logic lab=vss}

@@ -1,0 +1,78 @@
+===================================
+Converter integration: failures
+===================================
+
+The entries below record the faults met while putting the converter
+together from its blocks and writing its benches, each with its cause and
+fix. Every figure is from a schematic run at the typical corner.
+
+1. Circuit
+==========
+
+1.1 Switch terminals in the wrong order
+---------------------------------------
+
+The first ``mdac1_core`` and ``stage`` netlists wrote every switch as drain,
+source, gate, bulk, while the kit's devices take drain, gate, source, bulk.
+The summing nodes were never reset and sat at 0.67 V while sampling, the
+PMOS input pair was cut off, and the residues went to the rails (local
+``front`` deck). The lines now read drain, gate, source, bulk, and the
+summing nodes sit within 10 mV of ``vcmx`` while sampling.
+
+2. Benches
+==========
+
+2.1 No operating point for a clocked converter
+----------------------------------------------
+
+In every clock state some bootstrap capacitors, summing nodes and latch
+inputs are joined to the rest of the circuit only by capacitors, so the DC
+solution is undefined. The operating point of the whole converter failed
+after every fallback (6 minutes of CPU). The transient benches now start
+with ``uic`` from initial conditions on the bias lines, stage outputs and
+CMFB nodes; power-up from zero is the ``startup`` bench's job.
+
+2.2 First samples after the start
+---------------------------------
+
+From those initial conditions the codes of clock periods 3 and 5 were 41 and
+12 LSB off, while every later code was within 2 LSB (``code`` run). The
+record now starts at period 6 and the run lasts 1065 ns, about 43 periods.
+
+2.3 Run time of the code test
+-----------------------------
+
+The first code run needed 6.9 minutes for 150 ns. XSPICE lowers ``trtol`` to
+1 whenever an A device is present, and a 20 ps print step capped the time
+step. ``set xtrtol=7``, a 0.1 ns print step and ``reltol=1e-3`` cut this by a
+factor of four, so the whole code run takes about 10 minutes.
+
+2.4 Loop probe sign
+-------------------
+
+The first loop probe took the current ratio of the double injection with the
+wrong sign, which gives 502 instead of 497 on a known loop. The probe test
+(``tests/test_adcmeas.py``, known transconductance loop) caught it; the
+probe now matches the analytic return ratio within 0.1%.
+
+2.5 AC operating point of the frozen hold
+-----------------------------------------
+
+A frozen hold has the same floating nodes as 2.1. Chokes that tied the
+summing and CMFB nodes to their transient values opened both amplifier loops
+at DC, and the outputs went to the rail (loop gain 0.7). The summing nodes
+are now tied to one common level and the CMFB nodes to their
+switched-capacitor steady state, both through 1 TH chokes, and the remaining
+floating nodes to their transient values. The ``loop`` bench then gives
+64.4 dB and 83.7 degrees at the typical corner.
+
+2.6 Double clock edges in the correction logic
+----------------------------------------------
+
+At 85 C the code test missed by 40 LSB, although the raw digits gave every
+code within 1 LSB. The input bridge of ``d_cosim`` had two thresholds, 0.4
+and 0.6 of ``vddd``, and emitted an unknown state whenever an analog time
+point fell between them. The logic saw 0 to x to 1 on ``clkd`` as two rising
+edges, so the alignment registers shifted twice. Whether it happened
+depended on where the time points fell, which is why 27 C passed. The bridge
+now has one threshold at half of ``vddd``.

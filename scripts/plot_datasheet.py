@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+# ============================================================================
+# plot_datasheet.py
+# Datasheet plots from bench waveforms
+# ============================================================================
+
+import argparse
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+import adcmeas
+import post_code
+import post_loop
+
+
+def plot_code(data, output, title):
+    result = post_code.figures(data, 0.5, 6, 32, 5, 15)
+    table = adcmeas.read_table(data, ["time", "clk_src", "srcp", "srcn"])
+    falls = adcmeas.crossings(table["time"], table["clk_src"], np.max(table["clk_src"]) / 2, -1)
+    edges = falls[6:38] + result["aperture_ps"] * 1e-12
+    source = table["srcp"] - table["srcn"]
+    ideal = adcmeas.ideal_codes(np.interp(edges, table["time"], source), 0.5)
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 3.6), sharex=True,
+                                          gridspec_kw={"height_ratios": [2, 1]})
+    index = np.arange(32)
+    upper.plot(index, ideal, "o", mfc="none", label="ideal quantizer")
+    upper.plot(index, result["codes"], "x", label="converter")
+    upper.set_ylabel("code")
+    upper.legend(fontsize=7, loc="lower right")
+    upper.set_title(title, fontsize=8)
+    lower.stem(index, result["codes"] - ideal)
+    lower.set_ylabel("error (LSB)")
+    lower.set_xlabel("sample")
+    lower.set_ylim(-2.5, 2.5)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def plot_loop(data, output, title):
+    frequency, differential, common = post_loop.read_loops(data)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 3.6), sharex=True)
+    for loop, name in ((differential, "differential"), (common, "common mode")):
+        upper.semilogx(frequency, 20 * np.log10(np.abs(loop)), label=name)
+        lower.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), label=name)
+    upper.axhline(0, color="grey", lw=0.5)
+    upper.set_ylabel("|T| (dB)")
+    upper.legend(fontsize=7)
+    upper.set_title(title, fontsize=8)
+    lower.axhline(-180, color="grey", lw=0.5)
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["code", "loop"])
+    parser.add_argument("data")
+    parser.add_argument("output")
+    parser.add_argument("--title", default="")
+    arguments = parser.parse_args()
+    try:
+        if arguments.kind == "code":
+            plot_code(arguments.data, arguments.output, arguments.title)
+        else:
+            plot_loop(arguments.data, arguments.output, arguments.title)
+    except adcmeas.MeasureError as error:
+        adcmeas.fail(str(error))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
