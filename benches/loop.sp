@@ -118,6 +118,9 @@ while index < 12
 end
 let summing = (v(xmdac1.sump)[last] + v(xmdac1.sumn)[last]) / 2
 alter vsum = $&summing
+* the AC operating point starts from gmin stepping, because a direct
+* Newton start gives NaN at slow and cold
+option noopiter
 set probe = 1
 set drive = ota1
 set load = r1

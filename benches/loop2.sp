@@ -179,6 +179,9 @@ let summing = (v(xstage2.sump)[last] + v(xstage2.sumn)[last]) / 2
 alter vsum2 = $&summing
 let summing = (v(xstage6.sump)[last] + v(xstage6.sumn)[last]) / 2
 alter vsum6 = $&summing
+* the AC operating point starts from gmin stepping, because a direct
+* Newton start gives NaN at slow and cold
+option noopiter
 set probe = 2
 set drive = ota2
 set load = r2

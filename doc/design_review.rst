@@ -120,13 +120,20 @@ The cases of the second review are listed in the following table.
      - No gating row sees amplifier offset, the largest share of the 2 LSB
        budget.
      - serious
-     - ``front`` prints the stage-1 residue offset; a binding row over the
-       mismatch samples and the 10-seed code run are still to come.
-     - Listed in ``signoff/pending``.
+     - ``front`` prints the stage-1 residue offset, and the own row
+       ``residue_offset_mismatch`` holds it to 7.8 mV at the stage output
+       (1 LSB at the input) over five mismatch samples. The 10-seed code
+       run must meet 2 LSB before a release.
+     - ``front`` mismatch runs in CI; the 10-seed run is listed in
+       ``signoff/pending``.
    * - DR-14
      - A NAND SR latch behind a PMOS-input StrongARM loses the digits at
        reset, because both latch outputs reset low.
      - serious
      - ``strongarm`` has a NOR SR latch, which holds the digits through
-       reset until the next decision.
+       reset until the next decision. The digits change about 1.6 ns
+       after their deciding clock edge; ``adc_correct`` takes odd stages
+       on the rising and even stages on the falling edge of ``clkd``, in
+       the middle of that window. The flow's input delays are still to
+       come with the flow.
      - Comparator block runs; ``code`` bench.

@@ -76,3 +76,13 @@ point fell between them. The logic saw 0 to x to 1 on ``clkd`` as two rising
 edges, so the alignment registers shifted twice. Whether it happened
 depended on where the time points fell, which is why 27 C passed. The bridge
 now has one threshold at half of ``vddd``.
+
+2.7 AC operating point at slow and cold
+---------------------------------------
+
+At ss, 1.14 V, -40 C the loop benches' AC operating point started from NaN
+on every node and failed after every fallback, although the transient
+before it ran. ``option noopiter`` in the deck header broke the transient's
+initial point instead. Set in the control script just before the AC runs, it
+skips the direct Newton start, and gmin stepping finds the hold state
+(67.2 dB and 85.3 degrees, ``loop`` at slow-cold).
