@@ -72,13 +72,13 @@ are listed in the following table.
 | stage-1 loop gain (dB) | at least 50 | 64.43 | 67.21 * | 56.30 | 60.32 |
 | stage-1 phase margin (deg) | at least 60 | 83.53 | 85.25 * | 73.99 | 86.91 |
 | stage-1 common-mode phase margin (deg) | own row, at least 45 | 59.43 | 70.41 * | 50.68 | 102.49 |
-| stages 2 and 6, phase margin (deg) | own row, at least 60 | 78.05 | - | 68.38 | |
-| stages 2 and 6, common-mode phase margin (deg) | own row, at least 45 | 72.09 | - | 70.10 | |
+| stages 2 and 6, phase margin (deg) | own row, at least 60 | 78.05 | 87.54 * | 68.38 | |
+| stages 2 and 6, common-mode phase margin (deg) | own row, at least 45 | 72.09 | 75.22 * | 70.10 | |
 | start-up from a 100 ns supply ramp (ns) | own row, at most 1000 | 499 | 449 | 574 | |
 
 The slow-cold loop runs of that commit found no AC operating point. The
 figures marked * come from `signoff sim signoff/adc.toml loop --corner
-ss_cold` after the fix described in `doc/failures_integration.rst`, 2.7. The
+ss_cold` and `loop2 --corner ss_cold` after the fix described in `doc/failures_integration.rst`, 2.7. The
 slow-hot code and settling rows are missed and open in `signoff/pending`.
 
 The code test of the whole converter at the typical corner is shown below
