@@ -5,6 +5,8 @@ Amplifier design failures
 This file records the failures met while designing ``ota1``, ``ota2``,
 ``cmfb1``, ``cmfb2`` and ``bias``, with the cause and the fix of each. Figures
 are schematic simulations, and each names the deck that produced it.
+The decks named here were block runs made while the cell was designed;
+they are not kept in the repository, and their figures are schematic.
 
 1. Bias cell
 ============

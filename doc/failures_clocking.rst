@@ -4,6 +4,8 @@ Clocking and switch drive: failures
 
 The entries below record the faults met while designing ``clockgen`` and
 ``bootstrap``, each with its cause and the fix now in the schematic.
+The decks named here were block runs made while the cell was designed;
+they are not kept in the repository, and their figures are schematic.
 
 1. Bootstrap
 ============

@@ -10,7 +10,7 @@ Comparator blocks: design failures
 Each entry gives the failing figure, its cause and the fix. Figures come
 from the trip-point deck, a schematic simulation of one comparator path
 (bootstrapped input switch, ``compnet``, ``strongarm``) driven from 0.6 V
-common mode through 50 ohm, with the trip point found by bisection.
+common mode through 50 ohm, with the trip point found by bisection. These block runs are not kept in the repository.
 
 1. Thresholds 1.4 % high at typical
 ===================================

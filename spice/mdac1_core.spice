@@ -61,7 +61,8 @@ xcsbn    csbn sumn  cap_cmim w=8.11u l=8.11u m=1
 xfbp     cfp  bh  outp  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 xfbn     cfn  bh  outn  vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 
-* DAC to vrefp (PMOS, 0.85 V source) and vrefn (NMOS)
+* DAC to vrefp (PMOS, 0.85 V source) and vrefn (NMOS): about 100 ps
+* with a 100 fF half, inside the loop but far above its crossover
 xdapu    csap pa_u vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 xdapd    csap pa_d vrefn vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xdbpu    csbp pb_u vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
@@ -71,7 +72,8 @@ xdand    csan na_d vrefn vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xdbnu    csbn nb_u vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 xdbnd    csbn nb_d vrefn vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
-* output short while sampling, so every hold starts from zero
+* output short while sampling, so every hold starts from zero; 2 um
+* shorts 0.5 pF per side well inside half a period
 xshort   outp bs  outn  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * ----------------------------------------------------------------------------

@@ -47,6 +47,7 @@ xcsbn    csbn sumn  cap_cmim w=5.72u l=5.72u m=1
 * Hold: feedback and DAC switches
 * ----------------------------------------------------------------------------
 
+* half of stage 1: every switch scales with the 50 fF units
 xfbp     cfp  bh  outp  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xfbn     cfn  bh  outn  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
