@@ -4,7 +4,8 @@ Converter integration: failures
 
 The entries below record the faults met while putting the converter
 together from its blocks and writing its benches, each with its cause and
-fix. Every figure is from a schematic run at the typical corner.
+fix. Every figure is from a schematic run, at the typical corner unless
+another corner is named.
 
 1. Circuit
 ==========

@@ -348,3 +348,33 @@ def test_probe_on_known_loop(tmp_path):
     gain_db, margin, _ = adcmeas.loop_figures(frequency, known_loop(frequency, 10e-3))
     assert result["gain_db"] == pytest.approx(gain_db, abs=0.01)
     assert result["phase_margin_deg"] == pytest.approx(margin, abs=0.2)
+
+
+# ----------------------------------------------------------------------------
+# Start-up measurement on known waveforms
+# ----------------------------------------------------------------------------
+
+def run_startup(tmp_path, vcmx, vbn, cm1, cm2):
+    text = (CASES / "startup_known.sp").read_text()
+    text = text.replace("../../benches/startup_measure.inc", str(ROOT / "benches" / "startup_measure.inc"))
+    for name, value in (("T_VCMX", vcmx), ("T_VBN", vbn), ("T_CM1", cm1), ("T_CM2", cm2)):
+        text = text.replace(f"'{name}+", f"'{value}+").replace(f" {name} ", f" {value} ")
+    deck = tmp_path / "startup_known.sp"
+    deck.write_text(text)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:]
+    lines = [line for line in run.stdout.splitlines() if line.startswith("settle_ns")]
+    assert len(lines) == 1, run.stdout[-2000:]
+    return float(lines[0].split("=")[1])
+
+
+def test_startup_output_common_mode_last(tmp_path):
+    # stage-1 hold ends fall at 24 + 25k ns: the last one before 800 ns is 799 ns
+    assert run_startup(tmp_path, "300n", "200n", "800n", "500n") == pytest.approx(799, abs=0.5)
+
+
+def test_startup_worst_in_both_orders(tmp_path):
+    # stage-2 hold ends fall at 12 + 25k ns: 887 ns before 900 ns
+    assert run_startup(tmp_path, "300n", "200n", "500n", "900n") == pytest.approx(887, abs=0.5)
+    assert run_startup(tmp_path, "200n", "1000n", "500n", "300n") == pytest.approx(1000.5, abs=1)
+    assert run_startup(tmp_path, "1000n", "200n", "500n", "300n") == pytest.approx(1000.5, abs=1)

@@ -93,7 +93,7 @@ C {lab_pin.sym} 440 410 0 1 {name=l_M8_d sig_type=std_logic lab=flip1p}
 C {lab_pin.sym} 400 440 0 0 {name=l_M8_g sig_type=std_logic lab=d1p}
 C {lab_pin.sym} 440 470 0 1 {name=l_M8_s sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 440 440 0 1 {name=l_M8_b sig_type=std_logic lab=vss}
-T {Cb to vrefn} 510 380 0 0 0.2 0.2 {}
+T {Cb to vrefn: NMOS at half the PMOS width} 510 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 440 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 470 0 1 {name=l_M9_d sig_type=std_logic lab=flip2p}
 C {lab_pin.sym} 820 440 0 0 {name=l_M9_g sig_type=std_logic lab=u2p}
