@@ -137,3 +137,77 @@ The cases of the second review are listed in the following table.
        the middle of that window. The flow's input delays are still to
        come with the flow.
      - Comparator block runs; ``code`` bench.
+
+4. Review of the first cut
+==========================
+
+The landed first cut was reviewed by reading its netlists, benches and
+measurement scripts, and the waveforms of one CI run and of short reruns with
+more nodes saved. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - The ``.ic`` lines had no effect, so every bench powered up from zero
+       inside its counted window. At slow-hot the bias lines and common
+       modes needed 300 to 500 ns, and both slow-hot misses (4 LSB code
+       error, 4.31 mV settling) came from that start-up.
+     - serious
+     - The bias and the common-mode loops start fast by design. Every
+       counted window starts only after an in-deck check that the bias
+       lines, ``vcmx`` and every stage's output common mode have settled
+       within 1 mV, and a run that has not settled prints no figure.
+     - The settled check in every bench; ``startup`` at slow-hot.
+   * - DR-16
+     - ``front`` read the MDAC's and the comparators' values inside the
+       rise of the hold phase, after the comparators' far plates had been
+       kicked, so each comparator showed about 17 mV of artefact of fixed
+       sign and a real error of that size would have read as zero.
+     - serious
+     - ``front`` compares the charge that each network holds once its own
+       bottom-plate switch opens, referred to the converter input.
+     - ``front`` bench; ``tests/test_front.py`` (known skew, late plate
+       kick, missing and garbled records).
+   * - DR-17
+     - The output short left 27 to 103 mV, because the first-stage outputs
+       of ``ota1`` were never reset, and the loop was open between the
+       short opening and the feedback closing. Each hold started from a
+       step near 1 V, and part of each residue carried into the next.
+     - serious
+     - The first-stage outputs of ``ota1`` and ``ota2`` are shorted while
+       their stage samples, and the feedback closes before the output
+       short opens.
+     - ``settle`` prints the step at the start of hold (at most 0.5 V).
+   * - DR-18
+     - ``loop`` took its operating point at zero residue only. ``ota1``
+       loses about 10 dB of gain at a 0.5 V residue, so the loop gain at
+       full-scale residue was near 50 dB at slow-hot and fast-hot, and the
+       output common mode sat 38 to 49 mV above ``vcm`` at slow-hot.
+     - serious
+     - ``loop`` adds an operating point at the code sine's peak residue and
+       reports the lower gain and margin, and the common-mode error is
+       brought within 10 mV.
+     - ``loop`` bench at every corner and at slow-hot.
+   * - DR-19
+     - ``strongarm`` had 18 mV sigma of offset at its inputs, which is
+       74 mV at 3 sigma at the converter input against the 65 mV allotment
+       of the redundancy.
+     - serious
+     - The latch input pair is enlarged until the offset referred to the
+       input is below 65 mV at 3 sigma.
+     - Block mismatch runs at tt and slow-hot, recorded in the comparator
+       notes.
+   * - DR-20
+     - Every xschem leaf was a grid of symbols joined only by net labels,
+       which netlists correctly but cannot be read as a circuit.
+     - minor
+     - The drawn cells (``ota1``, ``cmfb1``, ``bootstrap``, ``compnet``)
+       are redrawn with wires in signal-flow order; the other leaves follow.
+     - Netlists compared device by device before and after the redraw.
