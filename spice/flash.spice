@@ -9,9 +9,11 @@
 Xboostp  inp  gp  ps  ps_b  vdda  vss  bootstrap
 Xboostn  inn  gn  ps  ps_b  vdda  vss  bootstrap
 
-* wire estimates, gate lines to three networks
-Cwirep   gp   vss  3f
-Cwiren   gn   vss  3f
+* wire estimates: gate lines to three networks, boot capacitor top plates
+cwgp     gp           vss  5f
+cwgn     gn           vss  5f
+cwtopp   xboostp.top  vss  1f
+cwtopn   xboostn.top  vss  1f
 
 * threshold -Vref/2
 Xnet0    inp inn latp0 latn0 gp gn pse ph  ps_b ph   ph_b ps  ps_b ph   ph_b ps   vrefp vrefn vcmx vdda vss  compnet

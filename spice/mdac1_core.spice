@@ -7,8 +7,8 @@
 * and the loop bench opens the loop between them.
 
 .subckt mdac1_core inp inn outp outn otap otan hilatp hilatn lolatp lolatn
-+ pa_u pa_d pb_u pb_d na_u na_d nb_u nb_d ps ps_b pse ph ph_b
-+ vrefp vrefn vcm vcmx vbn vbncas vbp vbpcas vdda vss
++ pa_u pa_d pb_u pb_d na_u na_d nb_u nb_d ps ps_b pse ph ph_b pr pr_b
++ vrefp vrefn vcm vcmx vbref vbn vbncas vbp vbpcas vdda vss
 
 * ----------------------------------------------------------------------------
 * Gate drives
@@ -18,9 +18,13 @@
 xbootp   inp  gp  ps ps_b vdda vss bootstrap
 xbootn   inn  gn  ps ps_b vdda vss bootstrap
 
-* feedback, short and CMFB switches, from vcm
+* CMFB and feedback switches, from vcm
 xboots   vcm  bs  ps ps_b vdda vss bootstrap
 xbooth   vcm  bh  ph ph_b vdda vss bootstrap
+
+* amplifier reset, from vcm: on while sampling and released only after bh
+* is up, so the loop is closed before the outputs leave the short
+xbootr   vcm  br  pr pr_b vdda vss bootstrap
 
 * ----------------------------------------------------------------------------
 * Sampling switches, 2 um per 100 fF
@@ -72,17 +76,19 @@ xdand    csan na_d vrefn vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xdbnu    csbn nb_u vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 xdbnd    csbn nb_d vrefn vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
-* output short while sampling, so every hold starts from zero; 2 um
+* output short on the reset phase, so every hold starts from zero; 2 um
 * shorts 0.5 pF per side well inside half a period
-xshort   outp bs  outn  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xshort   outp br  outn  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * ----------------------------------------------------------------------------
 * Amplifier and common-mode feedback
 * ----------------------------------------------------------------------------
 
-* summing nodes drive the inverting sides, so the residue follows the input
-xota     sumn sump  otap otan cmfb vbn vbncas vbp vbpcas vdda vss ota1
-xcmfb    outp outn  vcm  vbn cmfb bs bh vdda vss cmfb1
+* Summing nodes drive the inverting sides, so the residue follows the input.
+* vbref is the replica level at which ota1's tail and loads balance, so the
+* settled output common mode lands on vcm.
+xota     sumn sump  otap otan cmfb br vbn vbncas vbp vbpcas vdda vss ota1
+xcmfb    outp outn  vcm  vbref cmfb bs bh vdda vss cmfb1
 
 * ----------------------------------------------------------------------------
 * Comparator sampling networks, two 25 fF units per comparator
@@ -95,16 +101,5 @@ xcnh2    inp inn hilatp hilatn gp gn pse ph ph_b ps ps_b ph vdda vdda vdda vdda 
 * lo (-Vref/4): unit 1 flips the other way
 xcnl1    inp inn lolatp lolatn gp gn pse ph ps_b ph ph_b ps vdda vdda vdda vdda vrefp vrefn vcmx vdda vss compnet
 xcnl2    inp inn lolatp lolatn gp gn pse ph ps_b ph ph_b ps vdda vdda vdda vdda vrefp vrefn vcmx vdda vss compnet
-
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-
-cwsump   sump vss 5f
-cwsumn   sumn vss 5f
-cwoutp   outp vss 15f
-cwoutn   outn vss 15f
-cwgp     gp   vss 4f
-cwgn     gn   vss 4f
 
 .ends mdac1_core

@@ -3,8 +3,8 @@
 * Pipeline stage 2 to 6, half-scale MDAC
 * ============================================================================
 
-.subckt stage inp inn outp outn otap otan dhi dlo ps ps_b pse ph ph_b lat
-+ vrefp vrefn vcm vcmx vbn vbncas vbp vbpcas vdda vddd vss
+.subckt stage inp inn outp outn otap otan dhi dlo ps ps_b pse ph ph_b pr pr_b lat
++ vrefp vrefn vcm vcmx vbref vbn vbncas vbp vbpcas vdda vddd vss
 
 * ----------------------------------------------------------------------------
 * Gate drives
@@ -14,6 +14,7 @@ xbootp   inp  gp  ps ps_b vdda vss bootstrap
 xbootn   inn  gn  ps ps_b vdda vss bootstrap
 xboots   vcm  bs  ps ps_b vdda vss bootstrap
 xbooth   vcm  bh  ph ph_b vdda vss bootstrap
+xbootr   vcm  br  pr pr_b vdda vss bootstrap
 
 * ----------------------------------------------------------------------------
 * Sampling switches, 2 um per 100 fF
@@ -60,14 +61,15 @@ xdand    csan na_d vrefn vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xdbnu    csbn nb_u vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xdbnd    csbn nb_d vrefn vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
-xshort   outp bs  outn  vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xshort   outp br  outn  vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * ----------------------------------------------------------------------------
 * Amplifier and common-mode feedback
 * ----------------------------------------------------------------------------
 
-xota     sumn sump  otap otan cmfb vbn vbncas vbp vbpcas vdda vss ota2
-xcmfb    outp outn  vcm  vbn cmfb bs bh vdda vss cmfb2
+* vbref comes from the ota2 replica in the bias cell
+xota     sumn sump  otap otan cmfb br vbn vbncas vbp vbpcas vdda vss ota2
+xcmfb    outp outn  vcm  vbref cmfb bs bh vdda vss cmfb2
 
 * ----------------------------------------------------------------------------
 * Sub-ADC
@@ -85,9 +87,22 @@ xdec     hip hin lop lon ph pa_u pa_d pb_u pb_d na_u na_d nb_u nb_d vddd vss dec
 * Wire estimates
 * ----------------------------------------------------------------------------
 
-cwsump   sump vss 3f
-cwsumn   sumn vss 3f
-cwoutp   outp vss 10f
-cwoutn   outn vss 10f
+* The leaf cells carry no wire loads, so every route of this stage is
+* estimated here. Boot capacitor top plates are reached by hierarchical name.
+cwsump   sump        vss  3f
+cwsumn   sumn        vss  3f
+cwoutp   outp        vss  12f
+cwoutn   outn        vss  12f
+cwcmfb   cmfb        vss  1f
+cwgp     gp          vss  2f
+cwgn     gn          vss  2f
+cwbs     bs          vss  2f
+cwbh     bh          vss  2f
+cwbr     br          vss  2f
+cwtopp   xbootp.top  vss  1f
+cwtopn   xbootn.top  vss  1f
+cwtops   xboots.top  vss  1f
+cwtoph   xbooth.top  vss  1f
+cwtopr   xbootr.top  vss  1f
 
 .ends stage

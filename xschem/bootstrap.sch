@@ -89,10 +89,3 @@ C {lab_pin.sym} 500 320 0 0 {name=l_M9_g sig_type=std_logic lab=ph_b}
 C {lab_pin.sym} 540 350 0 1 {name=l_M9_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 320 0 1 {name=l_M9_b sig_type=std_logic lab=vss}
 T {gate low within 100 ps at ss} 560 260 0 0 0.2 0.2 {}
-T {wire estimates: boosted gate line} 0 540 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 570 0 1 {name=l_Cw1_p sig_type=std_logic lab=gate}
-C {lab_pin.sym} 0 630 0 1 {name=l_Cw1_m sig_type=std_logic lab=vss}
-C {capa.sym} 120 600 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 120 570 0 1 {name=l_Cw2_p sig_type=std_logic lab=top}
-C {lab_pin.sym} 120 630 0 1 {name=l_Cw2_m sig_type=std_logic lab=vss}

@@ -11,9 +11,9 @@ E {}
 T {------------------------------------------------------------
 clockgen.sym
 two-phase clock with early and latch phases
-------------------------------------------------------------} -80 290 0 0 0.3 0.3 {}
-B 4 -80 -20 80 260 {}
-T {@symname} -40 265 0 0 0.3 0.3 {}
+------------------------------------------------------------} -80 370 0 0 0.3 0.3 {}
+B 4 -80 -20 80 340 {}
+T {@symname} -40 345 0 0 0.3 0.3 {}
 T {@name} -40 -40 0 0 0.3 0.3 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=clk dir=in}
 L 4 -100 0 -80 0 {}
@@ -51,9 +51,21 @@ T {lat2} 75 174 0 1 0.2 0.2 {}
 B 5 97.5 197.5 102.5 202.5 {name=clkd dir=out}
 L 4 80 200 100 200 {}
 T {clkd} 75 194 0 1 0.2 0.2 {}
-B 5 97.5 217.5 102.5 222.5 {name=vddd dir=inout}
+B 5 97.5 217.5 102.5 222.5 {name=ph1r dir=out}
 L 4 80 220 100 220 {}
-T {vddd} 75 214 0 1 0.2 0.2 {}
-B 5 97.5 237.5 102.5 242.5 {name=vss dir=inout}
+T {ph1r} 75 214 0 1 0.2 0.2 {}
+B 5 97.5 237.5 102.5 242.5 {name=ph1r_b dir=out}
 L 4 80 240 100 240 {}
-T {vss} 75 234 0 1 0.2 0.2 {}
+T {ph1r_b} 75 234 0 1 0.2 0.2 {}
+B 5 97.5 257.5 102.5 262.5 {name=ph2r dir=out}
+L 4 80 260 100 260 {}
+T {ph2r} 75 254 0 1 0.2 0.2 {}
+B 5 97.5 277.5 102.5 282.5 {name=ph2r_b dir=out}
+L 4 80 280 100 280 {}
+T {ph2r_b} 75 274 0 1 0.2 0.2 {}
+B 5 97.5 297.5 102.5 302.5 {name=vddd dir=inout}
+L 4 80 300 100 300 {}
+T {vddd} 75 294 0 1 0.2 0.2 {}
+B 5 97.5 317.5 102.5 322.5 {name=vss dir=inout}
+L 4 80 320 100 320 {}
+T {vss} 75 314 0 1 0.2 0.2 {}

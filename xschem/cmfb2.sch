@@ -23,11 +23,11 @@ T {sense 30 fF, small against the load} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CA2 model=cap_cmim w=4.4u l=4.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l3 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=cmfb}
-C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=CS1 model=cap_cmim w=3.1u l=3.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=CS1 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 0 {name=l5 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 840 30 0 0 {name=l6 sig_type=std_logic lab=bp}
-T {refresh 15 fF: a third per cycle} 900 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=CS2 model=cap_cmim w=3.1u l=3.1u m=1 spiceprefix=X}
+T {refresh 120 fF, four sense caps: the error falls to a fifth each period} 900 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=CS2 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l7 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1260 30 0 0 {name=l8 sig_type=std_logic lab=bn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -71,7 +71,9 @@ C {lab_pin.sym} 1280 410 0 0 {name=l37 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1240 440 0 1 {name=l38 sig_type=std_logic lab=phs}
 C {lab_pin.sym} 1280 470 0 0 {name=l39 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1280 440 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {capa.sym} 0 660 0 0 {name=CW1 m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 630 0 0 {name=l41 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 0 690 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {wire estimate, cmfb route} 60 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MDUM l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l_MDUM_d sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} -20 660 0 0 {name=l_MDUM_g sig_type=std_logic lab=phh}
+C {lab_pin.sym} 20 690 0 1 {name=l_MDUM_s sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 20 660 0 1 {name=l_MDUM_b sig_type=std_logic lab=vss}
+T {dummy as wide as MS7: takes back the charge MS7, MS8 leave on cmfb} 40 600 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 160 80 160 {}
-L 4 -80 -10 -80 160 {}
-L 4 80 -10 80 160 {}
+L 4 -80 180 80 180 {}
+L 4 -80 -10 -80 180 {}
+L 4 80 -10 80 180 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=inp dir=in}
 L 4 -100 10 -80 10 {}
 T {inp} -75 4 0 0 0.2 0.2 {}
@@ -26,6 +26,9 @@ T {outn} 75 24 0 1 0.2 0.2 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=cmfb dir=in}
 L 4 -100 50 -80 50 {}
 T {cmfb} -75 44 0 0 0.2 0.2 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=rst dir=in}
+L 4 -100 150 -80 150 {}
+T {rst} -75 144 0 0 0.2 0.2 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=vbn dir=in}
 L 4 -100 70 -80 70 {}
 T {vbn} -75 64 0 0 0.2 0.2 {}
@@ -45,4 +48,4 @@ B 5 97.5 67.5 102.5 72.5 {name=vss dir=inout}
 L 4 80 70 100 70 {}
 T {vss} 75 64 0 1 0.2 0.2 {}
 T {@symname} 0 -30 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 165 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 185 0 0 0.2 0.2 {hcenter=true}

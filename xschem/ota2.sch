@@ -12,6 +12,7 @@ C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 80 0 0 {name=p3 lab=outp}
 C {opin.sym} -400 120 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=cmfb}
+C {ipin.sym} -400 440 0 0 {name=p12 lab=rst}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=vbncas}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=vbp}
@@ -139,10 +140,9 @@ T {Miller 92 fF: 67 deg at ff hot} 480 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 1100 0 0 {name=CC2 model=cap_cmim w=7.8u l=7.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1070 0 0 {name=l83 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 840 1130 0 0 {name=l84 sig_type=std_logic lab=outn}
-C {capa.sym} 1260 1100 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1260 1070 0 0 {name=l85 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1260 1130 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {wire estimate, output route} 1320 1140 0 0 0.2 0.2 {}
-C {capa.sym} 0 1320 0 0 {name=CW2 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1290 0 0 {name=l87 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 0 1350 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1320 0 0 {name=MR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1290 0 1 {name=l_MR_d sig_type=std_logic lab=xp}
+C {lab_pin.sym} 400 1320 0 0 {name=l_MR_g sig_type=std_logic lab=rst}
+C {lab_pin.sym} 440 1350 0 1 {name=l_MR_s sig_type=std_logic lab=xn}
+C {lab_pin.sym} 440 1320 0 1 {name=l_MR_b sig_type=std_logic lab=vss}
+T {short xp to xn while sampling: 1 kohm at the boosted gate} 460 1260 0 0 0.2 0.2 {}
