@@ -11,8 +11,8 @@
 .include stage1.inc
 
 xmdac1   inp inn r1p r1n ota1p ota1n hilatp hilatn lolatp lolatn
-+        pa_u pa_d pb_u pb_d na_u na_d nb_u nb_d ph1 ph1_b ph1e ph2 ph2_b
-+        vrefp vrefn vcm vcmx vbn vbncas vbp vbpcas vdda 0 mdac1_core
++        pa_u pa_d pb_u pb_d na_u na_d nb_u nb_d ph1 ph1_b ph1e ph2 ph2_b ph1r ph1r_b
++        vrefp vrefn vcm vcmx vbref1 vbn vbncas vbp vbpcas vdda 0 mdac1_core
 
 * mid-scale input; eight clock periods, then the clock stays low, so stage 1
 * holds and stage 2 samples; the state is taken 10 ns into that hold. The

@@ -9,8 +9,8 @@
 .include ../spice/flash.spice
 .include supplies.inc
 
-xclk     clk ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b lat1 lat2 clkd vddd 0 clockgen
-xbias    ibias vbn vbncas vbp vbpcas vcmx vdda 0 bias
+xclk     clk ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b lat1 lat2 clkd ph1r ph1r_b ph2r ph2r_b vddd 0 clockgen
+xbias    ibias vbn vbncas vbp vbpcas vcmx vbref1 vbref2 vdda 0 bias
 xcref    vrefp vrefn cap_cmim w=57.7u l=57.7u m=1
 xcvcm    vcm   0     cap_cmim w=36.46u l=36.46u m=1
 
@@ -37,10 +37,10 @@ rinn     srcn    inn  50
 * Stage 2 with stage 3 as load
 * ----------------------------------------------------------------------------
 
-xstage2  inp inn r2p r2n ota2p ota2n d3 d2 ph2 ph2_b ph2e ph1 ph1_b lat2
-+        vrefp vrefn vcm vcmx vbn vbncas vbp vbpcas vdda vddd 0 stage
-xstage3  r2p r2n r3p r3n r3p r3n d5 d4 ph1 ph1_b ph1e ph2 ph2_b lat1
-+        vrefp vrefn vcm vcmx vbn vbncas vbp vbpcas vdda vddd 0 stage
+xstage2  inp inn r2p r2n ota2p ota2n d3 d2 ph2 ph2_b ph2e ph1 ph1_b ph2r ph2r_b lat2
++        vrefp vrefn vcm vcmx vbref2 vbn vbncas vbp vbpcas vdda vddd 0 stage
+xstage3  r2p r2n r3p r3n r3p r3n d5 d4 ph1 ph1_b ph1e ph2 ph2_b ph1r ph1r_b lat1
++        vrefp vrefn vcm vcmx vbref2 vbn vbncas vbp vbpcas vdda vddd 0 stage
 cl4p     r3p 0 250f
 cl4n     r3n 0 250f
 
@@ -48,8 +48,8 @@ cl4n     r3n 0 250f
 * Stage 6 with the flash as load
 * ----------------------------------------------------------------------------
 
-xstage6  inp inn r6p r6n ota6p ota6n d11 d10 ph2 ph2_b ph2e ph1 ph1_b lat2
-+        vrefp vrefn vcm vcmx vbn vbncas vbp vbpcas vdda vddd 0 stage
+xstage6  inp inn r6p r6n ota6p ota6n d11 d10 ph2 ph2_b ph2e ph1 ph1_b ph2r ph2r_b lat2
++        vrefp vrefn vcm vcmx vbref2 vbn vbncas vbp vbpcas vdda vddd 0 stage
 xflash   r6p r6n d12 d13 d14 ph1 ph1_b ph1e ph2 ph2_b lat1 vrefp vrefn vcmx vdda vddd 0 flash
 
 * ----------------------------------------------------------------------------
