@@ -18,34 +18,62 @@
 .param amp  = 0.236
 
 * Every clocked state leaves bootstrap and summing nodes floating, so no
-* operating point exists: the run starts from initial conditions (uic).
+* operating point exists: the run powers up from zero (uic). The record
+* starts at the first sampling edge after 230 ns.
 .option reltol=1e-3
-* start from a settled bias and common mode; the startup bench covers the
-* power-up from zero
-.ic v(xadc.vbn)=0.58 v(xadc.vbncas)=0.66 v(xadc.vbp)=0.61 v(xadc.vbpcas)=0.26 v(xadc.vcmx)=0.3
-+ v(xadc.r1p)=0.6 v(xadc.r1n)=0.6 v(xadc.r2p)=0.6 v(xadc.r2n)=0.6 v(xadc.r3p)=0.6 v(xadc.r3n)=0.6
-+ v(xadc.r4p)=0.6 v(xadc.r4n)=0.6 v(xadc.r5p)=0.6 v(xadc.r5n)=0.6 v(xadc.r6p)=0.6 v(xadc.r6n)=0.6
-+ v(xadc.xmdac1.cmfb)=0.58 v(xadc.xstage2.cmfb)=0.58 v(xadc.xstage3.cmfb)=0.58
-+ v(xadc.xstage4.cmfb)=0.58 v(xadc.xstage5.cmfb)=0.58 v(xadc.xstage6.cmfb)=0.58
-
 
 .control
 set num_threads=1
 save clk_src srcp srcn valid code7 code6 code5 code4 code3 code2 code1 code0
 +    vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch vvcm#branch vdda vddd ibias
++    xadc.vbn xadc.vbp xadc.vcmx xadc.vbref1 xadc.vbref2
++    xadc.r1p xadc.r1n xadc.r2p xadc.r2n xadc.r3p xadc.r3n
++    xadc.r4p xadc.r4n xadc.r5p xadc.r5n xadc.r6p xadc.r6n
 * XSPICE otherwise forces trtol to 1
 set xtrtol=7
-tran 0.1n 712n uic
+tran 0.1n 845n uic
 
-* mean power of every supply, reference and bias pin over the record
-let psupply = -(v(vdda)*vvdda#branch + v(vddd)*vvddd#branch + 0.85*vvrefp#branch + 0.35*vvrefn#branch + 0.6*vvcm#branch) + v(ibias)*10u
-meas tran pmean avg psupply from=108.3n to=712n
-let power_mw = pmean*1e3
-print power_mw
+* The coherent record repeats after 32 samples, so every level is read at
+* the first sampling edge and 32 periods later, and every stage output at
+* the end of its first hold in the record and 32 periods later.
+let settle_count = 11
+let settle_span = 533.334n
+let settle1 = v(xadc.vbn)
+let settle2 = v(xadc.vbp)
+let settle3 = v(xadc.vcmx)
+let settle4 = v(xadc.vbref1)
+let settle5 = v(xadc.vbref2)
+let settle1_at = 241.667n
+let settle2_at = 241.667n
+let settle3_at = 241.667n
+let settle4_at = 241.667n
+let settle5_at = 241.667n
+let settle6 = (v(xadc.r1p) + v(xadc.r1n))/2
+let settle7 = (v(xadc.r2p) + v(xadc.r2n))/2
+let settle8 = (v(xadc.r3p) + v(xadc.r3n))/2
+let settle9 = (v(xadc.r4p) + v(xadc.r4n))/2
+let settle10 = (v(xadc.r5p) + v(xadc.r5n))/2
+let settle11 = (v(xadc.r6p) + v(xadc.r6n))/2
+let settle6_at = 249.5n
+let settle7_at = 257.834n
+let settle8_at = 249.5n
+let settle9_at = 257.834n
+let settle10_at = 249.5n
+let settle11_at = 257.834n
+.endc
+.include settled.inc
 
+.control
+let power_from = 241.667n
+let power_to = 845n
+.endc
+.include power_measure.inc
+
+.control
+let counted = time ge 230n
 set wr_singlescale
 set wr_vecnames
-wrdata code.dat clk_src srcp srcn valid code7 code6 code5 code4 code3 code2 code1 code0
+wrdata code.dat clk_src srcp srcn valid code7 code6 code5 code4 code3 code2 code1 code0 counted
 .endc
 
 .end

@@ -14,8 +14,9 @@ xbias    ibias vbn vbncas vbp vbpcas vcmx vbref1 vbref2 vdda 0 bias
 xcref    vrefp vrefn cap_cmim w=57.7u l=57.7u m=1
 xcvcm    vcm   0     cap_cmim w=36.46u l=36.46u m=1
 
-* eight clock periods, then the clock stays high: stages 2 and 6 hold,
-* stage 3 and the flash sample; the state is taken 10 ns into that hold.
+* Fourteen clock periods from power-up, then the clock stays high: stages 2
+* and 6 hold, stage 3 and the flash sample; the state is taken 10 ns into
+* that hold.
 * The clock starts high, because the AC operating point takes the source's
 * value at time zero.
 vclk     clk_src 0  pwl(0 {vddd} 12.45n {vddd} 12.55n 0
@@ -26,7 +27,13 @@ vclk     clk_src 0  pwl(0 {vddd} 12.45n {vddd} 12.55n 0
 +        125n 0 125.1n {vddd} 137.45n {vddd} 137.55n 0
 +        150n 0 150.1n {vddd} 162.45n {vddd} 162.55n 0
 +        175n 0 175.1n {vddd} 187.45n {vddd} 187.55n 0
-+        200n 0 200.1n {vddd})
++        200n 0 200.1n {vddd} 212.45n {vddd} 212.55n 0
++        225n 0 225.1n {vddd} 237.45n {vddd} 237.55n 0
++        250n 0 250.1n {vddd} 262.45n {vddd} 262.55n 0
++        275n 0 275.1n {vddd} 287.45n {vddd} 287.55n 0
++        300n 0 300.1n {vddd} 312.45n {vddd} 312.55n 0
++        325n 0 325.1n {vddd} 337.45n {vddd} 337.55n 0
++        350n 0 350.1n {vddd})
 rclk     clk_src clk  50
 vsrcp    srcp    0  0.6
 vsrcn    srcn    0  0.6
@@ -77,10 +84,12 @@ lsum6n   xstage6.sumn  fl_sum6  {choke}
 vsum2    fl_sum2  0  0.3
 vsum6    fl_sum6  0  0.3
 
-* CMFB steady state, kept above 0.4 V so that no sample-phase switch turns on
-ecmfb2   cm2  0  vol='max(v(vbn) + (v(r2p) + v(r2n))/2 - v(vcm), 0.4)'
-ecmfb3   cm3  0  vol='max(v(vbn) + (v(r3p) + v(r3n))/2 - v(vcm), 0.4)'
-ecmfb6   cm6  0  vol='max(v(vbn) + (v(r6p) + v(r6n))/2 - v(vcm), 0.4)'
+* CMFB steady state: output common mode at vcm plus the difference between
+* cmfb and the replica reference, kept above 0.4 V so that no sample-phase
+* switch turns on
+ecmfb2   cm2  0  vol='max(v(vbref2) + (v(r2p) + v(r2n))/2 - v(vcm), 0.4)'
+ecmfb3   cm3  0  vol='max(v(vbref2) + (v(r3p) + v(r3n))/2 - v(vcm), 0.4)'
+ecmfb6   cm6  0  vol='max(v(vbref2) + (v(r6p) + v(r6n))/2 - v(vcm), 0.4)'
 lcmfb2   xstage2.cmfb  cm2  {choke}
 lcmfb3   xstage3.cmfb  cm3  {choke}
 lcmfb6   xstage6.cmfb  cm6  {choke}
@@ -108,6 +117,7 @@ lfl20    xstage3.xbootn.top     fl20   {choke}
 lfl21    xstage3.xboots.top     fl21   {choke}
 lfl22    xflash.xboostp.top     fl22   {choke}
 lfl23    xflash.xboostn.top     fl23   {choke}
+lfl24    xstage3.xbootr.top     fl24   {choke}
 vfl1     fl1    0 0
 vfl2     fl2    0 0
 vfl3     fl3    0 0
@@ -131,20 +141,63 @@ vfl20    fl20   0 0
 vfl21    fl21   0 0
 vfl22    fl22   0 0
 vfl23    fl23   0 0
+vfl24    fl24   0 0
 
 .nodeset v(r2p)=0.6 v(r2n)=0.6 v(xstage2.cmfb)=0.6 v(r3p)=0.6 v(r3n)=0.6 v(xstage3.cmfb)=0.6
 + v(r6p)=0.6 v(r6n)=0.6 v(xstage6.cmfb)=0.6
 
+* Every clocked state leaves bootstrap and summing nodes floating, so the
+* transient powers up from zero (uic).
 .option reltol=1e-3
-.ic v(vbn)=0.58 v(vbncas)=0.66 v(vbp)=0.61 v(vbpcas)=0.26 v(vcmx)=0.3
-+ v(r2p)=0.6 v(r2n)=0.6 v(r3p)=0.6 v(r3n)=0.6 v(r6p)=0.6 v(r6n)=0.6
-+ v(xstage2.cmfb)=0.58 v(xstage3.cmfb)=0.58 v(xstage6.cmfb)=0.58
 
 .control
 set num_threads=1
-tran 0.1n 210n uic
+tran 0.1n 360n uic
+
+* the input is constant, so every period repeats: levels and stage outputs
+* are read four periods apart
+let settle_count = 8
+let settle_span = 100n
+let settle1 = v(vbn)
+let settle2 = v(vbp)
+let settle3 = v(vcmx)
+let settle4 = v(vbref1)
+let settle5 = v(vbref2)
+let settle1_at = 250n
+let settle2_at = 250n
+let settle3_at = 250n
+let settle4_at = 250n
+let settle5_at = 250n
+let settle6 = (v(r2p) + v(r2n))/2
+let settle6_at = 237n
+let settle7 = (v(r3p) + v(r3n))/2
+let settle7_at = 249.5n
+let settle8 = (v(r6p) + v(r6n))/2
+let settle8_at = 237n
+.endc
+.include settled.inc
+
+.control
+* stage output common modes at the end of the last full hold
+let common = -1e30
+meas tran common find settle6 at=337n
+if common < -1e29
+  echo "loop2: no stage-2 output common mode"
+  quit 1
+end
+let common_mv = (common - 0.6)*1e3
+echo "stage2 $&common_mv" > common.dat
+let common = -1e30
+meas tran common find settle8 at=337n
+if common < -1e29
+  echo "loop2: no stage-6 output common mode"
+  quit 1
+end
+let common_mv = (common - 0.6)*1e3
+echo "stage6 $&common_mv" >> common.dat
+
 let last = length(time) - 1
-let held = vector(23)
+let held = vector(24)
 let held[0] = v(xstage2.xbooth.top)[last]
 let held[1] = v(xstage2.hilatp)[last]
 let held[2] = v(xstage2.hilatn)[last]
@@ -168,8 +221,9 @@ let held[19] = v(xstage3.xbootn.top)[last]
 let held[20] = v(xstage3.xboots.top)[last]
 let held[21] = v(xflash.xboostp.top)[last]
 let held[22] = v(xflash.xboostn.top)[last]
+let held[23] = v(xstage3.xbootr.top)[last]
 let index = 0
-while index < 23
+while index < 24
   let value = held[index]
   let number = index + 1
   alter vfl{$&number} = $&value

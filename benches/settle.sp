@@ -20,7 +20,8 @@ vsrcn    srcn    0  pulse(0.836 0.364 0 1n 1n 24n 50n)
 rinp     srcp    inp  50
 rinn     srcn    inn  50
 
-* eight periods, then the hold that starts at 187.5 ns lasts 100 ns
+* Twelve periods from power-up, then the hold that starts at 287.5 ns lasts
+* 100 ns. Its sample is negative, as is every second one before it.
 vclk     clk_src 0  pwl(0 0 0.1n {vddd} 12.45n {vddd} 12.55n 0
 +        25n 0 25.1n {vddd} 37.45n {vddd} 37.55n 0
 +        50n 0 50.1n {vddd} 62.45n {vddd} 62.55n 0
@@ -29,27 +30,49 @@ vclk     clk_src 0  pwl(0 0 0.1n {vddd} 12.45n {vddd} 12.55n 0
 +        125n 0 125.1n {vddd} 137.45n {vddd} 137.55n 0
 +        150n 0 150.1n {vddd} 162.45n {vddd} 162.55n 0
 +        175n 0 175.1n {vddd} 187.45n {vddd} 187.55n 0
-+        287.5n 0 287.6n {vddd})
++        200n 0 200.1n {vddd} 212.45n {vddd} 212.55n 0
++        225n 0 225.1n {vddd} 237.45n {vddd} 237.55n 0
++        250n 0 250.1n {vddd} 262.45n {vddd} 262.55n 0
++        275n 0 275.1n {vddd} 287.45n {vddd} 287.55n 0
++        387.5n 0 387.6n {vddd})
 rclk     clk_src clk  50
 
 * Every clocked state leaves bootstrap and summing nodes floating, so no
-* operating point exists: the run starts from initial conditions (uic).
+* operating point exists: the run powers up from zero (uic).
 .option reltol=1e-3
-* start from a settled bias and common mode; the startup bench covers the
-* power-up from zero
-.ic v(vbn)=0.58 v(vbncas)=0.66 v(vbp)=0.61 v(vbpcas)=0.26 v(vcmx)=0.3
-+ v(r1p)=0.6 v(r1n)=0.6 v(r2p)=0.6 v(r2n)=0.6 v(xmdac1.cmfb)=0.58 v(xstage2.cmfb)=0.58
-
 
 .control
 set num_threads=1
 set xtrtol=7
-tran 0.1n 290n uic
-let residue = v(r1p) - v(r1n)
-meas tran normal  find residue at=200n
-meas tran settled find residue at=285n
-let error_mv = abs(normal - settled)*1e3
-print normal settled error_mv
+save r1p r1n r2p r2n vbn vbp vcmx vbref1 vbref2
+tran 0.1n 390n uic
+
+* bias and stage outputs, each read twice two input periods apart
+let settle_count = 7
+let settle_span = 100n
+let settle1 = v(vbn)
+let settle1_at = 187.5n
+let settle2 = v(vbp)
+let settle2_at = 187.5n
+let settle3 = v(vcmx)
+let settle3_at = 187.5n
+let settle4 = v(vbref1)
+let settle4_at = 187.5n
+let settle5 = v(vbref2)
+let settle5_at = 187.5n
+let settle6 = (v(r1p) + v(r1n))/2
+let settle6_at = 174.5n
+let settle7 = (v(r2p) + v(r2n))/2
+let settle7_at = 187n
 .endc
+.include settled.inc
+
+.control
+let residue = v(r1p) - v(r1n)
+let hold_start = 287.5n
+let hold_read = 300n
+let hold_settled = 385n
+.endc
+.include settle_measure.inc
 
 .end

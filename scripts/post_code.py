@@ -14,11 +14,28 @@ import adcmeas
 BITS = [f"code{bit}" for bit in range(7, -1, -1)]
 
 
+def header(path):
+    try:
+        with open(path) as handle:
+            return handle.readline().split()
+    except OSError as error:
+        raise adcmeas.MeasureError(f"cannot read {path}: {error.strerror}")
+
+
 def figures(path, vref, first, record, latency, signal_bin):
-    table = adcmeas.read_table(path, ["time", "clk_src", "srcp", "srcn", "valid"] + BITS)
+    names = ["time", "clk_src", "srcp", "srcn", "valid"] + BITS
+    counted = "counted" in header(path)
+    table = adcmeas.read_table(path, names + ["counted"] if counted else names)
     time = table["time"]
     high = np.max(table["clk_src"])
     falls = adcmeas.crossings(time, table["clk_src"], high / 2, -1)
+
+    # the deck marks the time from which its state was checked as settled
+    if counted:
+        marked = np.interp(falls, time, table["counted"]) >= 0.5
+        if not np.any(marked):
+            raise adcmeas.MeasureError("no clock edge inside the counted time")
+        first = int(np.argmax(marked))
     if len(falls) < first + record + latency:
         raise adcmeas.MeasureError(f"{len(falls)} clock periods, {first + record + latency} needed")
 
@@ -43,7 +60,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", help="wrdata file (default: code.dat in SIGNOFF_DIR)")
     parser.add_argument("--vref", type=float, default=0.5)
-    parser.add_argument("--first", type=int, default=6, help="first sampled clock period")
+    parser.add_argument("--first", type=int, default=6,
+                        help="first sampled clock period, where the data has no counted column")
     parser.add_argument("--record", type=int, default=32)
     parser.add_argument("--latency", type=int, default=5, help="clock periods from sample to read")
     parser.add_argument("--bin", type=int, default=15, help="signal bin of the record")

@@ -37,20 +37,52 @@ def figures(paths):
             "cm_phase_margin_deg": min(common_margins)}
 
 
+def common_error(path):
+    """Largest output common-mode error in mV, either sign, over a common-mode file."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise adcmeas.MeasureError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise adcmeas.MeasureError(f"{path}: no data")
+    errors = []
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != 2:
+            raise adcmeas.MeasureError(f"{path}:{number}: {len(fields)} fields, 2 expected")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise adcmeas.MeasureError(f"{path}:{number}: not a number")
+        if not abs(value) < 1e3:
+            raise adcmeas.MeasureError(f"{path}:{number}: {fields[1]} mV is not a common-mode error")
+        errors.append(value)
+    return max(abs(error) for error in errors)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="*", help="loop files (default: loop*.dat in SIGNOFF_DIR)")
+    parser.add_argument("--common", help="common-mode file (default: common.dat in SIGNOFF_DIR, if present)")
     arguments = parser.parse_args()
 
-    paths = arguments.data or sorted(glob.glob(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop*.dat")))
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    paths = arguments.data or sorted(glob.glob(os.path.join(folder, "loop*.dat")))
+    common = arguments.common
+    if common is None and not arguments.data and os.path.exists(os.path.join(folder, "common.dat")):
+        common = os.path.join(folder, "common.dat")
     try:
         result = figures(paths)
+        if common is not None:
+            result["cm_error_mv"] = common_error(common)
     except adcmeas.MeasureError as error:
         adcmeas.fail(str(error))
 
     print(f"gain_db = {result['gain_db']:.2f}")
     print(f"phase_margin_deg = {result['phase_margin_deg']:.2f}")
     print(f"cm_phase_margin_deg = {result['cm_phase_margin_deg']:.2f}")
+    if "cm_error_mv" in result:
+        print(f"cm_error_mv = {result['cm_error_mv']:.2f}")
 
 
 if __name__ == "__main__":
