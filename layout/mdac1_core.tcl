@@ -1,0 +1,457 @@
+# ============================================================================
+# mdac1_core.tcl
+# Layout of the first-stage MDAC core
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Drawing primitives (microns)
+# ----------------------------------------------------------------------------
+
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [snap [expr {min($x1, $x2)}]]
+    set xb [snap [expr {max($x1, $x2)}]]
+    set ya [snap [expr {min($y1, $y2)}]]
+    set yb [snap [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# metal levels by number, 6 being TopMetal1
+proc metal {level} {
+    return [lindex {none metal1 metal2 metal3 metal4 metal5 metal6} $level]
+}
+
+# wire centred on a line, width w
+proc hwire {level y x1 x2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect [metal $level] $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {level x y1 y2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect [metal $level] [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# One cut between level and level + 1. The pads carry the 0.05 end caps
+# along x and stay inside a 0.21 track along y.
+proc via {level x y} {
+    if {$level == 5} {
+        rect via5   [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        rect metal6 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
+        return
+    }
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    foreach m [list $level [expr {$level + 1}]] {
+        rect [metal $m] [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    }
+}
+
+# via stack from level a up to level b; the landings in between are
+# widened to the minimum metal area
+proc stack {a b x y} {
+    for {set m $a} {$m < $b} {incr m} {
+        via $m $x $y
+        if {$m > $a} {
+            rect [metal $m] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+}
+
+# port label on metal, in the cell being edited
+proc pin {name level x1 y1 x2 y2} {
+    rect [metal $level] $x1 $y1 $x2 $y2
+    set xa [snap [expr {min($x1, $x2)}]]
+    set xb [snap [expr {max($x1, $x2)}]]
+    set ya [snap [expr {min($y1, $y2)}]]
+    set yb [snap [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    label $name c [metal $level]
+    port make
+}
+
+# place a cell with its origin at x y
+proc place {cell name x y {orient 0}} {
+    set x [snap $x]
+    set y [snap $y]
+    box ${x}um ${y}um ${x}um ${y}um
+    set inst [getcell $cell $orient child 0 0 parent ${x}um ${y}um]
+    identify $name
+    return $name
+}
+
+proc new_cell {name} {
+    load $name -silent
+    box 0um 0um 0um 0um
+}
+
+# ----------------------------------------------------------------------------
+# Taps
+# ----------------------------------------------------------------------------
+
+# substrate tie, at least 0.36 wide
+proc ptap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
+# n-well tie; the well itself is drawn by the caller
+proc ntap {x1 y1 x2 y2} {
+    rect nsd $x1 $y1 $x2 $y2
+    rect nsc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
+# ----------------------------------------------------------------------------
+# Transistor with its finger straps
+# ----------------------------------------------------------------------------
+
+# The kit's generator draws the device with gate contacts on top only.
+# Each source and drain strip is taken down on Metal2 to two Metal3 bars
+# under the device (drains first, then sources) and the gates are joined
+# by a Metal3 bar above it. w is the finger width. The terminal bars are
+# kept in the global array mos_geometry(cell,...).
+proc mos {type w l nf} {
+    global mos_geometry
+    set tag [string map {. p} "${type}_w${w}_l${l}_nf${nf}"]
+    if {[info exists mos_geometry($tag,pitch)]} {
+        return $tag
+    }
+    if {$type eq "n"} {
+        set device sg13g2::sg13_lv_nmos
+    } else {
+        set device sg13g2::sg13_lv_pmos
+    }
+    set gates [expr {$nf > 1 ? 1 : 0}]
+    set core [magic::gencell_makecell $device w $w l $l nf $nf m 1 guard 0 \
+        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates $gates]
+
+    new_cell $tag
+    place $core core 0 0
+
+    set pitch [expr {$l + 0.38}]
+    set bottom [expr {-$w / 2.0 - 0.095}]
+    set top [expr {$w / 2.0 - 0.095}]
+    set drain_y [expr {$bottom - 0.75}]
+    set source_y [expr {$bottom - 1.25}]
+    set via_y [expr {$bottom - 0.2}]
+    set gate_y [expr {$top + 0.275}]
+
+    # source and drain strips
+    set drains {}
+    set sources {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {($i - $nf / 2.0) * $pitch}]
+        rect metal1 [expr {$x - 0.13}] [expr {$bottom - 0.35}] [expr {$x + 0.13}] [expr {$top - 0.07}]
+        rect via1 [expr {$x - 0.1}] [expr {$via_y - 0.1}] [expr {$x + 0.1}] [expr {$via_y + 0.1}]
+        if {$i % 2 == 0} {
+            set end $drain_y
+            lappend drains $x
+        } else {
+            set end $source_y
+            lappend sources $x
+        }
+        rect metal2 [expr {$x - 0.12}] [expr {$end - 0.15}] [expr {$x + 0.12}] [expr {$via_y + 0.15}]
+        rect via2 [expr {$x - 0.1}] [expr {$end - 0.1}] [expr {$x + 0.1}] [expr {$end + 0.1}]
+    }
+    hwire 3 $drain_y [expr {[lindex $drains 0] - 0.3}] [expr {[lindex $drains end] + 0.3}] 0.28
+    hwire 3 $source_y [expr {[lindex $sources 0] - 0.3}] [expr {[lindex $sources end] + 0.3}] 0.28
+
+    # gates, with pads large enough for the minimum-area rules
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set x [expr {($i + 0.5 - $nf / 2.0) * $pitch}]
+        lappend gates $x
+        rect via1 [expr {$x - 0.1}] [expr {$gate_y - 0.1}] [expr {$x + 0.1}] [expr {$gate_y + 0.1}]
+        rect via2 [expr {$x - 0.1}] [expr {$gate_y - 0.1}] [expr {$x + 0.1}] [expr {$gate_y + 0.1}]
+    }
+    set g1 [expr {[lindex $gates 0] - 0.3}]
+    set g2 [expr {[lindex $gates end] + 0.3}]
+    foreach m {1 2 3} {
+        rect [metal $m] $g1 [expr {$top + 0.125}] $g2 [expr {$top + 0.425}]
+    }
+
+    set mos_geometry($tag,pitch) $pitch
+    set mos_geometry($tag,drains) $drains
+    set mos_geometry($tag,sources) $sources
+    set mos_geometry($tag,gates) $gates
+    set mos_geometry($tag,drain_y) $drain_y
+    set mos_geometry($tag,source_y) $source_y
+    set mos_geometry($tag,gate_y) $gate_y
+    set mos_geometry($tag,top) $top
+    set mos_geometry($tag,bottom) $bottom
+    return $tag
+}
+
+# ----------------------------------------------------------------------------
+# Placement and channel wiring
+# ----------------------------------------------------------------------------
+
+# Place a transistor so that the bottom of its diffusion sits at row_y
+# (upright) or the top of it does (orient v, bars above). Returns the
+# terminal bars in absolute coordinates: {y x1 x2} for d, s and g, and
+# the strip positions.
+proc dev {name cell x row_y {orient 0}} {
+    global mos_geometry
+    set bottom $mos_geometry($cell,bottom)
+    if {$orient eq "v"} {
+        set origin [expr {$row_y + $bottom}]
+        set sign -1
+    } else {
+        set origin [expr {$row_y - $bottom}]
+        set sign 1
+    }
+    place $cell $name $x $origin $orient
+    set drains $mos_geometry($cell,drains)
+    set sources $mos_geometry($cell,sources)
+    set gates $mos_geometry($cell,gates)
+    set result [dict create]
+    dict set result d [list [expr {$origin + $sign * $mos_geometry($cell,drain_y)}] \
+        [expr {$x + [lindex $drains 0] - 0.3}] [expr {$x + [lindex $drains end] + 0.3}]]
+    dict set result s [list [expr {$origin + $sign * $mos_geometry($cell,source_y)}] \
+        [expr {$x + [lindex $sources 0] - 0.3}] [expr {$x + [lindex $sources end] + 0.3}]]
+    dict set result g [list [expr {$origin + $sign * $mos_geometry($cell,gate_y)}] \
+        [expr {$x + [lindex $gates 0] - 0.3}] [expr {$x + [lindex $gates end] + 0.3}]]
+    dict set result top [expr {$origin + $sign * ($mos_geometry($cell,top) + 0.425)}]
+    return $result
+}
+
+# Metal4 jumper with a via to Metal3 at each end
+proc jump {x y1 y2} {
+    vwire 4 $x $y1 $y2
+    via 3 $x $y1
+    via 3 $x $y2
+}
+
+# jumper from a terminal bar of a placed device to a track, at offset
+# dx from the bar's centre
+proc tap {terminal dx track_y} {
+    lassign $terminal y x1 x2
+    jump [expr {($x1 + $x2) / 2.0 + $dx}] $y $track_y
+}
+
+# tap tie: Metal1 up to Metal4, then down or up to a track
+proc tie {x y track_y} {
+    stack 1 4 $x $y
+    vwire 4 $x $y $track_y
+    via 3 $x $track_y
+}
+
+# Metal3 track
+proc track {y x1 x2} {
+    hwire 3 $y $x1 $x2
+}
+
+# Metal4 stub from a terminal bar to y, ending in a port or a later via
+proc stub {terminal dx y} {
+    lassign $terminal ty x1 x2
+    set x [expr {($x1 + $x2) / 2.0 + $dx}]
+    vwire 4 $x $ty $y
+    via 3 $x $ty
+    return $x
+}
+
+# ----------------------------------------------------------------------------
+# Levels of the sampling band
+# ----------------------------------------------------------------------------
+
+# The capacitor row is centred on y = 0. Above it, channel A carries the
+# plate and source lines, then come the NMOS switch row, channel B with
+# the gate lines, the PMOS row and channel D with the phases under the
+# bootstraps. Below it, channel E carries the summing and latch nodes,
+# then the bottom-plate switch row (flipped) and channel F with pse.
+
+set plate_via_top      6.2
+set plate_via_bottom  -6.2
+set nmos_row          13.7
+set pmos_row          21.65
+set bottom_row       -12.44
+
+set index 0
+foreach net {cs cfp cfn vrefn outp outn inp inn} {
+    set chan_a($net) [expr {7.6 + 0.6 * $index}]
+    incr index
+}
+set index 0
+foreach net {vss gp gn bh vdda vrefp} {
+    set chan_b($net) [expr {16.8 + 0.6 * $index}]
+    incr index
+}
+set index 0
+foreach net {ph ph_b ps ps_b vdda vcm inp inn vss gp gn bh bs br pr pr_b} {
+    set chan_d($net) [expr {24.8 + 0.6 * $index}]
+    incr index
+}
+set index 0
+foreach net {sump sumn vcmx vss latp latn} {
+    set chan_e($net) [expr {-7.6 - 0.6 * $index}]
+    incr index
+}
+set index 0
+foreach net {pse vss} {
+    set chan_f($net) [expr {-15.44 - 0.6 * $index}]
+    incr index
+}
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+
+proc mim {size} {
+    global mim_cells
+    if {[info exists mim_cells($size)]} {
+        return $mim_cells($size)
+    }
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
+    # The generator leaves out the TopVia1 of a plate under 1.64 um, so one
+    # cut is added here at the 0.36 um MIM enclosure.
+    if {$size < 1.64} {
+        load $cell
+        rect mimcc -0.57 -0.57 0.57 0.57
+    }
+    set mim_cells($size) $cell
+    return $cell
+}
+
+# ----------------------------------------------------------------------------
+# compnet: comparator sampling network
+# ----------------------------------------------------------------------------
+
+# Two halves, p then n, 12.8 um apart. Ca is the 4.03 um plate in the
+# middle of each half and the two Cb plates flank it. The bottom plates
+# go up to the switches, the top plates down to the bottom-plate switch.
+proc compnet_cell {} {
+    global nmos_row pmos_row bottom_row plate_via_top plate_via_bottom
+    global chan_a chan_b chan_d chan_e chan_f
+    set ca [mim 4.03]
+    set cb [mim 1.39]
+    set sample [mos n 0.5 0.13 1]
+    set reset [mos n 2 0.13 1]
+    set flip_n [mos n 0.5 0.13 1]
+    set flip_p [mos p 1 0.13 1]
+    set bottom [mos n 0.3 0.13 1]
+
+    new_cell compnet
+    set width 25.6
+    set stub_top [expr {$chan_d(vdda) + 0.2}]
+
+    foreach side {p n} x0 {0 12.8} {
+        set in [expr {$side eq "p" ? "inp" : "inn"}]
+
+        # capacitors: flip1, Ca, flip2
+        place $cb c_flip1$side [expr {$x0 + 1.6}] 0
+        place $ca c_a$side [expr {$x0 + 6.3}] 0
+        place $cb c_flip2$side [expr {$x0 + 11.0}] 0
+
+        # top plates joined on TopMetal1 and taken down to the latch side
+        rect metal6 [expr {$x0 + 0.78}] -0.82 [expr {$x0 + 11.82}] 0.82
+        rect metal6 [expr {$x0 + 5.3}] [expr {$plate_via_bottom + 0.5}] [expr {$x0 + 7.3}] 0
+        via 5 [expr {$x0 + 6.3}] $plate_via_bottom
+        via 4 [expr {$x0 + 6.3}] $plate_via_bottom
+        vwire 4 [expr {$x0 + 6.3}] $plate_via_bottom $chan_e(lat$side)
+        via 3 [expr {$x0 + 6.3}] $chan_e(lat$side)
+
+        # bottom plates up to channel A
+        foreach x {1.6 6.3 11.0} net [list flip1 plate flip2] {
+            set xa [expr {$x0 + $x}]
+            rect metal5 [expr {$xa - 0.3}] 0 [expr {$xa + 0.3}] [expr {$plate_via_top + 0.3}]
+            via 4 $xa $plate_via_top
+            set level [dict get {flip1 cfp plate cs flip2 cfn} $net]
+            vwire 4 $xa $plate_via_top $chan_a($level)
+            via 3 $xa $chan_a($level)
+        }
+
+        # input and reset switches, flip switches to vrefn
+        set m1 [dev x${side}_sample $sample [expr {$x0 + 2.6}] $nmos_row]
+        set m3 [dev x${side}_reset $reset [expr {$x0 + 5.2}] $nmos_row]
+        set m8 [dev x${side}_flip1d $flip_n [expr {$x0 + 8.0}] $nmos_row]
+        set m10 [dev x${side}_flip2d $flip_n [expr {$x0 + 10.8}] $nmos_row]
+        tap [dict get $m1 d] -0.1 $chan_a(cs)
+        tap [dict get $m1 s] 0.1 $chan_a($in)
+        tap [dict get $m3 d] -0.1 $chan_a(cs)
+        tap [dict get $m3 s] 0.1 $chan_a(vrefn)
+        tap [dict get $m8 d] -0.1 $chan_a(cfp)
+        tap [dict get $m8 s] 0.1 $chan_a(vrefn)
+        tap [dict get $m10 d] -0.1 $chan_a(cfn)
+        tap [dict get $m10 s] 0.1 $chan_a(vrefn)
+        tap [dict get $m1 g] 0 $chan_b(g$side)
+        stub [dict get $m3 g] 0 $chan_d(ph)
+        via 3 [expr {$x0 + 5.2}] $chan_d(ph)
+        set stubs(d1$side) [stub [dict get $m8 g] 0 $stub_top]
+        set stubs(d2$side) [stub [dict get $m10 g] 0 $stub_top]
+
+        # flip switches to vrefp
+        set m7 [dev x${side}_flip1u $flip_p [expr {$x0 + 3.8}] $pmos_row]
+        set m9 [dev x${side}_flip2u $flip_p [expr {$x0 + 9.4}] $pmos_row]
+        tap [dict get $m7 d] -0.05 $chan_a(cfp)
+        tap [dict get $m7 s] 0.1 $chan_b(vrefp)
+        tap [dict get $m9 d] -0.05 $chan_a(cfn)
+        tap [dict get $m9 s] 0.1 $chan_b(vrefp)
+        set stubs(u1$side) [stub [dict get $m7 g] 0 $stub_top]
+        set stubs(u2$side) [stub [dict get $m9 g] 0 $stub_top]
+        rect nwell [expr {$x0 + 2.8}] [expr {$pmos_row - 0.45}] [expr {$x0 + 10.4}] [expr {$pmos_row + 1.45}]
+        ntap [expr {$x0 + 6.4}] [expr {$pmos_row - 0.05}] [expr {$x0 + 6.8}] [expr {$pmos_row + 1.05}]
+        tie [expr {$x0 + 6.6}] [expr {$pmos_row + 0.5}] $chan_b(vdda)
+
+        # bottom-plate switch, flipped, gate down to pse
+        set m5 [dev x${side}_bottom $bottom [expr {$x0 + 5.0}] $bottom_row v]
+        tap [dict get $m5 d] -0.1 $chan_e(lat$side)
+        tap [dict get $m5 s] 0.1 $chan_e(vcmx)
+        tap [dict get $m5 g] 0 $chan_f(pse)
+
+        # substrate ties of the switch rows
+        set xt [expr {$x0 + ($side eq "p" ? -0.2 : 0.0)}]
+        ptap [expr {$xt - 0.2}] $nmos_row [expr {$xt + 0.2}] [expr {$nmos_row + 1.0}]
+        tie $xt [expr {$nmos_row + 0.5}] $chan_b(vss)
+    }
+
+    # vss spine down the left edge to the bottom-plate row tie
+    ptap -0.4 [expr {$bottom_row - 0.6}] 0.0 [expr {$bottom_row + 0.4}]
+    stack 1 4 -0.2 [expr {$bottom_row - 0.1}]
+    vwire 4 -0.2 [expr {$bottom_row - 0.1}] $chan_b(vss)
+    via 3 -0.2 $chan_e(vss)
+
+    # tracks across the cell
+    set x1 -0.5
+    set x2 [expr {$width - 0.3}]
+    foreach net {vrefn inp inn} {
+        track $chan_a($net) $x1 $x2
+    }
+    foreach side {p n} x0 {0 12.8} {
+        foreach level {cs cfp cfn} {
+            track $chan_a($level) [expr {$x0 + 0.9}] [expr {$x0 + 12.0}]
+        }
+    }
+    foreach net {vss gp gn vdda vrefp} {
+        track $chan_b($net) $x1 $x2
+    }
+    track $chan_d(ph) $x1 $x2
+    foreach net {vcmx vss latp latn} {
+        track $chan_e($net) $x1 $x2
+    }
+    track $chan_f(pse) $x1 $x2
+
+    # ports, for checking the cell on its own
+    pin inp 3 $x1 [expr {$chan_a(inp) - 0.15}] [expr {$x1 + 0.4}] [expr {$chan_a(inp) + 0.15}]
+    pin inn 3 $x1 [expr {$chan_a(inn) - 0.15}] [expr {$x1 + 0.4}] [expr {$chan_a(inn) + 0.15}]
+    pin vrefn 3 $x1 [expr {$chan_a(vrefn) - 0.15}] [expr {$x1 + 0.4}] [expr {$chan_a(vrefn) + 0.15}]
+    pin vss 3 $x1 [expr {$chan_b(vss) - 0.15}] [expr {$x1 + 0.4}] [expr {$chan_b(vss) + 0.15}]
+    pin gp 3 $x1 [expr {$chan_b(gp) - 0.15}] [expr {$x1 + 0.4}] [expr {$chan_b(gp) + 0.15}]
+    pin gn 3 $x1 [expr {$chan_b(gn) - 0.15}] [expr {$x1 + 0.4}] [expr {$chan_b(gn) + 0.15}]
+    pin vdda 3 $x1 [expr {$chan_b(vdda) - 0.15}] [expr {$x1 + 0.4}] [expr {$chan_b(vdda) + 0.15}]
+    pin vrefp 3 $x1 [expr {$chan_b(vrefp) - 0.15}] [expr {$x1 + 0.4}] [expr {$chan_b(vrefp) + 0.15}]
+    pin ph 3 $x1 [expr {$chan_d(ph) - 0.15}] [expr {$x1 + 0.4}] [expr {$chan_d(ph) + 0.15}]
+    pin vcmx 3 $x1 [expr {$chan_e(vcmx) - 0.15}] [expr {$x1 + 0.4}] [expr {$chan_e(vcmx) + 0.15}]
+    pin latp 3 $x1 [expr {$chan_e(latp) - 0.15}] [expr {$x1 + 0.4}] [expr {$chan_e(latp) + 0.15}]
+    pin latn 3 $x1 [expr {$chan_e(latn) - 0.15}] [expr {$x1 + 0.4}] [expr {$chan_e(latn) + 0.15}]
+    pin pse 3 $x1 [expr {$chan_f(pse) - 0.15}] [expr {$x1 + 0.4}] [expr {$chan_f(pse) + 0.15}]
+    foreach name {d1p d2p u1p u2p d1n d2n u1n u2n} {
+        set x $stubs($name)
+        pin $name 4 [expr {$x - 0.15}] [expr {$stub_top - 0.4}] [expr {$x + 0.15}] $stub_top
+    }
+    return [array get stubs]
+}
