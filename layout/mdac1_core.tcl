@@ -455,3 +455,157 @@ proc compnet_cell {} {
     }
     return [array get stubs]
 }
+
+# ----------------------------------------------------------------------------
+# bootstrap: clock-bootstrapped gate drive
+# ----------------------------------------------------------------------------
+
+# NMOS row over channel 0, PMOS row over channel 1, gate lines of the
+# PMOS row in channel 2 and the 22 um capacitor on top. Connections
+# between channels run in four columns at each side. Every port leaves
+# the bottom edge on Metal4.
+proc bootstrap_cell {} {
+    global bootstrap_ports
+    set cap [mim 22]
+    set n05 [mos n 0.5 0.13 1]
+    set n1 [mos n 1 0.13 1]
+    set n2 [mos n 2 0.13 1]
+    set n03 [mos n 0.3 0.13 1]
+    set n03long [mos n 0.3 2 1]
+    set n25 [mos n 2.5 0.13 2]
+    set n3 [mos n 3 0.13 2]
+    set p1 [mos p 1 0.13 1]
+    set p2 [mos p 2 0.13 1]
+    set p05 [mos p 0.5 0.13 1]
+    set p03 [mos p 0.3 0.5 1]
+
+    new_cell bootstrap
+    set row_n 6.7
+    set row_p 16.25
+    set index 0
+    foreach net {bot x in gate mid slow release vss} {
+        set c0($net) [expr {$row_n - 1.9 - 0.6 * $index}]
+        incr index
+    }
+    set index 0
+    foreach net {ph gate release vdda ph_b top x} {
+        set c1($net) [expr {$row_n + 4.1 + 0.6 * $index}]
+        incr index
+    }
+    set index 0
+    foreach net {gate x ph} {
+        set c2($net) [expr {$row_p + 3.1 + 0.6 * $index}]
+        incr index
+    }
+    set plate_bottom 22.15
+
+    # NMOS row
+    set m9 [dev xm9 $n3 3.5 $row_n]
+    set m8 [dev xm8 $n25 5.9 $row_n]
+    set m6 [dev xm6 $n2 8.1 $row_n]
+    set m5 [dev xm5 $n05 10.0 $row_n]
+    set m4 [dev xm4 $n05 11.9 $row_n]
+    set m7 [dev xm7 $n1 13.8 $row_n]
+    set m10 [dev xm10 $n03 15.7 $row_n]
+    set m12 [dev xm12 $n03long 18.2 $row_n]
+    tap [dict get $m9 d] -0.6 $c0(mid)
+    tap [dict get $m9 s] 0.1 $c0(vss)
+    tap [dict get $m8 d] -0.6 $c0(gate)
+    tap [dict get $m8 s] 0.1 $c0(mid)
+    tap [dict get $m6 d] -0.1 $c0(in)
+    tap [dict get $m6 s] 0.1 $c0(bot)
+    tap [dict get $m5 d] -0.1 $c0(x)
+    tap [dict get $m5 s] 0.1 $c0(bot)
+    tap [dict get $m4 d] -0.1 $c0(x)
+    tap [dict get $m4 s] 0.1 $c0(bot)
+    tap [dict get $m7 d] -0.1 $c0(bot)
+    tap [dict get $m7 s] 0.1 $c0(vss)
+    tap [dict get $m10 d] -0.1 $c0(release)
+    tap [dict get $m10 s] 0.1 $c0(slow)
+    tap [dict get $m12 d] 0.0 $c0(slow)
+    tap [dict get $m12 s] 0.0 $c0(vss)
+    tap [dict get $m9 g] 0 $c1(ph_b)
+    tap [dict get $m8 g] 0 $c1(vdda)
+    tap [dict get $m6 g] 0 $c1(gate)
+    tap [dict get $m5 g] 0 $c1(gate)
+    tap [dict get $m4 g] 0 $c1(ph)
+    tap [dict get $m7 g] 0 $c1(release)
+    tap [dict get $m10 g] 0 $c1(ph)
+    tap [dict get $m12 g] 0 $c1(vdda)
+    ptap 8.85 $row_n 9.25 [expr {$row_n + 1.0}]
+    tie 9.05 [expr {$row_n + 0.5}] $c0(vss)
+
+    # PMOS row: M1 and M2 in the well of the boosted plate, M3 and M11 in vdda
+    set m2 [dev xm2 $p2 4.6 $row_p]
+    set m1 [dev xm1 $p1 7.0 $row_p]
+    set m3 [dev xm3 $p05 12.0 $row_p]
+    set m11 [dev xm11 $p03 14.4 $row_p]
+    tap [dict get $m2 d] -0.1 $c1(gate)
+    tap [dict get $m2 s] 0.1 $c1(top)
+    tap [dict get $m1 d] -0.1 $c1(top)
+    tap [dict get $m1 s] 0.1 $c1(vdda)
+    tap [dict get $m3 d] -0.1 $c1(x)
+    tap [dict get $m3 s] 0.1 $c1(vdda)
+    tap [dict get $m11 d] -0.1 $c1(release)
+    tap [dict get $m11 s] 0.1 $c1(vdda)
+    tap [dict get $m2 g] 0 $c2(x)
+    tap [dict get $m1 g] 0 $c2(gate)
+    tap [dict get $m3 g] 0 $c2(ph)
+    tap [dict get $m11 g] 0 $c2(ph)
+    rect nwell 3.6 [expr {$row_p - 0.45}] 8.0 [expr {$row_p + 2.45}]
+    ntap 5.6 [expr {$row_p - 0.05}] 6.0 [expr {$row_p + 1.05}]
+    tie 5.8 [expr {$row_p + 0.5}] $c1(top)
+    rect nwell 11.0 [expr {$row_p - 0.45}] 15.8 [expr {$row_p + 0.95}]
+    ntap 12.9 [expr {$row_p - 0.05}] 13.3 [expr {$row_p + 0.55}]
+    tie 13.1 [expr {$row_p + 0.25}] $c1(vdda)
+
+    # capacitor; the top plate comes down on TopMetal1 past the bottom
+    # plate to a TopVia1 at 0.7 um from it, and the bottom plate reaches
+    # its Via4 on a tab, because no via may touch the plate near the MIM
+    place $cap xc1 11.6 [expr {$plate_bottom + 11.6}]
+    set landing [expr {$plate_bottom - 1.01}]
+    rect metal6 20.75 $landing 22.45 [expr {$plate_bottom + 1.0}]
+    via 5 21.6 $landing
+    via 4 21.6 $landing
+    rect metal5 22.3 [expr {$plate_bottom - 1.15}] 22.7 [expr {$plate_bottom + 0.05}]
+    via 4 22.5 [expr {$plate_bottom - 0.85}]
+
+    # columns
+    vwire 4 0.5 0 $c1(ph_b)
+    via 3 0.5 $c1(ph_b)
+    vwire 4 1.1 0 $c1(vdda)
+    via 3 1.1 $c1(vdda)
+    vwire 4 1.7 0 $c2(ph)
+    via 3 1.7 $c1(ph)
+    via 3 1.7 $c2(ph)
+    vwire 4 2.3 0 $c2(gate)
+    foreach y [list $c0(gate) $c1(gate) $c2(gate)] {
+        via 3 2.3 $y
+    }
+    vwire 4 20.0 $c0(x) $c2(x)
+    foreach y [list $c0(x) $c1(x) $c2(x)] {
+        via 3 20.0 $y
+    }
+    jump 20.8 $c0(release) $c1(release)
+    vwire 4 21.6 $c1(top) $landing
+    via 3 21.6 $c1(top)
+    vwire 4 22.5 $c0(bot) [expr {$plate_bottom - 0.85}]
+    via 3 22.5 $c0(bot)
+
+    # ports below channel 0: in and vss continue the M6 and M7 jumpers
+    set x_in [expr {8.1 - 0.255 - 0.1}]
+    set x_vss [expr {13.8 + 0.255 + 0.1}]
+    vwire 4 $x_in 0 $c0(in)
+    vwire 4 $x_vss 0 $c0(vss)
+
+    foreach group [list [array get c0] [array get c1] [array get c2]] {
+        foreach {net y} $group {
+            track $y 0.3 22.7
+        }
+    }
+
+    foreach name {ph_b vdda ph gate in vss} x [list 0.5 1.1 1.7 2.3 $x_in $x_vss] {
+        pin $name 4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.4
+        set bootstrap_ports($name) $x
+    }
+}
