@@ -609,3 +609,348 @@ proc bootstrap_cell {} {
         set bootstrap_ports($name) $x
     }
 }
+
+# ----------------------------------------------------------------------------
+# Flip-around array with its switches (drawn in the top cell)
+# ----------------------------------------------------------------------------
+
+# One row of ten 100 fF units with a dummy at each end. The p and n
+# halves of Cf and Cs each have their centroid in the middle of the row:
+#   D  Fp Fn Sap San Sbn Sbp Fn Fp D
+# Each unit has its switches straight above it and its bottom plate
+# drops into channel E below.
+set unit_pitch 10.3
+set columns {
+    {dummy -  -    -}
+    {f     p  cfp  -}
+    {f     n  cfn  -}
+    {s     p  csap pa}
+    {s     n  csan na}
+    {s     n  csbn nb}
+    {s     p  csbp pb}
+    {f     n  cfn  -}
+    {f     p  cfp  -}
+    {dummy -  -    -}
+}
+
+proc column_x {k} {
+    global unit_pitch
+    return [expr {5.15 + $unit_pitch * $k}]
+}
+
+proc mdac_array {} {
+    global columns plate_via_top plate_via_bottom nmos_row pmos_row bottom_row
+    global chan_a chan_b chan_e chan_f
+    set unit [mim 8.11]
+    set switch_n [mos n 2 0.13 1]
+    set switch_p [mos p 2 0.13 2]
+    set bottom_n [mos n 2 0.13 2]
+    load mdac1_core
+
+    for {set k 0} {$k < 10} {incr k} {
+        lassign [lindex $columns $k] role side plate dac
+        set x [column_x $k]
+        set in [expr {$side eq "p" ? "inp" : "inn"}]
+        set gate [expr {$side eq "p" ? "gp" : "gn"}]
+        set out [expr {$side eq "p" ? "outp" : "outn"}]
+        set sum [expr {$side eq "p" ? "sump" : "sumn"}]
+
+        # unit, top plate up through TopVia1, bottom plate down
+        place $unit c_unit$k $x 0
+        rect metal6 [expr {$x - 1.0}] 3.0 [expr {$x + 1.0}] $plate_via_top
+        via 5 $x $plate_via_top
+        via 4 $x $plate_via_top
+        rect metal5 [expr {$x - 0.3}] [expr {$plate_via_bottom - 0.3}] [expr {$x + 0.3}] -4.0
+        via 4 $x $plate_via_bottom
+
+        # substrate tie in the switch row
+        ptap [expr {$x - 0.2}] $nmos_row [expr {$x + 0.2}] [expr {$nmos_row + 1.0}]
+        tie $x [expr {$nmos_row + 0.5}] $chan_b(vss)
+
+        switch $role {
+            dummy {
+                # dummy plates both go to vss
+                vwire 4 $x $plate_via_top [expr {$nmos_row + 0.5}]
+                vwire 4 $x $plate_via_bottom $chan_e(vss)
+                via 3 $x $chan_e(vss)
+            }
+            f {
+                vwire 4 $x $plate_via_top $chan_a($plate)
+                via 3 $x $chan_a($plate)
+                vwire 4 $x $plate_via_bottom $chan_e($sum)
+                via 3 $x $chan_e($sum)
+                set sample [dev xs$k $switch_n [expr {$x - 2.0}] $nmos_row]
+                set feedback [dev xfb$k $switch_n [expr {$x + 2.0}] $nmos_row]
+                tap [dict get $sample d] -0.1 $chan_a($in)
+                tap [dict get $sample s] 0.1 $chan_a($plate)
+                tap [dict get $sample g] 0 $chan_b($gate)
+                tap [dict get $feedback d] -0.1 $chan_a($plate)
+                tap [dict get $feedback s] 0.1 $chan_a($out)
+                tap [dict get $feedback g] 0 $chan_b(bh)
+            }
+            s {
+                vwire 4 $x $plate_via_top $chan_a(cs)
+                via 3 $x $chan_a(cs)
+                track $chan_a(cs) [expr {$x - 2.5}] [expr {$x + 2.5}]
+                vwire 4 $x $plate_via_bottom $chan_e($sum)
+                via 3 $x $chan_e($sum)
+                set sample [dev xs$k $switch_n [expr {$x - 2.0}] $nmos_row]
+                set down [dev xdd$k $switch_n [expr {$x + 2.0}] $nmos_row]
+                set up [dev xdu$k $switch_p $x $pmos_row]
+                tap [dict get $sample d] -0.1 $chan_a($in)
+                tap [dict get $sample s] 0.1 $chan_a(cs)
+                tap [dict get $sample g] 0 $chan_b($gate)
+                tap [dict get $down d] -0.1 $chan_a(cs)
+                tap [dict get $down s] 0.1 $chan_a(vrefn)
+                tap [dict get $up d] -0.6 $chan_a(cs)
+                tap [dict get $up s] 0.1 $chan_b(vrefp)
+
+                # DAC controls are ports on their gate stubs
+                set xd [stub [dict get $down g] 0 [expr {$nmos_row + 2.8}]]
+                pin ${dac}_d 4 [expr {$xd - 0.15}] [expr {$nmos_row + 2.3}] [expr {$xd + 0.15}] [expr {$nmos_row + 2.8}]
+                set xu [stub [dict get $up g] 0 [expr {$pmos_row + 2.75}]]
+                pin ${dac}_u 4 [expr {$xu - 0.15}] [expr {$pmos_row + 2.35}] [expr {$xu + 0.15}] [expr {$pmos_row + 2.75}]
+
+                ntap [expr {$x + 1.4}] [expr {$pmos_row - 0.05}] [expr {$x + 1.8}] [expr {$pmos_row + 1.05}]
+                tie [expr {$x + 1.6}] [expr {$pmos_row + 0.5}] $chan_b(vdda)
+            }
+        }
+    }
+    rect nwell [expr {[column_x 3] - 1.3}] [expr {$pmos_row - 0.45}] \
+        [expr {[column_x 6] + 2.1}] [expr {$pmos_row + 2.45}]
+
+    # plate lines across the switch row
+    set x1 [expr {[column_x 1] - 3.0}]
+    set x2 [expr {[column_x 8] + 3.0}]
+    foreach net {cfp cfn outp outn} {
+        track $chan_a($net) $x1 $x2
+    }
+    track $chan_e(sump) [expr {[column_x 0] - 1.0}] [expr {[column_x 9] + 1.0}]
+    track $chan_e(sumn) [expr {[column_x 0] - 1.0}] [expr {[column_x 9] + 1.0}]
+
+    # bottom-plate switches on pse, either side of the middle
+    set middle [expr {([column_x 4] + [column_x 5]) / 2.0}]
+    foreach side {p n} x [list [expr {$middle - 3.0}] [expr {$middle + 3.0}]] {
+        set sw [dev xbp$side $bottom_n $x $bottom_row v]
+        tap [dict get $sw d] -0.6 $chan_e(sum$side)
+        tap [dict get $sw s] 0.1 $chan_e(vcmx)
+        tap [dict get $sw g] 0 $chan_f(pse)
+        set xt [expr {$x + ($side eq "p" ? -1.6 : 1.6)}]
+        ptap [expr {$xt - 0.2}] [expr {$bottom_row - 1.0}] [expr {$xt + 0.2}] $bottom_row
+        tie $xt [expr {$bottom_row - 0.5}] $chan_f(vss)
+    }
+}
+
+# ----------------------------------------------------------------------------
+# cmfb1: switched-capacitor common-mode feedback
+# ----------------------------------------------------------------------------
+
+# Capacitors in one row (Cs1 Ca1 Ca2 Cs2, the Ca bottom plates bridged),
+# eight switches under them with their gate lines between, and the
+# plate and source lines below. Each plate comes down between two
+# switches.
+proc cmfb1_cell {} {
+    global cmfb1_ports
+    set ca [mim 6.3]
+    set cs [mim 4.4]
+    set sw [mos n 0.3 0.13 1]
+
+    new_cell cmfb1
+    set row 8.0
+    set index 0
+    foreach net {tp tn bp bn vcm vbref outp outn cmfb vss vdda} {
+        set line($net) [expr {$row - 1.9 - 0.6 * $index}]
+        incr index
+    }
+    set line(phh) [expr {$row + 1.4}]
+    set line(phs) [expr {$row + 2.0}]
+    set plate_bottom [expr {$row + 4.35}]
+    set landing [expr {$plate_bottom - 1.0}]
+    set cap_y [expr {$plate_bottom + 3.75}]
+
+    # switches: drain, gate, source
+    set switches {
+        {tp phs outp} {tp phh vcm} {bp phh vbref} {bp phs cmfb}
+        {bn phs cmfb} {bn phh vbref} {tn phh vcm} {tn phs outn}
+    }
+    set x 2.0
+    foreach terminals $switches {
+        lassign $terminals d g s
+        set m [dev xms[expr {int($x)}] $sw $x $row]
+        tap [dict get $m d] -0.1 $line($d)
+        tap [dict get $m s] 0.1 $line($s)
+        tap [dict get $m g] 0 $line($g)
+        set x [expr {$x + 3.4}]
+    }
+    foreach xt {0.4 27.4} {
+        ptap [expr {$xt - 0.2}] $row [expr {$xt + 0.2}] [expr {$row + 1.0}]
+        tie $xt [expr {$row + 0.5}] $line(vss)
+    }
+
+    # capacitors
+    place $cs xcs1 2.8 [expr {$cap_y - 0.95}]
+    place $ca xca1 10.15 $cap_y
+    place $ca xca2 18.15 $cap_y
+    place $cs xcs2 25.5 [expr {$cap_y - 0.95}]
+    rect metal5 13.9 $plate_bottom 14.4 [expr {$plate_bottom + 7.5}]
+
+    # top plates down through TopVia1
+    foreach x {3.7 10.5 17.3 24.35} net {tp outp outn tn} {
+        rect metal6 [expr {$x - 0.85}] $landing [expr {$x + 0.85}] [expr {$plate_bottom + 1.2}]
+        via 5 $x $landing
+        via 4 $x $landing
+        vwire 4 $x $line($net) $landing
+        via 3 $x $line($net)
+    }
+
+    # bottom plates on Metal5 tabs, away from the MIM edge
+    rect metal5 5.1 [expr {$plate_bottom - 1.5}] 5.6 $plate_bottom
+    rect metal5 5.1 [expr {$plate_bottom - 1.5}] 7.4 [expr {$plate_bottom - 0.9}]
+    rect metal5 13.6 [expr {$plate_bottom - 1.3}] 14.2 $plate_bottom
+    rect metal5 22.7 [expr {$plate_bottom - 1.5}] 23.2 $plate_bottom
+    rect metal5 20.4 [expr {$plate_bottom - 1.5}] 23.2 [expr {$plate_bottom - 0.9}]
+    foreach x {7.1 13.9 20.7} net {bp cmfb bn} {
+        set y [expr {$plate_bottom - 1.2}]
+        via 4 $x $y
+        vwire 4 $x $line($net) $y
+        via 3 $x $line($net)
+    }
+
+    foreach net [array names line] {
+        track $line($net) 0.0 28.0
+    }
+    foreach net {outp outn vcm vbref cmfb vss vdda phh phs} {
+        pin $net 3 0.0 [expr {$line($net) - 0.15}] 0.4 [expr {$line($net) + 0.15}]
+        set cmfb1_ports($net) $line($net)
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Top cell
+# ----------------------------------------------------------------------------
+
+# Comparator networks: hi on the left, lo on the right, 25.8 um apart so
+# that the shared lines of neighbours touch. Stub connections per port:
+set compnet_x {hi1 -57.1 hi2 -31.3 lo1 108.3 lo2 134.1}
+set compnet_stubs {
+    hi {u1p ph_b d1p ps u1n ps_b d1n ph u2p vdda d2p vdda u2n vdda d2n vdda}
+    lo {u1p ps_b d1p ph u1n ph_b d1n ps u2p vdda d2p vdda u2n vdda d2n vdda}
+}
+
+# Bootstraps over the array, with the lines that their ports take
+set bootstrap_x 24.0
+set bootstraps {
+    xbootp {in inp  gate gp ph ps ph_b ps_b}
+    xboots {in vcm  gate bs ph ps ph_b ps_b}
+    xbooth {in vcm  gate bh ph ph ph_b ph_b}
+    xbootr {in vcm  gate br ph pr ph_b pr_b}
+    xbootn {in inn  gate gn ph ps ph_b ps_b}
+}
+
+# Vertical links beside the array: x, net and the lines they join
+set spines {
+    -1.0  gp   {d gp b gp}
+    -1.6  inp  {d inp a inp}
+    -2.2  vss  {d vss b vss e vss f vss}
+    -2.8  vdda {d vdda b vdda}
+    -3.4  vcm  {d vcm}
+    -4.0  bs   {d bs}
+    103.5 gn   {d gn b gn}
+    104.1 inn  {d inn a inn}
+    104.7 bh   {d bh b bh}
+    105.3 br   {d br}
+    105.9 outp {a outp}
+    106.5 outn {a outn}
+    107.1 vss  {d vss b vss e vss f vss}
+}
+
+proc channel_y {channel net} {
+    global chan_a chan_b chan_d chan_e chan_f
+    return [set chan_${channel}($net)]
+}
+
+proc mdac1_core_cell {} {
+    global compnet_x compnet_stubs bootstraps bootstrap_x bootstrap_ports spines
+    global chan_a chan_b chan_d chan_e chan_f
+
+    # leaves
+    array set stubs [compnet_cell]
+    bootstrap_cell
+    new_cell mdac1_core
+
+    # sampling band
+    mdac_array
+    foreach {name x} $compnet_x {
+        place compnet xcn$name $x 0
+        set kind [string range $name 0 1]
+        foreach {port net} [dict get $compnet_stubs $kind] {
+            via 3 [expr {$x + $stubs($port)}] $chan_d($net)
+        }
+    }
+    set left -57.6
+    set right [expr {[lindex $compnet_x end] + 25.3}]
+
+    # bootstraps, ports taken down to their lines in channel D
+    set bottom [expr {$chan_d(pr_b) + 0.6}]
+    set x0 -13.0
+    foreach {name nets} $bootstraps {
+        place bootstrap $name $x0 $bottom
+        foreach port {in gate ph ph_b vdda vss} {
+            set x [expr {$x0 + $bootstrap_ports($port)}]
+            switch $port {
+                vdda    {set net vdda}
+                vss     {set net vss}
+                default {set net [dict get $nets $port]}
+            }
+            if {$net eq "pr" || $net eq "pr_b"} {
+                pin $net 4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.4}]
+                continue
+            }
+            vwire 4 $x $chan_d($net) $bottom
+            via 3 $x $chan_d($net)
+        }
+        set x0 [expr {$x0 + $bootstrap_x}]
+    }
+
+    # vertical links
+    foreach {x net joins} $spines {
+        set ys {}
+        foreach {channel line} $joins {
+            set y [channel_y $channel $line]
+            via 3 $x $y
+            lappend ys $y
+        }
+        set ys [lsort -real $ys]
+        if {[llength $ys] > 1} {
+            vwire 4 $x [lindex $ys 0] [lindex $ys end]
+        }
+    }
+
+    # lines across the band
+    foreach net {vrefn inp inn} {
+        track $chan_a($net) $left $right
+    }
+    track $chan_a(outp) 90.0 106.7
+    track $chan_a(outn) 90.0 106.7
+    foreach net {vss gp gn vdda vrefp} {
+        track $chan_b($net) $left $right
+    }
+    track $chan_b(bh) [expr {[column_x 1] - 3.0}] 105.0
+    foreach net {ph ph_b ps ps_b vdda vss} {
+        track $chan_d($net) $left $right
+    }
+    track $chan_d(vcm) -3.7 67.0
+    track $chan_d(inp) -5.5 -1.3
+    track $chan_d(inn) 90.5 104.4
+    track $chan_d(gp) -10.9 -0.7
+    track $chan_d(gn) 85.1 103.8
+    track $chan_d(bs) -4.3 13.6
+    track $chan_d(bh) 37.0 105.0
+    track $chan_d(br) 61.0 105.6
+    foreach net {vcmx vss} {
+        track $chan_e($net) $left $right
+    }
+    foreach net {pse vss} {
+        track $chan_f($net) $left $right
+    }
+}
