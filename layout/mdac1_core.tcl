@@ -187,6 +187,88 @@ proc mos {type w l nf} {
     return $tag
 }
 
+# Interdigitated pair in one diffusion. pattern names the gate of each
+# finger (A or B); every drain strip must lie between fingers of the
+# same name. The drains of A and B get their own bars, then the shared
+# source; the gates get one bar each, B above A.
+proc mos_pattern {type w l pattern} {
+    global mos_geometry
+    set tag [string map {. p} "${type}_w${w}_l${l}_$pattern"]
+    if {[info exists mos_geometry($tag,pitch)]} {
+        return $tag
+    }
+    set nf [string length $pattern]
+    set device [expr {$type eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+    set core [magic::gencell_makecell $device w $w l $l nf $nf m 1 guard 0 \
+        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 0]
+
+    new_cell $tag
+    place $core core 0 0
+    set pitch [expr {$l + 0.38}]
+    set bottom [expr {-$w / 2.0 - 0.095}]
+    set top [expr {$w / 2.0 - 0.095}]
+    set via_y [expr {$bottom - 0.2}]
+    set y(A) [expr {$bottom - 0.75}]
+    set y(B) [expr {$bottom - 1.25}]
+    set y(S) [expr {$bottom - 1.75}]
+    set strips(A) {}
+    set strips(B) {}
+    set strips(S) {}
+
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {($i - $nf / 2.0) * $pitch}]
+        if {$i % 2 == 1} {
+            set name S
+        } else {
+            set left [string index $pattern [expr {$i - 1}]]
+            set right [string index $pattern $i]
+            if {$left ne "" && $right ne "" && $left ne $right} {
+                error "mos_pattern: drain strip $i lies between $left and $right"
+            }
+            set name [expr {$left ne "" ? $left : $right}]
+        }
+        lappend strips($name) $x
+        rect metal1 [expr {$x - 0.13}] [expr {$bottom - 0.35}] [expr {$x + 0.13}] [expr {$top - 0.07}]
+        rect via1 [expr {$x - 0.1}] [expr {$via_y - 0.1}] [expr {$x + 0.1}] [expr {$via_y + 0.1}]
+        rect metal2 [expr {$x - 0.12}] [expr {$y($name) - 0.15}] [expr {$x + 0.12}] [expr {$via_y + 0.15}]
+        rect via2 [expr {$x - 0.1}] [expr {$y($name) - 0.1}] [expr {$x + 0.1}] [expr {$y($name) + 0.1}]
+    }
+    foreach name {A B S} {
+        hwire 3 $y($name) [expr {[lindex $strips($name) 0] - 0.3}] [expr {[lindex $strips($name) end] + 0.3}] 0.28
+    }
+
+    # gate pads, Metal2 risers to the bar of each name
+    set gy(A) [expr {$top + 0.275}]
+    set gy(B) [expr {$top + 0.875}]
+    set gates(A) {}
+    set gates(B) {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set x [expr {($i + 0.5 - $nf / 2.0) * $pitch}]
+        set name [string index $pattern $i]
+        lappend gates($name) $x
+        rect metal1 [expr {$x - 0.2}] [expr {$top + 0.125}] [expr {$x + 0.2}] [expr {$top + 0.425}]
+        rect via1 [expr {$x - 0.1}] [expr {$gy(A) - 0.1}] [expr {$x + 0.1}] [expr {$gy(A) + 0.1}]
+        rect metal2 [expr {$x - 0.2}] [expr {$top + 0.095}] [expr {$x + 0.2}] [expr {$gy($name) + 0.18}]
+        rect via2 [expr {$x - 0.1}] [expr {$gy($name) - 0.1}] [expr {$x + 0.1}] [expr {$gy($name) + 0.1}]
+    }
+    foreach name {A B} {
+        hwire 3 $gy($name) [expr {[lindex $gates($name) 0] - 0.3}] [expr {[lindex $gates($name) end] + 0.3}] 0.3
+    }
+
+    set mos_geometry($tag,pitch) $pitch
+    set mos_geometry($tag,bottom) $bottom
+    set mos_geometry($tag,top) $top
+    foreach name {A B S} {
+        set mos_geometry($tag,strips$name) $strips($name)
+        set mos_geometry($tag,y$name) $y($name)
+    }
+    foreach name {A B} {
+        set mos_geometry($tag,gates$name) $gates($name)
+        set mos_geometry($tag,gy$name) $gy($name)
+    }
+    return $tag
+}
+
 # ----------------------------------------------------------------------------
 # Placement and channel wiring
 # ----------------------------------------------------------------------------
@@ -823,6 +905,218 @@ proc cmfb1_cell {} {
         pin $net 3 0.0 [expr {$line($net) - 0.15}] 0.4 [expr {$line($net) + 0.15}]
         set cmfb1_ports($net) $line($net)
     }
+}
+
+# ----------------------------------------------------------------------------
+# ota1: two-stage Miller amplifier
+# ----------------------------------------------------------------------------
+
+# Mirror-symmetric about x = 0. The PMOS row is upright with its gate
+# lines above; the NMOS row is flipped, so the drains and sources of both
+# rows meet in the middle channel: PMOS-only lines at its top, shared
+# lines in the middle and NMOS-only lines at its bottom, so that no
+# jumper from one row crosses one from the other. The input pair is one
+# diffusion of ABBA fingers between two dummies.
+set ota_lines {
+    vss 8.4 local 9.0 vcmtail 9.6 xpn 10.2 outpn 10.8 dpdn 11.4 tail 12.0 vdda 12.6
+    vbn 0.6 vbncas 1.2 xbot 1.8 vbp 20.1 vsst 20.7
+}
+
+# name type w l nf x {d line, x} {s line, x} {g line, x}; the gate goes
+# to a line above (PMOS) or below (NMOS), or to - when wired apart. Each
+# output load is split in two halves with a well tie between them,
+# because one 30 um device leaves its middle beyond the 20 um latch-up
+# distance.
+set ota_pmos {
+    mol1a p 4  1    11 -54.9 {outpn -58.0} {vdda -51.0}  {vbp -54.9}
+    mol1b p 4  1    11 -38.0 {outpn -41.0} {vdda -35.0}  {vbp -38.0}
+    md   p 1   0.5  2  -28.4 {vcmtail -27.6} {vdda -28.5} {- -}
+    mt2  p 1   0.5  6  -24.0 {tail -21.7} {vdda -25.0}   {- -}
+    mq1  p 3   0.3  4  -15.4 {xpn -14.4} {dpdn -15.9}    {vsst -15.4}
+    mq2  p 3   0.3  4   15.4 {xpn 16.4}  {dpdn 14.9}     {vsst 15.4}
+    mt1  p 4   1    4   23.3 {tail 21.0} {vdda 24.3}     {vbp 23.3}
+    mol2a p 4  1    11  38.0 {outpn 41.0} {vdda 35.0}    {vbp 38.0}
+    mol2b p 4  1    11  54.9 {outpn 58.0} {vdda 51.0}    {vbp 54.9}
+}
+set ota_nmos {
+    ml1  n 2    4    5  -33.0 {local -35.0} {vss -30.5}  {vbn -33.0}
+    mk1  n 2    0.5  5  -18.5 {xpn -20.0} {local -17.0}  {vbncas -18.5}
+    mo1  n 3    0.3  10 -11.0 {local -8.5} {vss -13.0}   {xbot -11.0}
+    moc1 n 3.67 0.5  6  -3.8  {outpn -1.8} {local -5.3}  {vbncas -3.8}
+    mr   n 1    0.13 1   0.0  {xpn -0.355} {xpn 0.355}   {- -}
+    moc2 n 3.67 0.5  6   3.8  {outpn 1.8} {local 5.3}    {vbncas 3.8}
+    mo2  n 3    0.3  10  11.0 {local 8.5} {vss 13.0}     {xbot 11.0}
+    mk2  n 2    0.5  5   18.5 {xpn 19.8} {local 17.2}    {vbncas 18.5}
+    ml2  n 2    4    5   33.0 {local 35.0} {vss 30.5}    {vbn 33.0}
+    mcc  n 2    0.5  2   47.0 {vcmtail 46.2} {local 47.1} {vbncas 47.0}
+    mc   n 2    4    2   53.5 {local 50.5} {vss 53.6}    {- -}
+}
+
+proc ota1_cell {} {
+    global ota_lines ota_pmos ota_nmos mos_geometry
+    array set line $ota_lines
+    set row_p 14.95
+    set row_n 6.35
+    set cells {}
+    foreach {name type w l nf x d s g} [concat $ota_pmos $ota_nmos] {
+        dict set cells $name [mos $type $w $l $nf]
+    }
+    set pair [mos_pattern p 2.5 0.4 ABBAABBAABBAABBAABBA]
+    set dummy [mos p 2.5 0.4 1]
+    set miller [mim 11]
+    set zero [magic::gencell_makecell sg13g2::rppd w 0.5 l 7 bar 0]
+
+    new_cell ota1
+
+    # transistor rows; jumpers run from each bar to its line
+    foreach {name type w l nf x d s g} [concat $ota_pmos $ota_nmos] {
+        if {$type eq "p"} {
+            set m [dev x$name [dict get $cells $name] $x $row_p]
+        } else {
+            set m [dev x$name [dict get $cells $name] $x $row_n v]
+        }
+        foreach terminal {d s g} spec [list $d $s $g] {
+            lassign $spec target xj
+            if {$target eq "-"} {
+                continue
+            }
+            lassign [dict get $m $terminal] y
+            jump $xj $y $line($target)
+        }
+        set bars($name) $m
+    }
+
+    # diode and tail current source: gates joined by a Metal3 link and
+    # taken down to vcmtail beside the diode
+    set gmd [lindex [dict get $bars(md) g] 0]
+    rect metal3 -29.85 [expr {$gmd - 0.15}] [expr {[lindex [dict get $bars(mt2) g] 1] + 0.1}] [expr {$gmd + 0.15}]
+    jump -29.7 $gmd $line(vcmtail)
+
+    # reset switch and common-mode input are ports on stubs to the bottom edge
+    set yg [lindex [dict get $bars(mr) g] 0]
+    vwire 4 0.0 0.0 $yg
+    via 3 0.0 $yg
+    pin rst 4 -0.15 0.0 0.15 0.4
+    set yg [lindex [dict get $bars(mc) g] 0]
+    vwire 4 53.5 0.0 $yg
+    via 3 53.5 $yg
+    pin cmfb 4 53.35 0.0 53.65 0.4
+
+    # input pair with a dummy at each end, all dummy terminals on tail
+    place $pair xpair 0 [expr {$row_p - $mos_geometry($pair,bottom)}]
+    set origin [expr {$row_p - $mos_geometry($pair,bottom)}]
+    jump -5.0 [expr {$origin + $mos_geometry($pair,yA)}] $line(dpdn)
+    jump 5.0 [expr {$origin + $mos_geometry($pair,yB)}] $line(dpdn)
+    jump 0.4 [expr {$origin + $mos_geometry($pair,yS)}] $line(tail)
+    set gate_a [expr {$origin + $mos_geometry($pair,gyA)}]
+    set gate_b [expr {$origin + $mos_geometry($pair,gyB)}]
+    foreach side {-1 1} {
+        set m [dev xdummy$side $dummy [expr {9.3 * $side}] $row_p]
+        jump [expr {$side * 9.3 - 0.3}] [lindex [dict get $m d] 0] $line(tail)
+        jump [expr {$side * 9.3 + 0.3}] [lindex [dict get $m s] 0] $line(tail)
+        set yg [lindex [dict get $m g] 0]
+        hwire 3 $yg [expr {$side * 9.0}] [expr {$side * 10.55}]
+        jump [expr {$side * 10.4}] $yg $line(tail)
+    }
+
+    # wells and their ties
+    foreach {x1 x2 top net tap} {
+        -63.1 -20.2 4   vdda {-46.4 -20.7}
+        -18.0 -13.5 3   dpdn {-17.5}
+        -11.5  11.5 2.5 tail {-11.0 11.0}
+         13.5  18.0 3   dpdn {17.5}
+         20.0  63.1 4   vdda {27.1 46.4}
+    } {
+        rect nwell $x1 [expr {$row_p - 0.45}] $x2 [expr {$row_p + $top + 0.45}]
+        foreach xt $tap {
+            ntap [expr {$xt - 0.2}] [expr {$row_p - 0.05}] [expr {$xt + 0.2}] [expr {$row_p + 1.05}]
+            tie $xt [expr {$row_p + 0.5}] $line($net)
+        }
+    }
+    foreach xt {-44.9 -21.3 -15.0 15.0 21.3 45.1 58.6} {
+        ptap [expr {$xt - 0.2}] [expr {$row_n - 1.0}] [expr {$xt + 0.2}] $row_n
+        tie $xt [expr {$row_n - 0.5}] $line(vss)
+    }
+    foreach x {-12.3 12.3} {
+        jump $x $line(vsst) $line(vss)
+    }
+
+    # second-stage gates from the bottom line up to xp and xn
+    jump -15.7 $line(xbot) $line(xpn)
+    jump 15.7 $line(xbot) $line(xpn)
+
+    # Miller capacitors and nulling resistors at the ends
+    foreach side {-1 1} {
+        set xc [expr {69.0 * $side}]
+        set xr [expr {78.0 * $side}]
+        set xl [expr {76.2 * $side}]
+        place $miller xcc$side $xc 10.8
+        place $zero xrz$side $xr 10.8
+
+        # bottom plate to the output line
+        rect metal5 [expr {$xc - 0.3}] 3.6 [expr {$xc + 0.3}] 4.75
+        via 4 $xc 3.9
+        vwire 4 $xc 3.9 $line(outpn)
+        via 3 $xc $line(outpn)
+
+        # top plate through TopVia1 to the resistor's upper end
+        rect metal6 [expr {min($xl - 0.85 * $side, $xc - 5.2 * $side)}] 13.73 \
+            [expr {max($xl - 0.85 * $side, $xc - 5.2 * $side)}] 15.43
+        via 5 $xl 14.58
+        rect metal5 [expr {min($xr, $xl) - 0.3}] 14.28 [expr {max($xr, $xl) + 0.3}] 14.88
+        rect metal2 [expr {$xr - 0.25}] 14.28 [expr {$xr + 0.25}] 14.88
+        stack 2 5 $xr 14.58
+
+        # lower end to xp or xn
+        rect metal2 [expr {$xr - 0.25}] 6.72 [expr {$xr + 0.25}] 7.32
+        stack 2 4 $xr 7.02
+        vwire 4 $xr 7.02 $line(xpn)
+        via 3 $xr $line(xpn)
+
+        # guard ring to vss
+        stack 1 4 [expr {$xr + 0.7 * $side}] 6.31
+        vwire 4 [expr {$xr + 0.7 * $side}] 6.31 $line(vss)
+        via 3 [expr {$xr + 0.7 * $side}] $line(vss)
+    }
+
+    # lines
+    foreach {net x1 x2} {
+        vss     -80.5 80.5
+        vdda    -80.5 80.5
+        tail    -21.85 21.85
+        vcmtail -29.85 46.35
+        vbp     -55.05 55.05
+        vsst    -15.55 15.55
+        vbn     -34.5 33.15
+        vbncas  -18.65 47.15
+    } {
+        track $line($net) $x1 $x2
+    }
+    foreach {net x1 x2} {
+        dpdn  -17.65 -4.85   dpdn  4.85 17.65
+        outpn -69.15 -1.65   outpn 1.65 69.15
+        xpn   -78.15 -0.205  xpn   0.205 78.15
+        local -35.15 -16.85  local 16.85 35.15
+        local -8.65 -5.15    local 5.15 8.65
+        local 46.95 50.65
+        xbot  -15.85 -10.85  xbot  10.85 15.85
+    } {
+        track $line($net) $x1 $x2
+    }
+
+    # ports
+    vwire 4 -34.3 0.0 $line(vbn)
+    via 3 -34.3 $line(vbn)
+    pin vbn 4 -34.45 0.0 -34.15 0.4
+    pin inp 3 -7.5 [expr {$gate_a - 0.15}] -7.1 [expr {$gate_a + 0.15}]
+    pin inn 3 -6.0 [expr {$gate_b - 0.15}] -5.6 [expr {$gate_b + 0.15}]
+    pin outp 3 -60.0 [expr {$line(outpn) - 0.15}] -59.6 [expr {$line(outpn) + 0.15}]
+    pin outn 3 59.6 [expr {$line(outpn) - 0.15}] 60.0 [expr {$line(outpn) + 0.15}]
+    pin vbncas 3 -18.65 [expr {$line(vbncas) - 0.15}] -18.25 [expr {$line(vbncas) + 0.15}]
+    pin vbp 3 -55.05 [expr {$line(vbp) - 0.15}] -54.65 [expr {$line(vbp) + 0.15}]
+    pin vdda 3 -80.5 [expr {$line(vdda) - 0.15}] -80.1 [expr {$line(vdda) + 0.15}]
+    pin vss 3 -80.5 [expr {$line(vss) - 0.15}] -80.1 [expr {$line(vss) + 0.15}]
+    pin vbpcas 3 -80.5 [expr {$line(vbp) - 0.15}] -80.0 [expr {$line(vbp) + 0.15}]
 }
 
 # ----------------------------------------------------------------------------
