@@ -11,7 +11,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; 
 LEAVES   := ota1 cmfb1 bootstrap strongarm compnet ota2 cmfb2 clockgen decode bias
 CONFIG   := signoff/adc.toml
 
-.PHONY: all netlists rtl test signoff clean code-seeds
+.PHONY: all netlists rtl layout test signoff clean code-seeds
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -38,6 +38,32 @@ rtl: build/rtl/adc_correct.vvp
 build/rtl/adc_correct.vvp: rtl/adc_correct.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Layout of the first-stage MDAC core and its LVS schematic
+# ----------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+MDAC1_LEAVES := ota1 cmfb1 bootstrap compnet
+
+layout: build/layout/mdac1_core.gds build/lvs/mdac1_core.spice
+
+# Magic leaves EXTBlock off its rppd resistors, so it is added afterwards
+build/layout/mdac1_core.gds: layout/mdac1_core.tcl layout/add_extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac1_core.tcl > build/layout/mdac1_core.log 2>&1 \
+		|| (cat build/layout/mdac1_core.log; exit 1)
+	@test -s $@ || (cat build/layout/mdac1_core.log; echo "magic: no $@"; exit 1)
+	$(PYTHON_EXE) layout/add_extblock.py $@
+
+build/lvs/mdac1_core.spice: spice/mdac1_core.spice $(MDAC1_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build/lvs
+	cat $^ > $@
+
+doc/mdac1_layout.png: build/layout/mdac1_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

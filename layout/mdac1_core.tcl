@@ -1124,55 +1124,90 @@ proc ota1_cell {} {
 # ----------------------------------------------------------------------------
 
 # Comparator networks: hi on the left, lo on the right, 25.8 um apart so
-# that the shared lines of neighbours touch. Stub connections per port:
-set compnet_x {hi1 -57.1 hi2 -31.3 lo1 108.3 lo2 134.1}
+# that the shared lines of neighbours touch. Each flip stub gets a via on
+# the line named here.
+set compnet_x {hi1 -65.1 hi2 -39.3 lo1 106.0 lo2 131.8}
 set compnet_stubs {
     hi {u1p ph_b d1p ps u1n ps_b d1n ph u2p vdda d2p vdda u2n vdda d2n vdda}
     lo {u1p ps_b d1p ph u1n ph_b d1n ps u2p vdda d2p vdda u2n vdda d2n vdda}
 }
 
 # Bootstraps over the array, with the lines that their ports take
-set bootstrap_x 24.0
+set bootstrap_x0    -13.0
+set bootstrap_pitch  24.0
 set bootstraps {
-    xbootp {in inp  gate gp ph ps ph_b ps_b}
-    xboots {in vcm  gate bs ph ps ph_b ps_b}
-    xbooth {in vcm  gate bh ph ph ph_b ph_b}
-    xbootr {in vcm  gate br ph pr ph_b pr_b}
-    xbootn {in inn  gate gn ph ps ph_b ps_b}
+    xbootp {in inp gate gp ph ps ph_b ps_b}
+    xboots {in vcm gate bs ph ps ph_b ps_b}
+    xbooth {in vcm gate bh ph ph ph_b ph_b}
+    xbootr {in vcm gate br ph pr ph_b pr_b}
+    xbootn {in inn gate gn ph ps ph_b ps_b}
+}
+
+# Lines under the band (channel G) and under the amplifier (channel H)
+set index 0
+foreach net {vss vdda vcm bs bh br outp outn} {
+    set chan_g($net) [expr {-16.9 - 0.6 * $index}]
+    incr index
+}
+set index 0
+foreach net {cmfb vbn br} {
+    set chan_h($net) [expr {-43.4 - 0.6 * $index}]
+    incr index
 }
 
 # Vertical links beside the array: x, net and the lines they join
 set spines {
     -1.0  gp   {d gp b gp}
     -1.6  inp  {d inp a inp}
-    -2.2  vss  {d vss b vss e vss f vss}
-    -2.8  vdda {d vdda b vdda}
-    -3.4  vcm  {d vcm}
-    -4.0  bs   {d bs}
+    -2.2  vss  {d vss b vss e vss f vss g vss}
+    -2.8  vdda {d vdda b vdda g vdda}
+    -3.4  vcm  {d vcm g vcm}
+    -4.0  bs   {d bs g bs}
+    -4.6  bh   {d bh b bh g bh}
+    -5.3  outp {a outp g outp}
+    -5.9  br   {d br g br}
+    -6.5  outn {a outn g outn}
     103.5 gn   {d gn b gn}
     104.1 inn  {d inn a inn}
-    104.7 bh   {d bh b bh}
-    105.3 br   {d br}
-    105.9 outp {a outp}
-    106.5 outn {a outn}
-    107.1 vss  {d vss b vss e vss f vss}
+    104.7 vss  {d vss b vss e vss f vss g vss}
 }
 
+# Leaf origins below the band
+set ota_origin   {51.5 -42.6}
+set cmfb1_origin {-60.0 -41.5}
+set short_x      -63.0
+set short_row    -22.94
+
 proc channel_y {channel net} {
-    global chan_a chan_b chan_d chan_e chan_f
+    global chan_a chan_b chan_d chan_e chan_f chan_g chan_h
     return [set chan_${channel}($net)]
 }
 
+# Metal4 drop from y1 to y2 with a via to Metal3 at each listed end
+proc drop {x y1 y2} {
+    vwire 4 $x $y1 $y2
+    via 3 $x $y1
+    via 3 $x $y2
+}
+
 proc mdac1_core_cell {} {
-    global compnet_x compnet_stubs bootstraps bootstrap_x bootstrap_ports spines
-    global chan_a chan_b chan_d chan_e chan_f
+    global compnet_x compnet_stubs bootstraps bootstrap_x0 bootstrap_pitch
+    global bootstrap_ports cmfb1_ports spines ota_origin cmfb1_origin
+    global short_x short_row ota_lines
+    global chan_a chan_b chan_d chan_e chan_f chan_g chan_h
 
     # leaves
     array set stubs [compnet_cell]
     bootstrap_cell
+    cmfb1_cell
+    ota1_cell
+    set short [mos n 2 0.13 1]
     new_cell mdac1_core
 
-    # sampling band
+    # ------------------------------------------------------------------
+    # Sampling band
+    # ------------------------------------------------------------------
+
     mdac_array
     foreach {name x} $compnet_x {
         place compnet xcn$name $x 0
@@ -1181,12 +1216,12 @@ proc mdac1_core_cell {} {
             via 3 [expr {$x + $stubs($port)}] $chan_d($net)
         }
     }
-    set left -57.6
+    set left [expr {[lindex $compnet_x 1] - 0.5}]
     set right [expr {[lindex $compnet_x end] + 25.3}]
 
     # bootstraps, ports taken down to their lines in channel D
     set bottom [expr {$chan_d(pr_b) + 0.6}]
-    set x0 -13.0
+    set x0 $bootstrap_x0
     foreach {name nets} $bootstraps {
         place bootstrap $name $x0 $bottom
         foreach port {in gate ph ph_b vdda vss} {
@@ -1203,48 +1238,169 @@ proc mdac1_core_cell {} {
             vwire 4 $x $chan_d($net) $bottom
             via 3 $x $chan_d($net)
         }
-        set x0 [expr {$x0 + $bootstrap_x}]
+        set x0 [expr {$x0 + $bootstrap_pitch}]
     }
 
     # vertical links
     foreach {x net joins} $spines {
         set ys {}
-        foreach {channel line} $joins {
-            set y [channel_y $channel $line]
+        foreach {channel target} $joins {
+            set y [channel_y $channel $target]
             via 3 $x $y
             lappend ys $y
         }
         set ys [lsort -real $ys]
-        if {[llength $ys] > 1} {
-            vwire 4 $x [lindex $ys 0] [lindex $ys end]
-        }
+        vwire 4 $x [lindex $ys 0] [lindex $ys end]
     }
 
     # lines across the band
     foreach net {vrefn inp inn} {
         track $chan_a($net) $left $right
     }
-    track $chan_a(outp) 90.0 106.7
-    track $chan_a(outn) 90.0 106.7
+    track $chan_a(outp) -6.65 [expr {[column_x 8] + 3.0}]
+    track $chan_a(outn) -6.65 [expr {[column_x 8] + 3.0}]
     foreach net {vss gp gn vdda vrefp} {
         track $chan_b($net) $left $right
     }
-    track $chan_b(bh) [expr {[column_x 1] - 3.0}] 105.0
+    track $chan_b(bh) -4.75 [expr {[column_x 8] + 3.0}]
     foreach net {ph ph_b ps ps_b vdda vss} {
         track $chan_d($net) $left $right
     }
-    track $chan_d(vcm) -3.7 67.0
-    track $chan_d(inp) -5.5 -1.3
-    track $chan_d(inn) 90.5 104.4
-    track $chan_d(gp) -10.9 -0.7
-    track $chan_d(gn) 85.1 103.8
-    track $chan_d(bs) -4.3 13.6
-    track $chan_d(bh) 37.0 105.0
-    track $chan_d(br) 61.0 105.6
+    foreach {net x1 x2} {
+        gp  -10.85 -0.85
+        inp -5.405 -1.45
+        bs  -4.15  13.45
+        bh  -4.75  37.45
+        br  -6.05  61.45
+        vcm -3.55  66.9
+        gn  85.15  103.65
+        inn 90.6   104.25
+    } {
+        track $chan_d($net) $x1 $x2
+    }
     foreach net {vcmx vss} {
         track $chan_e($net) $left $right
     }
     foreach net {pse vss} {
         track $chan_f($net) $left $right
     }
+
+    # ------------------------------------------------------------------
+    # Amplifier, common-mode feedback and output short
+    # ------------------------------------------------------------------
+
+    lassign $ota_origin ox oy
+    lassign $cmfb1_origin cx cy
+    array set line $ota_lines
+    place ota1 xota $ox $oy
+    place cmfb1 xcmfb $cx $cy
+
+    # summing nodes straight down onto the gate lines of the input pair
+    set pair_a [expr {$oy + 14.95 + 2.5 + 0.275}]
+    set pair_b [expr {$pair_a + 0.6}]
+    drop [expr {$ox - 1.0}] $chan_e(sumn) $pair_a
+    drop [expr {$ox + 1.0}] $chan_e(sump) $pair_b
+
+    # cmfb1 ports from channel G, and down to channel H
+    foreach {port net x} {
+        vss  vss  3.0
+        vdda vdda 6.4
+        vcm  vcm  9.8
+        phs  bs   13.2
+        phh  bh   16.6
+        outp outp 20.0
+        outn outn 23.4
+    } {
+        drop [expr {$cx + $x}] $chan_g($net) [expr {$cy + $cmfb1_ports($port)}]
+    }
+    drop [expr {$cx + 9.8}] [expr {$cy + $cmfb1_ports(vbref)}] $chan_h(vbn)
+    drop [expr {$cx + 23.4}] [expr {$cy + $cmfb1_ports(cmfb)}] $chan_h(cmfb)
+
+    # amplifier supplies at its left edge, stubs down to channel H
+    drop [expr {$ox - 80.3}] $chan_g(vdda) [expr {$oy + $line(vdda)}]
+    drop [expr {$ox - 79.7}] $chan_g(vss) [expr {$oy + $line(vss)}]
+    foreach {x net} {0.0 br 53.5 cmfb -34.3 vbn} {
+        vwire 4 [expr {$ox + $x}] $chan_h($net) $oy
+        via 3 [expr {$ox + $x}] $chan_h($net)
+    }
+    drop -30.4 $chan_g(br) $chan_h(br)
+
+    # output short, flipped, its gate brought out to the side
+    set sw [dev xshort $short $short_x $short_row v]
+    tap [dict get $sw d] -0.1 $chan_g(outp)
+    tap [dict get $sw s] 0.1 $chan_g(outn)
+    set yg [lindex [dict get $sw g] 0]
+    hwire 3 $yg [expr {$short_x - 1.35}] [expr {$short_x - 0.2}]
+    drop [expr {$short_x - 1.2}] $yg $chan_g(br)
+    ptap [expr {$short_x + 1.4}] [expr {$short_row - 1.0}] [expr {$short_x + 1.8}] $short_row
+    tie [expr {$short_x + 1.6}] [expr {$short_row - 0.5}] $chan_g(vss)
+
+    foreach {net x1 x2} {
+        vss  -64.5  104.85
+        vdda -53.75 -2.65
+        vcm  -50.35 -3.25
+        bs   -46.95 -3.85
+        bh   -43.55 -4.45
+        br   -64.35 -5.75
+        outp -63.5  -5.15
+        outn -62.8  -6.35
+    } {
+        track $chan_g($net) $x1 $x2
+    }
+    foreach {net x1 x2} {
+        cmfb -36.75 105.15
+        vbn  -50.35 17.35
+        br   -30.55 51.65
+    } {
+        track $chan_h($net) $x1 $x2
+    }
+
+    # ------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------
+
+    set x1 $left
+    set x2 [expr {$left + 0.5}]
+    foreach {name channel net} {
+        inp a inp  inn a inn  vrefn a vrefn
+        vrefp b vrefp
+        ph d ph  ph_b d ph_b  ps d ps  ps_b d ps_b  vdda d vdda  vss d vss
+        vcmx e vcmx  pse f pse  hilatp e latp  hilatn e latn
+    } {
+        set y [channel_y $channel $net]
+        pin $name 3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    }
+    foreach {name net} {lolatp latp lolatn latn} {
+        set y $chan_e($net)
+        pin $name 3 [expr {$right - 0.5}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    }
+    pin vcm 3 -3.55 [expr {$chan_d(vcm) - 0.15}] -3.05 [expr {$chan_d(vcm) + 0.15}]
+    pin outp 3 -63.5 [expr {$chan_g(outp) - 0.15}] -63.0 [expr {$chan_g(outp) + 0.15}]
+    pin outn 3 -62.8 [expr {$chan_g(outn) - 0.15}] -62.3 [expr {$chan_g(outn) + 0.15}]
+    pin vbn 3 -50.35 [expr {$chan_h(vbn) - 0.15}] -49.85 [expr {$chan_h(vbn) + 0.15}]
+    set y [expr {$oy + $line(outpn)}]
+    pin otap 3 [expr {$ox - 60.0}] [expr {$y - 0.15}] [expr {$ox - 59.5}] [expr {$y + 0.15}]
+    pin otan 3 [expr {$ox + 59.5}] [expr {$y - 0.15}] [expr {$ox + 60.0}] [expr {$y + 0.15}]
+    set y [expr {$oy + $line(vbncas)}]
+    pin vbncas 3 [expr {$ox - 18.65}] [expr {$y - 0.15}] [expr {$ox - 18.15}] [expr {$y + 0.15}]
+    set y [expr {$oy + $line(vbp)}]
+    pin vbp 3 [expr {$ox - 55.05}] [expr {$y - 0.15}] [expr {$ox - 54.55}] [expr {$y + 0.15}]
+    pin vbpcas 3 [expr {$ox - 80.5}] [expr {$y - 0.15}] [expr {$ox - 80.0}] [expr {$y + 0.15}]
+
+    # internal nodes named for probes
+    foreach {name channel net} {sump e sump sumn e sumn gp b gp gn b gn bh b bh cmfb h cmfb} {
+        set y [channel_y $channel $net]
+        box [expr {[column_x 0] - 0.9}]um [expr {$y - 0.1}]um [expr {[column_x 0] - 0.8}]um [expr {$y + 0.1}]um
+        label $name c metal3
+    }
 }
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+mdac1_core_cell
+load mdac1_core
+select top cell
+gds write build/layout/mdac1_core.gds
+quit -noprompt
