@@ -44,6 +44,9 @@ proc via {level x y} {
         rect metal6 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
         return
     }
+    if {$level == 3} {
+        lappend ::via3_points [list $x $y]
+    }
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     foreach m [list $level [expr {$level + 1}]] {
         rect [metal $m] [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
@@ -73,6 +76,13 @@ proc pin {name level x1 y1 x2 y2} {
     port make
 }
 
+# net name on metal that is not a port
+proc name_net {name level x1 y1 x2 y2} {
+    rect [metal $level] $x1 $y1 $x2 $y2
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name c [metal $level]
+}
+
 # place a cell with its origin at x y
 proc place {cell name x y {orient 0}} {
     set x [snap $x]
@@ -86,6 +96,7 @@ proc place {cell name x y {orient 0}} {
 proc new_cell {name} {
     load $name -silent
     box 0um 0um 0um 0um
+    set ::via3_points {}
 }
 
 # ----------------------------------------------------------------------------
@@ -328,6 +339,21 @@ proc track {y x1 x2} {
     hwire 3 $y $x1 $x2
 }
 
+# Metal3 track just long enough for the vias already placed on it
+proc track_span {y} {
+    set xs {}
+    foreach point $::via3_points {
+        lassign $point x py
+        if {abs($py - $y) < 0.001} {
+            lappend xs $x
+        }
+    }
+    set xs [lsort -real $xs]
+    set x1 [expr {[lindex $xs 0] - 0.15}]
+    set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 0.5)}]
+    hwire 3 $y $x1 $x2
+}
+
 # Metal4 stub from a terminal bar to y, ending in a port or a later via
 proc stub {terminal dx y} {
     lassign $terminal ty x1 x2
@@ -351,7 +377,7 @@ set plate_via_top      6.2
 set plate_via_bottom  -6.2
 set nmos_row          13.7
 set pmos_row          21.65
-set bottom_row       -12.44
+set bottom_row       -13.64
 
 set index 0
 foreach net {cs cfp cfn vrefn outp outn inp inn} {
@@ -359,7 +385,7 @@ foreach net {cs cfp cfn vrefn outp outn inp inn} {
     incr index
 }
 set index 0
-foreach net {vss gp gn bh vdda vrefp} {
+foreach net {vss gp vdda gn bh vrefp} {
     set chan_b($net) [expr {16.8 + 0.6 * $index}]
     incr index
 }
@@ -369,13 +395,13 @@ foreach net {ph ph_b ps ps_b vdda vcm inp inn vss gp gn bh bs br pr pr_b} {
     incr index
 }
 set index 0
-foreach net {sump sumn vcmx vss latp latn} {
+foreach net {sump vss sumn vcmx latp guard latn guard2} {
     set chan_e($net) [expr {-7.6 - 0.6 * $index}]
     incr index
 }
 set index 0
 foreach net {pse vss} {
-    set chan_f($net) [expr {-15.44 - 0.6 * $index}]
+    set chan_f($net) [expr {-16.64 - 0.6 * $index}]
     incr index
 }
 
@@ -495,7 +521,9 @@ proc compnet_cell {} {
     ptap -0.4 [expr {$bottom_row - 0.6}] 0.0 [expr {$bottom_row + 0.4}]
     stack 1 4 -0.2 [expr {$bottom_row - 0.1}]
     vwire 4 -0.2 [expr {$bottom_row - 0.1}] $chan_b(vss)
-    via 3 -0.2 $chan_e(vss)
+    foreach level {vss guard guard2} {
+        via 3 -0.2 $chan_e($level)
+    }
 
     # tracks across the cell
     set x1 -0.5
@@ -512,7 +540,7 @@ proc compnet_cell {} {
         track $chan_b($net) $x1 $x2
     }
     track $chan_d(ph) $x1 $x2
-    foreach net {vcmx vss latp latn} {
+    foreach net {vcmx vss latp guard latn guard2} {
         track $chan_e($net) $x1 $x2
     }
     track $chan_f(pse) $x1 $x2
@@ -682,7 +710,7 @@ proc bootstrap_cell {} {
 
     foreach group [list [array get c0] [array get c1] [array get c2]] {
         foreach {net y} $group {
-            track $y 0.3 22.7
+            track_span $y
         }
     }
 
@@ -809,6 +837,13 @@ proc mdac_array {} {
     }
     track $chan_e(sump) [expr {[column_x 0] - 1.0}] [expr {[column_x 9] + 1.0}]
     track $chan_e(sumn) [expr {[column_x 0] - 1.0}] [expr {[column_x 9] + 1.0}]
+
+    # vss line over sump, so that both summing lines see the same
+    # neighbours; it lands on the dummy drops
+    set shield [expr {$chan_e(sump) + 0.6}]
+    track $shield [expr {[column_x 0] - 0.15}] [expr {[column_x 9] + 0.15}]
+    via 3 [column_x 0] $shield
+    via 3 [column_x 9] $shield
 
     # bottom-plate switches on pse, either side of the middle
     set middle [expr {([column_x 4] + [column_x 5]) / 2.0}]
@@ -1126,10 +1161,10 @@ proc ota1_cell {} {
 # Comparator networks: hi on the left, lo on the right, 25.8 um apart so
 # that the shared lines of neighbours touch. Each flip stub gets a via on
 # the line named here.
-set compnet_x {hi1 -65.1 hi2 -39.3 lo1 106.0 lo2 131.8}
+set compnet_x {h1 -65.1 h2 -39.3 l1 106.0 l2 131.8}
 set compnet_stubs {
-    hi {u1p ph_b d1p ps u1n ps_b d1n ph u2p vdda d2p vdda u2n vdda d2n vdda}
-    lo {u1p ps_b d1p ph u1n ph_b d1n ps u2p vdda d2p vdda u2n vdda d2n vdda}
+    h {u1p ph_b d1p ps u1n ps_b d1n ph u2p vdda d2p vdda u2n vdda d2n vdda}
+    l {u1p ps_b d1p ph u1n ph_b d1n ps u2p vdda d2p vdda u2n vdda d2n vdda}
 }
 
 # Bootstraps over the array, with the lines that their ports take
@@ -1146,12 +1181,12 @@ set bootstraps {
 # Lines under the band (channel G) and under the amplifier (channel H)
 set index 0
 foreach net {vss vdda vcm bs bh br outp outn} {
-    set chan_g($net) [expr {-16.9 - 0.6 * $index}]
+    set chan_g($net) [expr {-18.1 - 0.6 * $index}]
     incr index
 }
 set index 0
 foreach net {cmfb vbn br} {
-    set chan_h($net) [expr {-43.4 - 0.6 * $index}]
+    set chan_h($net) [expr {-44.6 - 0.6 * $index}]
     incr index
 }
 
@@ -1173,10 +1208,10 @@ set spines {
 }
 
 # Leaf origins below the band
-set ota_origin   {51.5 -42.6}
-set cmfb1_origin {-60.0 -41.5}
+set ota_origin   {51.5 -43.8}
+set cmfb1_origin {-60.0 -42.7}
 set short_x      -63.0
-set short_row    -22.94
+set short_row    -24.14
 
 proc channel_y {channel net} {
     global chan_a chan_b chan_d chan_e chan_f chan_g chan_h
@@ -1211,7 +1246,7 @@ proc mdac1_core_cell {} {
     mdac_array
     foreach {name x} $compnet_x {
         place compnet xcn$name $x 0
-        set kind [string range $name 0 1]
+        set kind [string index $name 0]
         foreach {port net} [dict get $compnet_stubs $kind] {
             via 3 [expr {$x + $stubs($port)}] $chan_d($net)
         }
@@ -1390,8 +1425,16 @@ proc mdac1_core_cell {} {
     # internal nodes named for probes
     foreach {name channel net} {sump e sump sumn e sumn gp b gp gn b gn bh b bh cmfb h cmfb} {
         set y [channel_y $channel $net]
-        box [expr {[column_x 0] - 0.9}]um [expr {$y - 0.1}]um [expr {[column_x 0] - 0.8}]um [expr {$y + 0.1}]um
-        label $name c metal3
+        name_net $name 3 [expr {[column_x 0] - 0.9}] [expr {$y - 0.15}] [expr {[column_x 0] - 0.4}] [expr {$y + 0.15}]
+    }
+
+    # The four networks are alike, so LVS cannot tell their inner nodes
+    # apart; their sampled plates are named here.
+    foreach {name x} $compnet_x {
+        foreach side {p n} x0 {1.0 13.8} {
+            set xl [expr {$x + $x0}]
+            name_net xcn${name}_plate$side 3 $xl [expr {$chan_a(cs) - 0.15}] [expr {$xl + 0.5}] [expr {$chan_a(cs) + 0.15}]
+        }
     }
 }
 
