@@ -8,7 +8,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH_PX = 1600
+WIDTH_PX = 1000
 
 
 def main(gds, png, hidden=()):
@@ -17,6 +17,7 @@ def main(gds, png, hidden=()):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.load_layout(gds, True)
     if os.path.exists(properties):
         view.load_layer_props(properties)
@@ -25,10 +26,9 @@ def main(gds, png, hidden=()):
         source = layer.source
         if any(source.startswith(h + "@") or source == h for h in hidden):
             layer.visible = False
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
     height = int(WIDTH_PX * box.height() / box.width())
-    view.save_image(png, WIDTH_PX, max(height, 200))
+    view.save_image_with_options(png, WIDTH_PX, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":

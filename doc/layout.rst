@@ -1,0 +1,227 @@
+=====================================
+First-stage MDAC core: layout
+=====================================
+
+``mdac1_core`` is drawn by one Magic script, ``layout/mdac1_core.tcl``, with
+the PDK's own device generators for every transistor, MIM capacitor and
+rppd resistor. The core measures 222.7 um by 125.7 um (27,993 um2). It
+holds the flip-around array, its sampling, feedback and DAC switches, the
+five bootstrapped gate drives, the four comparator sampling networks,
+``ota1``, ``cmfb1`` and the output short. ``make layout`` writes
+``build/layout/mdac1_core.gds`` and the LVS schematic
+``build/lvs/mdac1_core.spice``, which is ``spice/mdac1_core.spice`` followed
+by the netlists of the leaves that it instantiates.
+
+.. image:: mdac1_layout.png
+
+1. Floorplan
+============
+
+The core is built around one horizontal band centred on the capacitor row.
+The switches of every unit sit straight above it, and the summing nodes and
+comparator latch nodes run below it. The bootstraps stand over the band and
+the amplifier under it, so the boosted gate lines and the summing nodes
+each travel one way only.
+
+The regions of the core, from top to bottom, are listed below (y from the
+centre of the capacitor row).
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - y (um)
+     - contents
+   * - bootstraps
+     - 34.4 to 79.8
+     - ``xbootp``, ``xboots``, ``xbooth``, ``xbootr``, ``xbootn``, 24 um apart
+   * - channel D
+     - 24.8 to 33.8
+     - phases, ``vcm``, inputs and the boosted gate lines
+   * - PMOS row
+     - 21.7 to 23.7
+     - DAC switches to ``vrefp``, flip switches of the networks
+   * - channel B
+     - 16.8 to 19.8
+     - ``vss``, ``gp``, ``vdda``, ``gn``, ``bh``, ``vrefp``
+   * - NMOS row
+     - 13.7 to 15.7
+     - sampling, feedback and ``vrefn`` DAC switches, network input switches
+   * - channel A
+     - 7.6 to 11.8
+     - top plates, ``vrefn``, ``outp``, ``outn``, ``inp``, ``inn``
+   * - capacitor row
+     - -4.7 to 4.7
+     - ten 100 fF units and the four networks' Ca and Cb
+   * - channels E and F
+     - -7.0 to -17.2
+     - ``sump``, ``sumn``, ``vcmx``, latch nodes, bottom-plate switches on ``pse``
+   * - channel G
+     - -18.1 to -22.3
+     - lines from the band to the amplifier section
+   * - amplifier section
+     - -43.8 to -22.8
+     - ``ota1`` (centred under the array), ``cmfb1`` and ``xshort`` at the left
+   * - channel H
+     - -44.6 to -46.0
+     - ``cmfb``, ``vbn`` and ``br`` under the amplifier
+
+Vertical links between the channels run in two spines of Metal4 beside the
+array. The hi networks stand left of the array and the lo networks right of
+it, so that each comparator's two networks touch and share their lines.
+
+2. Capacitor array
+==================
+
+The ten units are 8.11 um square ``cap_cmim`` devices at a 10.3 um pitch, in
+the order given below, with a dummy at each end. Each half of Cf and of Cs
+has its centroid in the middle of the row, so a linear gradient along the
+row cancels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+   * - unit
+     - dummy
+     - Cf, p
+     - Cf, n
+     - Csa, p
+     - Csa, n
+     - Csb, n
+     - Csb, p
+     - Cf, n
+     - Cf, p
+     - dummy
+
+The top plates leave upward on TopMetal1 to a TopVia1 1.2 um clear of the
+Metal5 bottom plate, and the bottom plates leave downward on a Metal5 tab.
+Both plates of each dummy go to ``vss``, so LVS drops the dummies as
+shorted. A ``vss`` line runs over ``sump`` so that both summing lines see
+the same neighbours.
+
+3. Switches and comparator networks
+===================================
+
+Every switch keeps its schematic size. A switch of two fingers that serves
+a pair of units (``xsfp``, ``xsfn``, ``xfbp``, ``xfbn``) is drawn as one 2 um
+finger over each of its two units, and LVS merges the parallel halves. The
+bottom-plate switches ``xbpp`` and ``xbpn`` stand under the middle of the
+array, in the same flipped row as the bottom-plate switches of the four
+networks, and all six hang on one ``pse`` line. The sampling switches of the
+networks sit in the NMOS row of the array on the same ``gp`` and ``gn``
+lines as the MDAC's own.
+
+Each network is a leaf with a p half and an n half 12.8 um apart. Ca sits
+in the middle of each half with a Cb on either side. Its bottom plates rise
+to the switches and its top plates, joined on TopMetal1, come down to the
+bottom-plate switch. Each latch line runs between two quiet lines.
+
+4. Amplifier and common-mode feedback
+=====================================
+
+``ota1`` is mirror-symmetric about its centre. Its PMOS row is upright and
+its NMOS row flipped, so the drains of both rows meet in one channel. The
+input pair is one diffusion of 20 fingers of 2.5 um in the order ABBA five
+times, with a dummy finger (all terminals on ``tail``) at each end, so both
+devices have their centroid at the centre of the pair. The summing nodes
+drop straight onto the pair's two gate lines. Each 88 um output load is
+drawn as two halves with a well tie between them. The Miller capacitors
+and nulling resistors stand at the two ends of the amplifier.
+
+``cmfb1`` has its capacitors in one row over its eight switches, with the
+two Ca bottom plates bridged on Metal5.
+
+5. Wiring
+=========
+
+The layers are used as given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - use
+   * - Metal1
+     - inside devices and taps
+   * - Metal2
+     - finger straps of each device
+   * - Metal3
+     - terminal bars of each device and every horizontal line
+   * - Metal4
+     - vertical jumpers, links and port stubs
+   * - Metal5
+     - capacitor bottom plates, TopVia1 landings, short jogs
+   * - TopMetal1
+     - capacitor top plates and their tabs
+
+Names of the inner nets in the extracted netlist come from the LVS match.
+The four networks are alike, so their sampled plates are labelled in the
+top cell (``xcnh1_platep`` and so on).
+
+6. Checks and results
+=====================
+
+``signoff/mdac1.toml`` is the configuration of kind ``analog`` for the drawn
+core. It adds DRC in the PDK's KLayout deck, LVS against the schematic and
+extraction of capacitance only. Its one row is the residue settling of the
+extracted core with stage 2 as load (``settle`` bench), at the three
+corners of the locked limits.
+
+The results of the checks are listed below. Extraction is capacitance
+only, and every figure comes from the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - DRC (PDK KLayout deck)
+     - no violation
+   * - LVS
+     - match (176 NMOS, 130 PMOS, 45 MIM, 2 rppd in the layout, dummies included)
+   * - extraction
+     - 1,818 fF of wiring capacitance in all
+
+The wiring capacitance of the nodes that matter most, to every other net,
+is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - fF
+   * - ``sump``, ``sumn``
+     - 52.6, 51.8
+   * - ``cfp``, ``cfn``
+     - 28.3, 34.4
+   * - ``gp``, ``gn``
+     - 92.1, 80.3
+   * - ``bh``
+     - 86.5
+   * - ``hilatp``, ``hilatn``, ``lolatp``, ``lolatn``
+     - 23.6 each
+   * - ``otap``, ``otan``
+     - 38.8, 38.7
+
+The gate lines load each bootstrap capacitor (726 fF) with about
+100 fF, so the boosted step is about 83% of the supply where the schematic
+assumed 95%.
+
+7. Planted fault
+================
+
+``tests/faults/layout_dummy_on_sump.patch`` moves the via of the dummies'
+bottom-plate drop from the ``vss`` line to the ``sump`` line it crosses.
+Both dummies then hang on the summing node, and LVS must refuse the
+layout.
