@@ -862,14 +862,17 @@ proc mdac_array {} {
 # cmfb1: switched-capacitor common-mode feedback
 # ----------------------------------------------------------------------------
 
-# Capacitors in one row (Cs1 Ca1 Ca2 Cs2, the Ca bottom plates bridged),
-# eight switches under them with their gate lines between, and the
-# plate and source lines below. Each plate comes down between two
-# switches.
+set cmfb1_ca 6.3
+set cmfb1_cs 12.6
+
+# Nine switches with their gate lines above and their plate and source
+# lines below, the two Ca over them with bridged bottom plates, and the
+# two Cs on top. Every plate comes down between two switches, and the Cs
+# plates pass beside the Ca row. The middle switch is the dummy on cmfb.
 proc cmfb1_cell {} {
-    global cmfb1_ports
-    set ca [mim 6.3]
-    set cs [mim 4.4]
+    global cmfb1_ports cmfb1_ca cmfb1_cs
+    set ca [mim $cmfb1_ca]
+    set cs [mim $cmfb1_cs]
     set sw [mos n 0.3 0.13 1]
 
     new_cell cmfb1
@@ -883,11 +886,15 @@ proc cmfb1_cell {} {
     set line(phs) [expr {$row + 2.0}]
     set plate_bottom [expr {$row + 4.35}]
     set landing [expr {$plate_bottom - 1.0}]
-    set cap_y [expr {$plate_bottom + 3.75}]
+    set ca_half [expr {$cmfb1_ca / 2.0 + 0.6}]
+    set cs_half [expr {$cmfb1_cs / 2.0 + 0.6}]
+    set ca_y [expr {$plate_bottom + $ca_half}]
+    set cs_bottom [expr {$plate_bottom + 2.0 * $ca_half + 0.8}]
+    set cs_y [expr {$cs_bottom + $cs_half}]
 
     # switches: drain, gate, source
     set switches {
-        {tp phs outp} {tp phh vcm} {bp phh vbref} {bp phs cmfb}
+        {tp phs outp} {tp phh vcm} {bp phh vbref} {bp phs cmfb} {cmfb phh cmfb}
         {bn phs cmfb} {bn phh vbref} {tn phh vcm} {tn phs outn}
     }
     set x 2.0
@@ -897,36 +904,38 @@ proc cmfb1_cell {} {
         tap [dict get $m d] -0.1 $line($d)
         tap [dict get $m s] 0.1 $line($s)
         tap [dict get $m g] 0 $line($g)
-        set x [expr {$x + 3.4}]
+        set x [expr {$x + 3.0}]
     }
-    foreach xt {0.4 27.4} {
+    foreach xt {0.4 27.6} {
         ptap [expr {$xt - 0.2}] $row [expr {$xt + 0.2}] [expr {$row + 1.0}]
         tie $xt [expr {$row + 0.5}] $line(vss)
     }
 
     # capacitors
-    place $cs xcs1 2.8 [expr {$cap_y - 0.95}]
-    place $ca xca1 10.15 $cap_y
-    place $ca xca2 18.15 $cap_y
-    place $cs xcs2 25.5 [expr {$cap_y - 0.95}]
-    rect metal5 13.9 $plate_bottom 14.4 [expr {$plate_bottom + 7.5}]
+    place $ca xca1 [expr {14.15 - $ca_half - 0.25}] $ca_y
+    place $ca xca2 [expr {14.15 + $ca_half + 0.25}] $ca_y
+    rect metal5 13.9 $plate_bottom 14.4 [expr {$plate_bottom + 2.0 * $ca_half}]
+    place $cs xcs1 [expr {14.15 - $cs_half - 0.4}] $cs_y
+    place $cs xcs2 [expr {14.15 + $cs_half + 0.4}] $cs_y
 
-    # top plates down through TopVia1
-    foreach x {3.7 10.5 17.3 24.35} net {tp outp outn tn} {
-        rect metal6 [expr {$x - 0.85}] $landing [expr {$x + 0.85}] [expr {$plate_bottom + 1.2}]
+    # top plates down through TopVia1, the Cs ones beside the Ca row
+    foreach x {3.5 9.5 18.5 24.5} net {tp outp outn tn} {
+        set top [expr {$net eq "tp" || $net eq "tn" ? $cs_bottom + 1.2 : $plate_bottom + 1.2}]
+        rect metal6 [expr {$x - 0.85}] $landing [expr {$x + 0.85}] $top
         via 5 $x $landing
         via 4 $x $landing
         vwire 4 $x $line($net) $landing
         via 3 $x $line($net)
     }
 
-    # bottom plates on Metal5 tabs, away from the MIM edge
-    rect metal5 5.1 [expr {$plate_bottom - 1.5}] 5.6 $plate_bottom
-    rect metal5 5.1 [expr {$plate_bottom - 1.5}] 7.4 [expr {$plate_bottom - 0.9}]
-    rect metal5 13.6 [expr {$plate_bottom - 1.3}] 14.2 $plate_bottom
-    rect metal5 22.7 [expr {$plate_bottom - 1.5}] 23.2 $plate_bottom
-    rect metal5 20.4 [expr {$plate_bottom - 1.5}] 23.2 [expr {$plate_bottom - 0.9}]
-    foreach x {7.1 13.9 20.7} net {bp cmfb bn} {
+    # bottom plates on Metal5 tabs, away from the MIM edges
+    rect metal5 5.0 [expr {$plate_bottom - 1.5}] 5.5 [expr {$cs_bottom + 0.05}]
+    rect metal5 5.0 [expr {$plate_bottom - 1.5}] 6.8 [expr {$plate_bottom - 0.9}]
+    rect metal5 13.9 [expr {$plate_bottom - 1.5}] 14.4 $plate_bottom
+    rect metal5 13.9 [expr {$plate_bottom - 1.5}] 15.8 [expr {$plate_bottom - 0.9}]
+    rect metal5 22.8 [expr {$plate_bottom - 1.5}] 23.3 [expr {$cs_bottom + 0.05}]
+    rect metal5 21.2 [expr {$plate_bottom - 1.5}] 23.3 [expr {$plate_bottom - 0.9}]
+    foreach x {6.5 15.5 21.5} net {bp cmfb bn} {
         set y [expr {$plate_bottom - 1.2}]
         via 4 $x $y
         vwire 4 $x $line($net) $y
@@ -940,6 +949,7 @@ proc cmfb1_cell {} {
         pin $net 3 0.0 [expr {$line($net) - 0.15}] 0.4 [expr {$line($net) + 0.15}]
         set cmfb1_ports($net) $line($net)
     }
+    set cmfb1_ports(top) [expr {$cs_y + $cs_half}]
 }
 
 # ----------------------------------------------------------------------------
@@ -1185,8 +1195,8 @@ foreach net {vss vdda vcm bs bh br outp outn} {
     incr index
 }
 set index 0
-foreach net {cmfb vbn br} {
-    set chan_h($net) [expr {-44.6 - 0.6 * $index}]
+foreach net {cmfb br} {
+    set chan_h($net) [expr {-58.3 - 0.6 * $index}]
     incr index
 }
 
@@ -1209,7 +1219,7 @@ set spines {
 
 # Leaf origins below the band
 set ota_origin   {51.5 -43.8}
-set cmfb1_origin {-60.0 -42.7}
+set cmfb1_x      -60.0
 set short_x      -63.0
 set short_row    -24.14
 
@@ -1227,7 +1237,7 @@ proc drop {x y1 y2} {
 
 proc mdac1_core_cell {} {
     global compnet_x compnet_stubs bootstraps bootstrap_x0 bootstrap_pitch
-    global bootstrap_ports cmfb1_ports spines ota_origin cmfb1_origin
+    global bootstrap_ports cmfb1_ports spines ota_origin cmfb1_x
     global short_x short_row ota_lines
     global chan_a chan_b chan_d chan_e chan_f chan_g chan_h
 
@@ -1325,7 +1335,8 @@ proc mdac1_core_cell {} {
     # ------------------------------------------------------------------
 
     lassign $ota_origin ox oy
-    lassign $cmfb1_origin cx cy
+    set cx $cmfb1_x
+    set cy [expr {$chan_g(outn) - 0.75 - $cmfb1_ports(top)}]
     array set line $ota_lines
     place ota1 xota $ox $oy
     place cmfb1 xcmfb $cx $cy
@@ -1338,26 +1349,30 @@ proc mdac1_core_cell {} {
 
     # cmfb1 ports from channel G, and down to channel H
     foreach {port net x} {
-        vss  vss  3.0
-        vdda vdda 6.4
-        vcm  vcm  9.8
-        phs  bs   13.2
-        phh  bh   16.6
-        outp outp 20.0
-        outn outn 23.4
+        vss  vss  2.9
+        vdda vdda 5.9
+        vcm  vcm  8.9
+        phs  bs   11.9
+        phh  bh   14.9
+        outp outp 17.9
+        outn outn 20.9
     } {
         drop [expr {$cx + $x}] $chan_g($net) [expr {$cy + $cmfb1_ports($port)}]
     }
-    drop [expr {$cx + 9.8}] [expr {$cy + $cmfb1_ports(vbref)}] $chan_h(vbn)
-    drop [expr {$cx + 23.4}] [expr {$cy + $cmfb1_ports(cmfb)}] $chan_h(cmfb)
+    drop [expr {$cx + 20.9}] [expr {$cy + $cmfb1_ports(cmfb)}] $chan_h(cmfb)
+    set y [expr {$cy + $cmfb1_ports(vbref)}]
+    vwire 4 [expr {$cx + 8.9}] [expr {$y - 0.9}] $y
+    via 3 [expr {$cx + 8.9}] $y
+    pin vbref 4 [expr {$cx + 8.75}] [expr {$y - 0.9}] [expr {$cx + 9.05}] [expr {$y - 0.5}]
 
     # amplifier supplies at its left edge, stubs down to channel H
     drop [expr {$ox - 80.3}] $chan_g(vdda) [expr {$oy + $line(vdda)}]
     drop [expr {$ox - 79.7}] $chan_g(vss) [expr {$oy + $line(vss)}]
-    foreach {x net} {0.0 br 53.5 cmfb -34.3 vbn} {
+    foreach {x net} {0.0 br 53.5 cmfb} {
         vwire 4 [expr {$ox + $x}] $chan_h($net) $oy
         via 3 [expr {$ox + $x}] $chan_h($net)
     }
+    pin vbn 4 [expr {$ox - 34.45}] $oy [expr {$ox - 34.15}] [expr {$oy + 0.4}]
     drop -30.4 $chan_g(br) $chan_h(br)
 
     # output short, flipped, its gate brought out to the side
@@ -1370,24 +1385,11 @@ proc mdac1_core_cell {} {
     ptap [expr {$short_x + 1.4}] [expr {$short_row - 1.0}] [expr {$short_x + 1.8}] $short_row
     tie [expr {$short_x + 1.6}] [expr {$short_row - 0.5}] $chan_g(vss)
 
-    foreach {net x1 x2} {
-        vss  -64.5  104.85
-        vdda -53.75 -2.65
-        vcm  -50.35 -3.25
-        bs   -46.95 -3.85
-        bh   -43.55 -4.45
-        br   -64.35 -5.75
-        outp -63.5  -5.15
-        outn -62.8  -6.35
-    } {
-        track $chan_g($net) $x1 $x2
+    foreach net [array names chan_g] {
+        track_span $chan_g($net)
     }
-    foreach {net x1 x2} {
-        cmfb -36.75 105.15
-        vbn  -50.35 17.35
-        br   -30.55 51.65
-    } {
-        track $chan_h($net) $x1 $x2
+    foreach net [array names chan_h] {
+        track_span $chan_h($net)
     }
 
     # ------------------------------------------------------------------
@@ -1412,7 +1414,6 @@ proc mdac1_core_cell {} {
     pin vcm 3 -3.55 [expr {$chan_d(vcm) - 0.15}] -3.05 [expr {$chan_d(vcm) + 0.15}]
     pin outp 3 -63.5 [expr {$chan_g(outp) - 0.15}] -63.0 [expr {$chan_g(outp) + 0.15}]
     pin outn 3 -62.8 [expr {$chan_g(outn) - 0.15}] -62.3 [expr {$chan_g(outn) + 0.15}]
-    pin vbn 3 -50.35 [expr {$chan_h(vbn) - 0.15}] -49.85 [expr {$chan_h(vbn) + 0.15}]
     set y [expr {$oy + $line(outpn)}]
     pin otap 3 [expr {$ox - 60.0}] [expr {$y - 0.15}] [expr {$ox - 59.5}] [expr {$y + 0.15}]
     pin otan 3 [expr {$ox + 59.5}] [expr {$y - 0.15}] [expr {$ox + 60.0}] [expr {$y + 0.15}]
