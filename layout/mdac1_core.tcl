@@ -375,23 +375,23 @@ proc stub {terminal dx y} {
 
 set plate_via_top      6.2
 set plate_via_bottom  -6.2
-set nmos_row          13.7
-set pmos_row          21.65
+set nmos_row          14.9
+set pmos_row          22.85
 set bottom_row       -13.64
 
 set index 0
-foreach net {cs cfp cfn vrefn outp outn inp inn} {
+foreach net {cs cfp cfn shield outp outn shield2 vrefn inp inn} {
     set chan_a($net) [expr {7.6 + 0.6 * $index}]
     incr index
 }
 set index 0
 foreach net {vss gp vdda gn bh vrefp} {
-    set chan_b($net) [expr {16.8 + 0.6 * $index}]
+    set chan_b($net) [expr {18.0 + 0.6 * $index}]
     incr index
 }
 set index 0
 foreach net {ph ph_b ps ps_b vdda vcm inp inn vss gp gn bh bs br pr pr_b} {
-    set chan_d($net) [expr {24.8 + 0.6 * $index}]
+    set chan_d($net) [expr {26.0 + 0.6 * $index}]
     incr index
 }
 set index 0
@@ -781,6 +781,8 @@ proc mdac_array {} {
             dummy {
                 # dummy plates both go to vss
                 vwire 4 $x $plate_via_top [expr {$nmos_row + 0.5}]
+                via 3 $x $chan_a(shield)
+                via 3 $x $chan_a(shield2)
                 vwire 4 $x $plate_via_bottom $chan_e(vss)
                 via 3 $x $chan_e(vss)
             }
@@ -878,7 +880,7 @@ proc cmfb1_cell {} {
     new_cell cmfb1
     set row 8.0
     set index 0
-    foreach net {tp tn bp bn vcm vbref outp outn cmfb vss vdda} {
+    foreach net {tp tn bp bn vcm vbref outp outn vss cmfb vdda} {
         set line($net) [expr {$row - 1.9 - 0.6 * $index}]
         incr index
     }
@@ -963,7 +965,7 @@ proc cmfb1_cell {} {
 # jumper from one row crosses one from the other. The input pair is one
 # diffusion of ABBA fingers between two dummies.
 set ota_lines {
-    vss 8.4 local 9.0 vcmtail 9.6 xpn 10.2 outpn 10.8 dpdn 11.4 tail 12.0 vdda 12.6
+    vss 8.4 vcmtail 9.0 local 9.6 xpn 10.2 outpn 10.8 dpdn 11.4 tail 12.0 vdda 12.6
     vbn 0.6 vbncas 1.2 xbot 1.8 vbp 20.1 vsst 20.7
 }
 
@@ -1190,12 +1192,12 @@ set bootstraps {
 
 # Lines under the band (channel G) and under the amplifier (channel H)
 set index 0
-foreach net {vss vdda vcm bs bh br outp outn} {
+foreach net {outp outn vss vdda vcm bs bh br} {
     set chan_g($net) [expr {-18.1 - 0.6 * $index}]
     incr index
 }
 set index 0
-foreach net {cmfb br} {
+foreach net {cmfb shield br} {
     set chan_h($net) [expr {-58.3 - 0.6 * $index}]
     incr index
 }
@@ -1204,14 +1206,14 @@ foreach net {cmfb br} {
 set spines {
     -1.0  gp   {d gp b gp}
     -1.6  inp  {d inp a inp}
-    -2.2  vss  {d vss b vss e vss f vss g vss}
-    -2.8  vdda {d vdda b vdda g vdda}
+    -2.2  bs   {d bs g bs}
+    -2.8  bh   {d bh b bh g bh}
     -3.4  vcm  {d vcm g vcm}
-    -4.0  bs   {d bs g bs}
-    -4.6  bh   {d bh b bh g bh}
-    -5.3  outp {a outp g outp}
-    -5.9  br   {d br g br}
-    -6.5  outn {a outn g outn}
+    -4.0  vss  {d vss a shield a shield2 b vss e vss f vss g vss}
+    -4.6  outp {a outp g outp}
+    -5.3  outn {a outn g outn}
+    -5.9  vdda {d vdda b vdda g vdda}
+    -6.5  br   {d br g br}
     103.5 gn   {d gn b gn}
     104.1 inn  {d inn a inn}
     104.7 vss  {d vss b vss e vss f vss g vss}
@@ -1302,21 +1304,23 @@ proc mdac1_core_cell {} {
     foreach net {vrefn inp inn} {
         track $chan_a($net) $left $right
     }
-    track $chan_a(outp) -6.65 [expr {[column_x 8] + 3.0}]
-    track $chan_a(outn) -6.65 [expr {[column_x 8] + 3.0}]
+    track $chan_a(outp) -4.75 [expr {[column_x 8] + 3.0}]
+    track $chan_a(outn) -5.45 [expr {[column_x 8] + 3.0}]
+    track $chan_a(shield) -4.15 [expr {[column_x 9] + 0.15}]
+    track $chan_a(shield2) -4.15 [expr {[column_x 9] + 0.15}]
     foreach net {vss gp gn vdda vrefp} {
         track $chan_b($net) $left $right
     }
-    track $chan_b(bh) -4.75 [expr {[column_x 8] + 3.0}]
+    track $chan_b(bh) -2.95 [expr {[column_x 8] + 3.0}]
     foreach net {ph ph_b ps ps_b vdda vss} {
         track $chan_d($net) $left $right
     }
     foreach {net x1 x2} {
         gp  -10.85 -0.85
         inp -5.405 -1.45
-        bs  -4.15  13.45
-        bh  -4.75  37.45
-        br  -6.05  61.45
+        bs  -2.35  13.45
+        bh  -2.95  37.45
+        br  -6.65  61.45
         vcm -3.55  66.9
         gn  85.15  103.65
         inn 90.6   104.25
@@ -1375,6 +1379,10 @@ proc mdac1_core_cell {} {
     pin vbn 4 [expr {$ox - 34.45}] $oy [expr {$ox - 34.15}] [expr {$oy + 0.4}]
     drop -30.4 $chan_g(br) $chan_h(br)
 
+    # vss line between cmfb and br, so that the reset edges do not reach
+    # the common-mode control node
+    drop [expr {$cx + 23.9}] [expr {$cy + $cmfb1_ports(vss)}] $chan_h(shield)
+
     # output short, flipped, its gate brought out to the side
     set sw [dev xshort $short $short_x $short_row v]
     tap [dict get $sw d] -0.1 $chan_g(outp)
@@ -1388,9 +1396,10 @@ proc mdac1_core_cell {} {
     foreach net [array names chan_g] {
         track_span $chan_g($net)
     }
-    foreach net [array names chan_h] {
+    foreach net {cmfb br} {
         track_span $chan_h($net)
     }
+    track $chan_h(shield) [expr {$cx + 20.75}] [expr {$ox + 53.65}]
 
     # ------------------------------------------------------------------
     # Ports
