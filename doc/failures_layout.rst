@@ -73,7 +73,27 @@ side. The difference sits on a node of about 56 fF and unbalances the
 comparator's two capacitive dividers. Both latch lines now run between two
 quiet lines and carry 23.6 fF each.
 
-3.3 Inner names of the networks
+3.3 Reset edges on the common-mode control line
+-----------------------------------------------
+
+The ``cmfb`` line from ``cmfb1`` to the amplifier ran 80 um beside the
+``br`` line, with 12 fF between them. At ss, 1.14 V, -40 C the ``settle``
+run of the extracted core read 33.5 mV of error against 3.906 mV: every
+reset edge kicked ``cmfb``, and the output common mode stood at 0.72 to
+0.76 V through each hold. The same netlist with that one capacitor
+removed read 0.14 mV. A ``vss`` line now runs between ``cmfb`` and ``br``
+(0.1 fF left), and the run reads 0.17 mV.
+
+3.4 Output lines beside the input and reference
+-----------------------------------------------
+
+In the same extraction ``outn`` lay beside ``inp`` (14 fF), ``outp`` beside
+``vrefn`` (14 fF) and ``br`` (14 fF), so the two outputs saw different
+neighbours. The outputs now run side by side between ``vss`` lines in the
+array and at the top of the lines under it, and each of those couplings
+is below 0.7 fF.
+
+3.5 Inner names of the networks
 -------------------------------
 
 The four comparator networks are alike, so LVS could not map their inner

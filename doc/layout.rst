@@ -4,7 +4,7 @@ First-stage MDAC core: layout
 
 ``mdac1_core`` is drawn by one Magic script, ``layout/mdac1_core.tcl``, with
 the PDK's own device generators for every transistor, MIM capacitor and
-rppd resistor. The core measures 222.7 um by 125.7 um (27,993 um2). It
+rppd resistor. The core measures 222.7 um by 140.6 um (31,312 um2). It
 holds the flip-around array, its sampling, feedback and DAC switches, the
 five bootstrapped gate drives, the four comparator sampling networks,
 ``ota1``, ``cmfb1`` and the output short. ``make layout`` writes
@@ -33,23 +33,23 @@ centre of the capacitor row).
      - y (um)
      - contents
    * - bootstraps
-     - 34.4 to 79.8
+     - 35.6 to 81.0
      - ``xbootp``, ``xboots``, ``xbooth``, ``xbootr``, ``xbootn``, 24 um apart
    * - channel D
-     - 24.8 to 33.8
+     - 26.0 to 35.0
      - phases, ``vcm``, inputs and the boosted gate lines
    * - PMOS row
-     - 21.7 to 23.7
+     - 22.9 to 24.9
      - DAC switches to ``vrefp``, flip switches of the networks
    * - channel B
-     - 16.8 to 19.8
+     - 18.0 to 21.0
      - ``vss``, ``gp``, ``vdda``, ``gn``, ``bh``, ``vrefp``
    * - NMOS row
-     - 13.7 to 15.7
+     - 14.9 to 16.9
      - sampling, feedback and ``vrefn`` DAC switches, network input switches
    * - channel A
-     - 7.6 to 11.8
-     - top plates, ``vrefn``, ``outp``, ``outn``, ``inp``, ``inn``
+     - 7.6 to 13.0
+     - top plates, ``outp`` and ``outn`` between ``vss`` lines, ``vrefn``, ``inp``, ``inn``
    * - capacitor row
      - -4.7 to 4.7
      - ten 100 fF units and the four networks' Ca and Cb
@@ -60,11 +60,11 @@ centre of the capacitor row).
      - -18.1 to -22.3
      - lines from the band to the amplifier section
    * - amplifier section
-     - -43.8 to -22.8
+     - -57.5 to -22.8
      - ``ota1`` (centred under the array), ``cmfb1`` and ``xshort`` at the left
    * - channel H
-     - -44.6 to -46.0
-     - ``cmfb``, ``vbn`` and ``br`` under the amplifier
+     - -58.3 to -59.5
+     - ``cmfb`` and ``br`` with a ``vss`` line between them
 
 Vertical links between the channels run in two spines of Metal4 beside the
 array. The hi networks stand left of the array and the lo networks right of
@@ -139,8 +139,10 @@ drop straight onto the pair's two gate lines. Each 88 um output load is
 drawn as two halves with a well tie between them. The Miller capacitors
 and nulling resistors stand at the two ends of the amplifier.
 
-``cmfb1`` has its capacitors in one row over its eight switches, with the
-two Ca bottom plates bridged on Metal5.
+``cmfb1`` has its nine switches in one row, the middle one being the dummy
+on ``cmfb``. The two Ca stand over them with their bottom plates bridged
+on Metal5, and the two 12.6 um Cs stand on top, their plates coming down
+beside the Ca row.
 
 5. Wiring
 =========
@@ -164,6 +166,14 @@ The layers are used as given below.
      - capacitor bottom plates, TopVia1 landings, short jogs
    * - TopMetal1
      - capacitor top plates and their tabs
+
+Lines that switch or carry a signal are kept off the lines that they
+could disturb. ``outp`` and ``outn`` run side by side between ``vss``
+lines in channel A and next to each other at the top of channel G, away
+from ``inp``, ``vrefn`` and ``br``. ``sump`` and ``sumn`` are separated by a
+``vss`` line, as are ``gp`` and ``gn`` by ``vdda``, and each latch line runs
+between two quiet lines. The ``cmfb`` line to the amplifier has ``vss`` on
+both sides.
 
 Names of the inner nets in the extracted netlist come from the LVS match.
 The four networks are alike, so their sampled plates are labelled in the
@@ -189,9 +199,9 @@ only, and every figure comes from the extracted layout.
    * - DRC (PDK KLayout deck)
      - no violation
    * - LVS
-     - match (176 NMOS, 130 PMOS, 45 MIM, 2 rppd in the layout, dummies included)
+     - match (177 NMOS, 130 PMOS, 45 MIM, 2 rppd in the layout, dummies included)
    * - extraction
-     - 1,818 fF of wiring capacitance in all
+     - 1,899 fF of wiring capacitance in all
 
 The wiring capacitance of the nodes that matter most, to every other net,
 is given below.
@@ -204,24 +214,54 @@ is given below.
    * - ``sump``, ``sumn``
      - 52.6, 51.8
    * - ``cfp``, ``cfn``
-     - 28.3, 34.4
+     - 28.9, 35.0
    * - ``gp``, ``gn``
-     - 92.1, 80.3
-   * - ``bh``
-     - 86.5
+     - 92.1, 80.2
+   * - ``bs``, ``bh``, ``br``
+     - 57.2, 92.2, 61.2
+   * - ``outp``, ``outn``
+     - 77.4, 80.3
+   * - ``cmfb``
+     - 54.5
    * - ``hilatp``, ``hilatn``, ``lolatp``, ``lolatn``
-     - 23.6 each
+     - 23.6 to 23.7
    * - ``otap``, ``otan``
      - 38.8, 38.7
 
 The gate lines load each bootstrap capacitor (726 fF) with about
-100 fF, so the boosted step is about 83% of the supply where the schematic
-assumed 95%.
+100 fF, and in the ``settle`` runs the boosted step of ``gp`` and ``bh`` is
+about 83% of the supply.
+
+The residue settling of the extracted core is given below. Each figure is
+one run of the ``settle`` bench through ``signoff sim`` on
+``signoff/mdac1.toml``. At each corner the bias lines and the output common
+mode were flat through the counted hold (``vbn`` within 0.1 mV from 100 ns),
+and the residue was read 12.5 ns into the last hold against its value at
+285 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - error (mV)
+     - limit (mV)
+   * - tt, 1.2 V, 27 C
+     - 0.037
+     - 3.906
+   * - ss, 1.14 V, -40 C
+     - 0.168
+     - 3.906
+   * - ff, 1.26 V, 85 C
+     - 0.027
+     - 3.906
+
+The slow-hot corner (ss, 1.14 V, 85 C) is not in this configuration's
+limits and was not run on the extracted core.
 
 7. Planted fault
 ================
 
-``tests/faults/layout_dummy_on_sump.patch`` moves the via of the dummies'
-bottom-plate drop from the ``vss`` line to the ``sump`` line it crosses.
-Both dummies then hang on the summing node, and LVS must refuse the
-layout.
+``tests/faults/layout_dummy_on_sump.patch`` sends the bottom-plate drops of
+the two dummies to the ``sump`` line instead of ``vss``. Both dummies then
+hang on the summing node, and LVS refuses the layout (a run of the
+``faults`` check caught it as one MIM too many on ``sump``).
