@@ -286,8 +286,7 @@ proc mos_pattern {type w l pattern} {
 
 # Place a transistor so that the bottom of its diffusion sits at row_y
 # (upright) or the top of it does (orient v, bars above). Returns the
-# terminal bars in absolute coordinates: {y x1 x2} for d, s and g, and
-# the strip positions.
+# terminal bars {y x1 x2} of d, s and g in absolute coordinates.
 proc dev {name cell x row_y {orient 0}} {
     global mos_geometry
     set bottom $mos_geometry($cell,bottom)
@@ -322,7 +321,7 @@ proc jump {x y1 y2} {
 
 # jumper from a terminal bar of a placed device to a track, at offset
 # dx from the bar's centre
-proc tap {terminal dx track_y} {
+proc link {terminal dx track_y} {
     lassign $terminal y x1 x2
     jump [expr {($x1 + $x2) / 2.0 + $dx}] $y $track_y
 }
@@ -473,20 +472,20 @@ proc compnet_cell {} {
             via 3 $xa $chan_a($level)
         }
 
-        # input and reset switches, flip switches to vrefn
+        # input switch, plate and flip switches to vrefn
         set m1 [dev x${side}_sample $sample [expr {$x0 + 2.6}] $nmos_row]
         set m3 [dev x${side}_reset $reset [expr {$x0 + 5.2}] $nmos_row]
         set m8 [dev x${side}_flip1d $flip_n [expr {$x0 + 8.0}] $nmos_row]
         set m10 [dev x${side}_flip2d $flip_n [expr {$x0 + 10.8}] $nmos_row]
-        tap [dict get $m1 d] -0.1 $chan_a(cs)
-        tap [dict get $m1 s] 0.1 $chan_a($in)
-        tap [dict get $m3 d] -0.1 $chan_a(cs)
-        tap [dict get $m3 s] 0.1 $chan_a(vrefn)
-        tap [dict get $m8 d] -0.1 $chan_a(cfp)
-        tap [dict get $m8 s] 0.1 $chan_a(vrefn)
-        tap [dict get $m10 d] -0.1 $chan_a(cfn)
-        tap [dict get $m10 s] 0.1 $chan_a(vrefn)
-        tap [dict get $m1 g] 0 $chan_b(g$side)
+        link [dict get $m1 d] -0.1 $chan_a(cs)
+        link [dict get $m1 s] 0.1 $chan_a($in)
+        link [dict get $m3 d] -0.1 $chan_a(cs)
+        link [dict get $m3 s] 0.1 $chan_a(vrefn)
+        link [dict get $m8 d] -0.1 $chan_a(cfp)
+        link [dict get $m8 s] 0.1 $chan_a(vrefn)
+        link [dict get $m10 d] -0.1 $chan_a(cfn)
+        link [dict get $m10 s] 0.1 $chan_a(vrefn)
+        link [dict get $m1 g] 0 $chan_b(g$side)
         stub [dict get $m3 g] 0 $chan_d(ph)
         via 3 [expr {$x0 + 5.2}] $chan_d(ph)
         set stubs(d1$side) [stub [dict get $m8 g] 0 $stub_top]
@@ -495,10 +494,10 @@ proc compnet_cell {} {
         # flip switches to vrefp
         set m7 [dev x${side}_flip1u $flip_p [expr {$x0 + 3.8}] $pmos_row]
         set m9 [dev x${side}_flip2u $flip_p [expr {$x0 + 9.4}] $pmos_row]
-        tap [dict get $m7 d] -0.05 $chan_a(cfp)
-        tap [dict get $m7 s] 0.1 $chan_b(vrefp)
-        tap [dict get $m9 d] -0.05 $chan_a(cfn)
-        tap [dict get $m9 s] 0.1 $chan_b(vrefp)
+        link [dict get $m7 d] -0.05 $chan_a(cfp)
+        link [dict get $m7 s] 0.1 $chan_b(vrefp)
+        link [dict get $m9 d] -0.05 $chan_a(cfn)
+        link [dict get $m9 s] 0.1 $chan_b(vrefp)
         set stubs(u1$side) [stub [dict get $m7 g] 0 $stub_top]
         set stubs(u2$side) [stub [dict get $m9 g] 0 $stub_top]
         rect nwell [expr {$x0 + 2.8}] [expr {$pmos_row - 0.45}] [expr {$x0 + 10.4}] [expr {$pmos_row + 1.45}]
@@ -507,9 +506,9 @@ proc compnet_cell {} {
 
         # bottom-plate switch, flipped, gate down to pse
         set m5 [dev x${side}_bottom $bottom [expr {$x0 + 5.0}] $bottom_row v]
-        tap [dict get $m5 d] -0.1 $chan_e(lat$side)
-        tap [dict get $m5 s] 0.1 $chan_e(vcmx)
-        tap [dict get $m5 g] 0 $chan_f(pse)
+        link [dict get $m5 d] -0.1 $chan_e(lat$side)
+        link [dict get $m5 s] 0.1 $chan_e(vcmx)
+        link [dict get $m5 g] 0 $chan_f(pse)
 
         # substrate ties of the switch rows
         set xt [expr {$x0 + ($side eq "p" ? -0.2 : 0.0)}]
@@ -618,30 +617,30 @@ proc bootstrap_cell {} {
     set m7 [dev xm7 $n1 13.8 $row_n]
     set m10 [dev xm10 $n03 15.7 $row_n]
     set m12 [dev xm12 $n03long 18.2 $row_n]
-    tap [dict get $m9 d] -0.6 $c0(mid)
-    tap [dict get $m9 s] 0.1 $c0(vss)
-    tap [dict get $m8 d] -0.6 $c0(gate)
-    tap [dict get $m8 s] 0.1 $c0(mid)
-    tap [dict get $m6 d] -0.1 $c0(in)
-    tap [dict get $m6 s] 0.1 $c0(bot)
-    tap [dict get $m5 d] -0.1 $c0(x)
-    tap [dict get $m5 s] 0.1 $c0(bot)
-    tap [dict get $m4 d] -0.1 $c0(x)
-    tap [dict get $m4 s] 0.1 $c0(bot)
-    tap [dict get $m7 d] -0.1 $c0(bot)
-    tap [dict get $m7 s] 0.1 $c0(vss)
-    tap [dict get $m10 d] -0.1 $c0(release)
-    tap [dict get $m10 s] 0.1 $c0(slow)
-    tap [dict get $m12 d] 0.0 $c0(slow)
-    tap [dict get $m12 s] 0.0 $c0(vss)
-    tap [dict get $m9 g] 0 $c1(ph_b)
-    tap [dict get $m8 g] 0 $c1(vdda)
-    tap [dict get $m6 g] 0 $c1(gate)
-    tap [dict get $m5 g] 0 $c1(gate)
-    tap [dict get $m4 g] 0 $c1(ph)
-    tap [dict get $m7 g] 0 $c1(release)
-    tap [dict get $m10 g] 0 $c1(ph)
-    tap [dict get $m12 g] 0 $c1(vdda)
+    link [dict get $m9 d] -0.6 $c0(mid)
+    link [dict get $m9 s] 0.1 $c0(vss)
+    link [dict get $m8 d] -0.6 $c0(gate)
+    link [dict get $m8 s] 0.1 $c0(mid)
+    link [dict get $m6 d] -0.1 $c0(in)
+    link [dict get $m6 s] 0.1 $c0(bot)
+    link [dict get $m5 d] -0.1 $c0(x)
+    link [dict get $m5 s] 0.1 $c0(bot)
+    link [dict get $m4 d] -0.1 $c0(x)
+    link [dict get $m4 s] 0.1 $c0(bot)
+    link [dict get $m7 d] -0.1 $c0(bot)
+    link [dict get $m7 s] 0.1 $c0(vss)
+    link [dict get $m10 d] -0.1 $c0(release)
+    link [dict get $m10 s] 0.1 $c0(slow)
+    link [dict get $m12 d] 0.0 $c0(slow)
+    link [dict get $m12 s] 0.0 $c0(vss)
+    link [dict get $m9 g] 0 $c1(ph_b)
+    link [dict get $m8 g] 0 $c1(vdda)
+    link [dict get $m6 g] 0 $c1(gate)
+    link [dict get $m5 g] 0 $c1(gate)
+    link [dict get $m4 g] 0 $c1(ph)
+    link [dict get $m7 g] 0 $c1(release)
+    link [dict get $m10 g] 0 $c1(ph)
+    link [dict get $m12 g] 0 $c1(vdda)
     ptap 8.85 $row_n 9.25 [expr {$row_n + 1.0}]
     tie 9.05 [expr {$row_n + 0.5}] $c0(vss)
 
@@ -650,18 +649,18 @@ proc bootstrap_cell {} {
     set m1 [dev xm1 $p1 7.0 $row_p]
     set m3 [dev xm3 $p05 12.0 $row_p]
     set m11 [dev xm11 $p03 14.4 $row_p]
-    tap [dict get $m2 d] -0.1 $c1(gate)
-    tap [dict get $m2 s] 0.1 $c1(top)
-    tap [dict get $m1 d] -0.1 $c1(top)
-    tap [dict get $m1 s] 0.1 $c1(vdda)
-    tap [dict get $m3 d] -0.1 $c1(x)
-    tap [dict get $m3 s] 0.1 $c1(vdda)
-    tap [dict get $m11 d] -0.1 $c1(release)
-    tap [dict get $m11 s] 0.1 $c1(vdda)
-    tap [dict get $m2 g] 0 $c2(x)
-    tap [dict get $m1 g] 0 $c2(gate)
-    tap [dict get $m3 g] 0 $c2(ph)
-    tap [dict get $m11 g] 0 $c2(ph)
+    link [dict get $m2 d] -0.1 $c1(gate)
+    link [dict get $m2 s] 0.1 $c1(top)
+    link [dict get $m1 d] -0.1 $c1(top)
+    link [dict get $m1 s] 0.1 $c1(vdda)
+    link [dict get $m3 d] -0.1 $c1(x)
+    link [dict get $m3 s] 0.1 $c1(vdda)
+    link [dict get $m11 d] -0.1 $c1(release)
+    link [dict get $m11 s] 0.1 $c1(vdda)
+    link [dict get $m2 g] 0 $c2(x)
+    link [dict get $m1 g] 0 $c2(gate)
+    link [dict get $m3 g] 0 $c2(ph)
+    link [dict get $m11 g] 0 $c2(ph)
     rect nwell 3.6 [expr {$row_p - 0.45}] 8.0 [expr {$row_p + 2.45}]
     ntap 5.6 [expr {$row_p - 0.05}] 6.0 [expr {$row_p + 1.05}]
     tie 5.8 [expr {$row_p + 0.5}] $c1(top)
@@ -793,12 +792,12 @@ proc mdac_array {} {
                 via 3 $x $chan_e($sum)
                 set sample [dev xs$k $switch_n [expr {$x - 2.0}] $nmos_row]
                 set feedback [dev xfb$k $switch_n [expr {$x + 2.0}] $nmos_row]
-                tap [dict get $sample d] -0.1 $chan_a($in)
-                tap [dict get $sample s] 0.1 $chan_a($plate)
-                tap [dict get $sample g] 0 $chan_b($gate)
-                tap [dict get $feedback d] -0.1 $chan_a($plate)
-                tap [dict get $feedback s] 0.1 $chan_a($out)
-                tap [dict get $feedback g] 0 $chan_b(bh)
+                link [dict get $sample d] -0.1 $chan_a($in)
+                link [dict get $sample s] 0.1 $chan_a($plate)
+                link [dict get $sample g] 0 $chan_b($gate)
+                link [dict get $feedback d] -0.1 $chan_a($plate)
+                link [dict get $feedback s] 0.1 $chan_a($out)
+                link [dict get $feedback g] 0 $chan_b(bh)
             }
             s {
                 vwire 4 $x $plate_via_top $chan_a(cs)
@@ -809,13 +808,13 @@ proc mdac_array {} {
                 set sample [dev xs$k $switch_n [expr {$x - 2.0}] $nmos_row]
                 set down [dev xdd$k $switch_n [expr {$x + 2.0}] $nmos_row]
                 set up [dev xdu$k $switch_p $x $pmos_row]
-                tap [dict get $sample d] -0.1 $chan_a($in)
-                tap [dict get $sample s] 0.1 $chan_a(cs)
-                tap [dict get $sample g] 0 $chan_b($gate)
-                tap [dict get $down d] -0.1 $chan_a(cs)
-                tap [dict get $down s] 0.1 $chan_a(vrefn)
-                tap [dict get $up d] -0.6 $chan_a(cs)
-                tap [dict get $up s] 0.1 $chan_b(vrefp)
+                link [dict get $sample d] -0.1 $chan_a($in)
+                link [dict get $sample s] 0.1 $chan_a(cs)
+                link [dict get $sample g] 0 $chan_b($gate)
+                link [dict get $down d] -0.1 $chan_a(cs)
+                link [dict get $down s] 0.1 $chan_a(vrefn)
+                link [dict get $up d] -0.6 $chan_a(cs)
+                link [dict get $up s] 0.1 $chan_b(vrefp)
 
                 # DAC controls are ports on their gate stubs
                 set xd [stub [dict get $down g] 0 [expr {$nmos_row + 2.8}]]
@@ -851,9 +850,9 @@ proc mdac_array {} {
     set middle [expr {([column_x 4] + [column_x 5]) / 2.0}]
     foreach side {p n} x [list [expr {$middle - 3.0}] [expr {$middle + 3.0}]] {
         set sw [dev xbp$side $bottom_n $x $bottom_row v]
-        tap [dict get $sw d] -0.6 $chan_e(sum$side)
-        tap [dict get $sw s] 0.1 $chan_e(vcmx)
-        tap [dict get $sw g] 0 $chan_f(pse)
+        link [dict get $sw d] -0.6 $chan_e(sum$side)
+        link [dict get $sw s] 0.1 $chan_e(vcmx)
+        link [dict get $sw g] 0 $chan_f(pse)
         set xt [expr {$x + ($side eq "p" ? -1.6 : 1.6)}]
         ptap [expr {$xt - 0.2}] [expr {$bottom_row - 1.0}] [expr {$xt + 0.2}] $bottom_row
         tie $xt [expr {$bottom_row - 0.5}] $chan_f(vss)
@@ -903,9 +902,9 @@ proc cmfb1_cell {} {
     foreach terminals $switches {
         lassign $terminals d g s
         set m [dev xms[expr {int($x)}] $sw $x $row]
-        tap [dict get $m d] -0.1 $line($d)
-        tap [dict get $m s] 0.1 $line($s)
-        tap [dict get $m g] 0 $line($g)
+        link [dict get $m d] -0.1 $line($d)
+        link [dict get $m s] 0.1 $line($s)
+        link [dict get $m g] 0 $line($g)
         set x [expr {$x + 3.0}]
     }
     foreach xt {0.4 27.6} {
@@ -1385,8 +1384,8 @@ proc mdac1_core_cell {} {
 
     # output short, flipped, its gate brought out to the side
     set sw [dev xshort $short $short_x $short_row v]
-    tap [dict get $sw d] -0.1 $chan_g(outp)
-    tap [dict get $sw s] 0.1 $chan_g(outn)
+    link [dict get $sw d] -0.1 $chan_g(outp)
+    link [dict get $sw s] 0.1 $chan_g(outn)
     set yg [lindex [dict get $sw g] 0]
     hwire 3 $yg [expr {$short_x - 1.35}] [expr {$short_x - 0.2}]
     drop [expr {$short_x - 1.2}] $yg $chan_g(br)
