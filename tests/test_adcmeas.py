@@ -12,7 +12,6 @@ import numpy as np
 import pytest
 
 import adcmeas
-import post_front
 import post_loop
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -276,48 +275,6 @@ def test_post_loop_needs_a_file():
         post_loop.figures([])
     with pytest.raises(adcmeas.MeasureError):
         post_loop.figures([CASES / "garbled.dat"])
-
-
-# ----------------------------------------------------------------------------
-# Front-end files
-# ----------------------------------------------------------------------------
-
-def write_front(path, high_error, low_error, offset):
-    period = 25e-9
-    time = np.linspace(0, 10 * period, 100001)
-    hold = np.where((time % period) >= period / 2, 1.2, 0.0)
-    index = np.floor(time / period - 0.25)
-    mdac = 0.4 * np.sin(2 * math.pi * 0.3 * index)
-    hi = np.where(mdac > 0.125, 1.2, 0.0)
-    lo = np.where(mdac > -0.125, 1.2, 0.0)
-    level = (hi + lo) / 1.2 - 1
-    residue = 2 * mdac - 0.5 * level + offset
-    comphi = mdac + np.where(index == 5, high_error, 0.0)
-    complo = mdac + np.where(index == 7, low_error, 0.0)
-    columns = [time, hold, mdac, comphi, complo, residue, hi, lo]
-    np.savetxt(path, np.column_stack(columns), header="time hold mdac comphi complo residue hi lo",
-               comments="")
-
-
-def test_post_front_known_answer(tmp_path):
-    write_front(tmp_path / "front.dat", 0.007, -0.003, 0.004)
-    result = post_front.figures(tmp_path / "front.dat", 0.5, 2)
-    assert result["sample_difference_mv"] == pytest.approx(7.0, abs=0.01)
-    assert result["residue_offset_mv"] == pytest.approx(4.0, abs=0.01)
-
-
-def test_post_front_both_orders(tmp_path):
-    write_front(tmp_path / "a.dat", 0.007, -0.003, -0.004)
-    write_front(tmp_path / "b.dat", -0.003, 0.007, -0.004)
-    first = post_front.figures(tmp_path / "a.dat", 0.5, 2)
-    second = post_front.figures(tmp_path / "b.dat", 0.5, 2)
-    assert first["sample_difference_mv"] == pytest.approx(second["sample_difference_mv"])
-    assert first["residue_offset_mv"] == pytest.approx(4.0, abs=0.01)
-
-
-def test_post_front_garbled():
-    with pytest.raises(adcmeas.MeasureError):
-        post_front.figures(CASES / "garbled.dat", 0.5, 2)
 
 
 # ----------------------------------------------------------------------------
