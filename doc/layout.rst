@@ -4,7 +4,7 @@ First-stage MDAC core: layout
 
 ``mdac1_core`` is drawn by one Magic script, ``layout/mdac1_core.tcl``, with
 the PDK's own device generators for every transistor, MIM capacitor and
-rppd resistor. The core measures 222.7 um by 140.6 um (31,312 um2). It
+rppd resistor. The core measures 222.7 um by 142.4 um (31,712 um2). It
 holds the flip-around array, its sampling, feedback and DAC switches, the
 five bootstrapped gate drives, the four comparator sampling networks,
 ``ota1``, ``cmfb1`` and the output short. ``make layout`` writes
@@ -33,22 +33,22 @@ centre of the capacitor row).
      - y (um)
      - contents
    * - bootstraps
-     - 35.6 to 81.0
+     - 36.2 to 81.6
      - ``xbootp``, ``xboots``, ``xbooth``, ``xbootr``, ``xbootn``, 24 um apart
    * - channel D
-     - 26.0 to 35.0
+     - 26.6 to 35.6
      - phases, ``vcm``, inputs and the boosted gate lines
    * - PMOS row
-     - 22.9 to 24.9
+     - 23.5 to 25.5
      - DAC switches to ``vrefp``, flip switches of the networks
    * - channel B
-     - 18.0 to 21.0
-     - ``vss``, ``gp``, ``vdda``, ``gn``, ``bh``, ``vrefp``
+     - 18.6 to 21.6
+     - ``vss``, ``gp``, ``vdda``, ``gn``, ``vrefp``, ``bh``
    * - NMOS row
-     - 14.9 to 16.9
+     - 15.5 to 17.5
      - sampling, feedback and ``vrefn`` DAC switches, network input switches
    * - channel A
-     - 7.6 to 13.0
+     - 7.6 to 13.6
      - top plates, ``outp`` and ``outn`` between ``vss`` lines, ``vrefn``, ``inp``, ``inn``
    * - capacitor row
      - -4.7 to 4.7
@@ -57,13 +57,13 @@ centre of the capacitor row).
      - -7.0 to -17.2
      - ``sump``, ``sumn``, ``vcmx``, latch nodes, bottom-plate switches on ``pse``
    * - channel G
-     - -18.1 to -22.3
+     - -18.1 to -22.9
      - lines from the band to the amplifier section
    * - amplifier section
-     - -57.5 to -22.8
+     - -58.7 to -23.7
      - ``ota1`` (centred under the array), ``cmfb1`` and ``xshort`` at the left
    * - channel H
-     - -58.3 to -59.5
+     - -59.5 to -60.7
      - ``cmfb`` and ``br`` with a ``vss`` line between them
 
 Vertical links between the channels run in two spines of Metal4 beside the
@@ -168,12 +168,12 @@ The layers are used as given below.
      - capacitor top plates and their tabs
 
 Lines that switch or carry a signal are kept off the lines that they
-could disturb. ``outp`` and ``outn`` run side by side between ``vss``
-lines in channel A and next to each other at the top of channel G, away
-from ``inp``, ``vrefn`` and ``br``. ``sump`` and ``sumn`` are separated by a
-``vss`` line, as are ``gp`` and ``gn`` by ``vdda``, and each latch line runs
-between two quiet lines. The ``cmfb`` line to the amplifier has ``vss`` on
-both sides.
+could disturb. ``outp`` and ``outn`` run with a ``vss`` line on either side
+of each in channel A and at the top of channel G, away from ``inp``,
+``vrefn`` and ``br``. ``sump`` and ``sumn`` are separated by a ``vss``
+line, ``gp`` and ``gn`` each run between ``vdda`` and a quiet line, and each
+latch line runs between two quiet lines. The ``cmfb`` line to the
+amplifier has ``vss`` on both sides.
 
 Names of the inner nets in the extracted netlist come from the LVS match.
 The four networks are alike, so their sampled plates are labelled in the
@@ -201,7 +201,7 @@ only, and every figure comes from the extracted layout.
    * - LVS
      - match (177 NMOS, 130 PMOS, 45 MIM, 2 rppd in the layout, dummies included)
    * - extraction
-     - 1,899 fF of wiring capacitance in all
+     - 1,945 fF of wiring capacitance in all
 
 The wiring capacitance of the nodes that matter most, to every other net,
 is given below.
@@ -214,15 +214,15 @@ is given below.
    * - ``sump``, ``sumn``
      - 52.6, 51.8
    * - ``cfp``, ``cfn``
-     - 28.9, 35.0
+     - 29.2, 35.2
    * - ``gp``, ``gn``
-     - 92.1, 80.2
+     - 92.1, 92.7
    * - ``bs``, ``bh``, ``br``
-     - 57.2, 92.2, 61.2
+     - 57.7, 82.3, 61.2
    * - ``outp``, ``outn``
-     - 77.4, 80.3
+     - 77.9, 80.8
    * - ``cmfb``
-     - 54.5
+     - 54.9
    * - ``hilatp``, ``hilatn``, ``lolatp``, ``lolatn``
      - 23.6 to 23.7
    * - ``otap``, ``otan``
@@ -246,7 +246,7 @@ and the residue was read 12.5 ns into the last hold against its value at
      - error (mV)
      - limit (mV)
    * - tt, 1.2 V, 27 C
-     - 0.037
+     - 0.039
      - 3.906
    * - ss, 1.14 V, -40 C
      - 0.168

@@ -374,23 +374,23 @@ proc stub {terminal dx y} {
 
 set plate_via_top      6.2
 set plate_via_bottom  -6.2
-set nmos_row          14.9
-set pmos_row          22.85
+set nmos_row          15.5
+set pmos_row          23.45
 set bottom_row       -13.64
 
 set index 0
-foreach net {cs cfp cfn shield outp outn shield2 vrefn inp inn} {
+foreach net {cs cfp cfn shield outp shield3 outn shield2 vrefn inp inn} {
     set chan_a($net) [expr {7.6 + 0.6 * $index}]
     incr index
 }
 set index 0
-foreach net {vss gp vdda gn bh vrefp} {
-    set chan_b($net) [expr {18.0 + 0.6 * $index}]
+foreach net {vss gp vdda gn vrefp bh} {
+    set chan_b($net) [expr {18.6 + 0.6 * $index}]
     incr index
 }
 set index 0
 foreach net {ph ph_b ps ps_b vdda vcm inp inn vss gp gn bh bs br pr pr_b} {
-    set chan_d($net) [expr {26.0 + 0.6 * $index}]
+    set chan_d($net) [expr {26.6 + 0.6 * $index}]
     incr index
 }
 set index 0
@@ -780,8 +780,9 @@ proc mdac_array {} {
             dummy {
                 # dummy plates both go to vss
                 vwire 4 $x $plate_via_top [expr {$nmos_row + 0.5}]
-                via 3 $x $chan_a(shield)
-                via 3 $x $chan_a(shield2)
+                foreach level {shield shield2 shield3} {
+                    via 3 $x $chan_a($level)
+                }
                 vwire 4 $x $plate_via_bottom $chan_e(vss)
                 via 3 $x $chan_e(vss)
             }
@@ -879,7 +880,7 @@ proc cmfb1_cell {} {
     new_cell cmfb1
     set row 8.0
     set index 0
-    foreach net {tp tn bp bn vcm vbref outp outn vss cmfb vdda} {
+    foreach net {tp tn bp bn vcm vbref outp shield outn vss cmfb vdda} {
         set line($net) [expr {$row - 1.9 - 0.6 * $index}]
         incr index
     }
@@ -910,6 +911,7 @@ proc cmfb1_cell {} {
     foreach xt {0.4 27.6} {
         ptap [expr {$xt - 0.2}] $row [expr {$xt + 0.2}] [expr {$row + 1.0}]
         tie $xt [expr {$row + 0.5}] $line(vss)
+        via 3 $xt $line(shield)
     }
 
     # capacitors
@@ -951,6 +953,7 @@ proc cmfb1_cell {} {
         set cmfb1_ports($net) $line($net)
     }
     set cmfb1_ports(top) [expr {$cs_y + $cs_half}]
+    set cmfb1_ports(bottom) $line(vdda)
 }
 
 # ----------------------------------------------------------------------------
@@ -1191,13 +1194,8 @@ set bootstraps {
 
 # Lines under the band (channel G) and under the amplifier (channel H)
 set index 0
-foreach net {outp outn vss vdda vcm bs bh br} {
+foreach net {outp shield outn vss vdda vcm bs bh br} {
     set chan_g($net) [expr {-18.1 - 0.6 * $index}]
-    incr index
-}
-set index 0
-foreach net {cmfb shield br} {
-    set chan_h($net) [expr {-58.3 - 0.6 * $index}]
     incr index
 }
 
@@ -1208,7 +1206,7 @@ set spines {
     -2.2  bs   {d bs g bs}
     -2.8  bh   {d bh b bh g bh}
     -3.4  vcm  {d vcm g vcm}
-    -4.0  vss  {d vss a shield a shield2 b vss e vss f vss g vss}
+    -4.0  vss  {d vss a shield a shield2 a shield3 b vss e vss f vss g vss g shield}
     -4.6  outp {a outp g outp}
     -5.3  outn {a outn g outn}
     -5.9  vdda {d vdda b vdda g vdda}
@@ -1219,10 +1217,10 @@ set spines {
 }
 
 # Leaf origins below the band
-set ota_origin   {51.5 -43.8}
+set ota_origin   {51.5 -44.5}
 set cmfb1_x      -60.0
 set short_x      -63.0
-set short_row    -24.14
+set short_row    -24.74
 
 proc channel_y {channel net} {
     global chan_a chan_b chan_d chan_e chan_f chan_g chan_h
@@ -1305,8 +1303,9 @@ proc mdac1_core_cell {} {
     }
     track $chan_a(outp) -4.75 [expr {[column_x 8] + 3.0}]
     track $chan_a(outn) -5.45 [expr {[column_x 8] + 3.0}]
-    track $chan_a(shield) -4.15 [expr {[column_x 9] + 0.15}]
-    track $chan_a(shield2) -4.15 [expr {[column_x 9] + 0.15}]
+    foreach net {shield shield2 shield3} {
+        track $chan_a($net) -4.15 [expr {[column_x 9] + 0.15}]
+    }
     foreach net {vss gp gn vdda vrefp} {
         track $chan_b($net) $left $right
     }
@@ -1339,7 +1338,14 @@ proc mdac1_core_cell {} {
 
     lassign $ota_origin ox oy
     set cx $cmfb1_x
-    set cy [expr {$chan_g(outn) - 0.75 - $cmfb1_ports(top)}]
+    set cy [expr {$chan_g(br) - 0.75 - $cmfb1_ports(top)}]
+
+    # lines under the amplifier section, below the lowest line of cmfb1
+    set index 0
+    foreach net {cmfb shield br} {
+        set chan_h($net) [expr {$cy + $cmfb1_ports(bottom) - 0.9 - 0.6 * $index}]
+        incr index
+    }
     array set line $ota_lines
     place ota1 xota $ox $oy
     place cmfb1 xcmfb $cx $cy
@@ -1393,8 +1399,11 @@ proc mdac1_core_cell {} {
     tie [expr {$short_x + 1.6}] [expr {$short_row - 0.5}] $chan_g(vss)
 
     foreach net [array names chan_g] {
-        track_span $chan_g($net)
+        if {$net ne "shield"} {
+            track_span $chan_g($net)
+        }
     }
+    track $chan_g(shield) -63.65 -3.85
     foreach net {cmfb br} {
         track_span $chan_h($net)
     }
