@@ -234,10 +234,10 @@ about 83% of the supply.
 
 The residue settling of the extracted core is given below. Each figure is
 one run of the ``settle`` bench through ``signoff sim`` on
-``signoff/mdac1.toml``. At each corner the bias lines and the output common
-mode were flat through the counted hold (``vbn`` within 0.1 mV from 100 ns),
-and the residue was read 12.5 ns into the last hold against its value at
-285 ns.
+``signoff/mdac1.toml``. The waveforms were read at each corner. The
+residue is taken 12.5 ns into the last hold and again at 285 ns, and
+between the two readings ``vbn`` moved by at most 0.1 mV and the output
+common mode by less than 1.2 mV.
 
 .. list-table::
    :header-rows: 1
