@@ -121,11 +121,9 @@ proc ntap {x1 y1 x2 y2} {
 # Transistor with its finger straps
 # ----------------------------------------------------------------------------
 
-# The kit's generator draws the device with gate contacts on top only.
-# Each source and drain strip is taken down on Metal2 to two Metal3 bars
-# under the device (drains first, then sources) and the gates are joined
-# by a Metal3 bar above it. w is the finger width. The terminal bars are
-# kept in the global array mos_geometry(cell,...).
+# The generator's own vias break the Metal2 rules on narrow devices, so
+# it draws bare fingers and the straps are added here: drain and source
+# bars on Metal3 under the device, a gate bar above it. w is per finger.
 proc mos {type w l nf} {
     global mos_geometry
     set tag [string map {. p} "${type}_w${w}_l${l}_nf${nf}"]
@@ -198,10 +196,9 @@ proc mos {type w l nf} {
     return $tag
 }
 
-# Interdigitated pair in one diffusion. pattern names the gate of each
-# finger (A or B); every drain strip must lie between fingers of the
-# same name. The drains of A and B get their own bars, then the shared
-# source; the gates get one bar each, B above A.
+# Interdigitated pair in one diffusion, pattern giving the gate (A or B)
+# of each finger. Every drain strip must lie between fingers of the same
+# gate, because A and B have separate drain bars.
 proc mos_pattern {type w l pattern} {
     global mos_geometry
     set tag [string map {. p} "${type}_w${w}_l${l}_$pattern"]
@@ -366,11 +363,9 @@ proc stub {terminal dx y} {
 # Levels of the sampling band
 # ----------------------------------------------------------------------------
 
-# The capacitor row is centred on y = 0. Above it, channel A carries the
-# plate and source lines, then come the NMOS switch row, channel B with
-# the gate lines, the PMOS row and channel D with the phases under the
-# bootstraps. Below it, channel E carries the summing and latch nodes,
-# then the bottom-plate switch row (flipped) and channel F with pse.
+# Capacitor row at y = 0, channels A, B and D above it with the switch
+# rows between them, channels E and F below. The vss lines (shield,
+# guard) keep the p and n sides of each sensitive pair alike.
 
 set plate_via_top      6.2
 set plate_via_bottom  -6.2
@@ -960,22 +955,19 @@ proc cmfb1_cell {} {
 # ota1: two-stage Miller amplifier
 # ----------------------------------------------------------------------------
 
-# Mirror-symmetric about x = 0. The PMOS row is upright with its gate
-# lines above; the NMOS row is flipped, so the drains and sources of both
-# rows meet in the middle channel: PMOS-only lines at its top, shared
-# lines in the middle and NMOS-only lines at its bottom, so that no
-# jumper from one row crosses one from the other. The input pair is one
-# diffusion of ABBA fingers between two dummies.
+# Mirror-symmetric about x = 0, with the NMOS row flipped so that both
+# rows land in one middle channel. Its PMOS-only lines lie at the top and
+# its NMOS-only lines at the bottom, so jumpers from the two rows never
+# meet.
 set ota_lines {
     vss 8.4 vcmtail 9.0 local 9.6 xpn 10.2 outpn 10.8 dpdn 11.4 tail 12.0 vdda 12.6
     vbn 0.6 vbncas 1.2 xbot 1.8 vbp 20.1 vsst 20.7
 }
 
-# name type w l nf x {d line, x} {s line, x} {g line, x}; the gate goes
-# to a line above (PMOS) or below (NMOS), or to - when wired apart. Each
-# output load is split in two halves with a well tie between them,
-# because one 30 um device leaves its middle beyond the 20 um latch-up
-# distance.
+# name type w l nf x, then line and x of the d, s and g jumpers (- when
+# wired apart). Each output load is split in two with a well tie between
+# the halves, because one 30 um device leaves its middle beyond the 20 um
+# latch-up distance.
 set ota_pmos {
     mol1a p 4  1    11 -54.9 {outpn -58.0} {vdda -51.0}  {vbp -54.9}
     mol1b p 4  1    11 -38.0 {outpn -41.0} {vdda -35.0}  {vbp -38.0}
