@@ -133,8 +133,9 @@ bottom-plate switch. Each latch line runs between two quiet lines.
 ``ota1`` is mirror-symmetric about its centre. Its PMOS row is upright and
 its NMOS row flipped, so the drains of both rows meet in one channel. The
 input pair is one diffusion of 20 fingers of 2.5 um in the order ABBA five
-times, with a dummy finger (all terminals on ``tail``) at each end, so both
-devices have their centroid at the centre of the pair. The summing nodes
+times, so both devices have their centroid at the centre of the pair. It
+stands between two dummy transistors of the same finger, whose terminals
+all go to ``tail``. The summing nodes
 drop straight onto the pair's two gate lines. Each 88 um output load is
 drawn as two halves with a well tie between them. The Miller capacitors
 and nulling resistors stand at the two ends of the amplifier.
