@@ -179,14 +179,14 @@ C {lab_pin.sym} 1280 1810 0 1 {name=l_MAOL_s sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1240 1840 0 0 {name=l_MAOL_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 1870 0 1 {name=l_MAOL_d sig_type=std_logic lab=vbref1}
 C {lab_pin.sym} 1280 1840 0 1 {name=l_MAOL_b sig_type=std_logic lab=vdda}
-C {sg13g2_pr/rppd.sym} 0 2060 0 0 {name=RAZ w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2060 0 0 {name=RAZ w=0.5u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2030 0 0 {name=l_RAZ_p sig_type=std_logic lab=x1}
 C {lab_pin.sym} 0 2090 0 0 {name=l_RAZ_m sig_type=std_logic lab=z1}
-T {5 kohm: zero above the crossover} 40 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2060 0 0 {name=CAC model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {1.6 kohm, near 1/gm of MAO: a larger value leaves the loop gain flat near 0 dB up to 1 GHz} 40 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2060 0 0 {name=CAC model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 2030 0 0 {name=l_CAC_p sig_type=std_logic lab=z1}
 C {lab_pin.sym} 420 2090 0 0 {name=l_CAC_m sig_type=std_logic lab=vbref1}
-T {Miller 380 fF: 70 deg with the refresh load} 460 2000 0 0 0.2 0.2 {}
+T {Miller 490 fF: 64 deg, 10 dB gain margin with or without the refresh load} 460 2000 0 0 0.2 0.2 {}
 T {replica of one ota2 half} 0 2280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MBT1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l_MBT1_s sig_type=std_logic lab=vdda}
@@ -250,11 +250,11 @@ C {lab_pin.sym} 1280 2810 0 1 {name=l_MBOL_s sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1240 2840 0 0 {name=l_MBOL_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 2870 0 1 {name=l_MBOL_d sig_type=std_logic lab=vbref2}
 C {lab_pin.sym} 1280 2840 0 1 {name=l_MBOL_b sig_type=std_logic lab=vdda}
-C {sg13g2_pr/rppd.sym} 0 3060 0 0 {name=RBZ w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 3060 0 0 {name=RBZ w=0.5u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3030 0 0 {name=l_RBZ_p sig_type=std_logic lab=x2}
 C {lab_pin.sym} 0 3090 0 0 {name=l_RBZ_m sig_type=std_logic lab=z2}
-T {10 kohm: zero above the crossover} 40 3000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 3060 0 0 {name=CBC model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+T {3.1 kohm, near 1/gm of MBO} 40 3000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 3060 0 0 {name=CBC model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 3030 0 0 {name=l_CBC_p sig_type=std_logic lab=z2}
 C {lab_pin.sym} 420 3090 0 0 {name=l_CBC_m sig_type=std_logic lab=vbref2}
-T {Miller 220 fF: 60 deg at ff hot with three stages of refresh load} 460 3000 0 0 0.2 0.2 {}
+T {Miller 250 fF: 63 deg, 13 dB gain margin with or without the refresh load} 460 3000 0 0 0.2 0.2 {}
