@@ -40,3 +40,79 @@ lost its bounds after the first step, because vectors made with ``let``
 belong to the current plot and vanish with ``destroy all``. Every
 bisection step is now a separate batch run started from a script, which
 also keeps each step's operating point independent of the last.
+
+4. Sampled-value difference read after the far-plate kick
+=========================================================
+
+The first ``front`` bench read the voltage across each Ca 10 % into the rise
+of ``ph2``. By then the Cb switches on ``ps`` and ``ps_b`` had opened and
+kicked the floating plates and latch-side nodes in opposite directions for
+the two thresholds, so the hi comparator read +16.4 to +18.1 mV and the lo
+comparator -16.5 to -18.1 mV on every sample, whatever the input. The figure
+was an artefact, and a real error of that size would have been hidden. The
+bench now compares the charge each network holds, referred to the input, as
+described in the sampled-value note. On the same circuit the difference is
+1.99 mV at tt, 4.63 mV at ss_cold and 1.35 mV at ff_hot.
+
+5. Latch offset above the redundancy allotment
+==============================================
+
+The first ``strongarm`` had minimum-length devices, an 8 um tail, a 4 um
+input pair and 2 um cross-coupled pairs. Its offset was 18 mV sigma at the
+latch inputs, or 74 mV at 3 sigma at the converter input through the
+network's ratio, against the 65 mV that the redundancy allots.
+
+The trip-point deck was run as a tracking search (the input steps toward
+the trip point every period, with a shrinking step) on both stage-1 paths,
+with the clock generator, bootstraps, ``compnet`` units and ``decode`` as in
+the converter. A 10 mV source in series with one gate, or 2 nm more length
+on one device, moves the trip point at the converter input as listed below
+(mV, tt).
+
+==================================  =========  ================  =========
+probe on one device                 first cut  6 um cross pairs  final
+==================================  =========  ================  =========
+input pair, 10 mV                   13.5       12.8              not run
+input pair, 2 nm                    not run    8.7               3.2
+pmos cross-coupled, 10 mV           23.2       17.3              13.6
+pmos cross-coupled, 2 nm            not run    6.8               2.7
+nmos cross-coupled, 10 mV           10.2       14.1              10.4
+nmos cross-coupled, 2 nm            not run    1.7               not run
+side reset, 10 mV                   0.1        not run           not run
+regenerating-node reset, 10 mV      0.7        not run           not run
+==================================  =========  ================  =========
+
+The kit's mismatch model gives each device a threshold spread of 2.2 mV um
+(PMOS) or 3.9 mV um (NMOS) over the square root of its area, and a length
+spread of 2 nm whatever its size. At 0.13 um that length spread moves the
+input pair by several millivolts, and widening does not reduce it. With the
+cross-coupled pairs widened to 6 um alone, 24 mismatch samples at tt still
+gave 22.6 mV sigma at the converter input.
+
+The input pair ran in strong inversion with about 0.6 V of overdrive, so it
+built up little signal before the cross-coupled pairs took over. The fix
+narrows the tail to 2 um, which lowers that overdrive and raises the pair's
+gain before regeneration, makes the input pair 0.26 um long, and keeps the
+6 um cross-coupled pairs at minimum length for speed.
+
+The fixed-seed mismatch runs of the final cell are listed below. Each
+sample gives the trip points of both paths, and sigma is taken over both
+about their means, at the converter input.
+
+========================  =======  ============  ==========  ============
+corner                    samples  trip points   sigma (mV)  3 sigma (mV)
+========================  =======  ============  ==========  ============
+tt                        28       56            11.7        35.0
+ss, 1.14 V, 85 C          30       60            9.3         28.0
+========================  =======  ============  ==========  ============
+
+Two of the 30 samples at tt (seeds 22 and 27) stopped with a time step too
+small at ``vrefp`` and are left out. Every trip point lies within 30 mV of
+its mean.
+
+At ss, 1.14 V and 85 C with the input 1 mV from either trip point, the last
+DAC switch gate crosses half supply 1.29 ns after ``ph2`` rises (1.19 ns
+with the first cut), inside the 1.5 ns allowed for decision, latch, decode
+and DAC switch. The DAC plates are within 10 % of their swing after
+2.04 ns (1.96 ns with the first cut), and the rest of that step falls in the
+settling window.
