@@ -5,7 +5,6 @@
 * Code test of the whole converter at 60 MS/s
 * ============================================================================
 
-.include ../spice/mdac1_core.spice
 .include ../spice/stage.spice
 .include ../spice/flash.spice
 .include ../spice/adc_core.spice

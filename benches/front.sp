@@ -5,14 +5,13 @@
 * Sampled values of the MDAC and its comparators
 * ============================================================================
 
-.include ../spice/mdac1_core.spice
 .include ../spice/stage.spice
 .include supplies.inc
 .include stage1.inc
 
 xmdac1   inp inn r1p r1n r1p r1n hilatp hilatn lolatp lolatn
-+        pa_u pa_d pb_u pb_d na_u na_d nb_u nb_d ph1 ph1_b ph1e ph2 ph2_b
-+        vrefp vrefn vcm vcmx vbn vbncas vbp vbpcas vdda 0 mdac1_core
++        pa_u pa_d pb_u pb_d na_u na_d nb_u nb_d ph1 ph1_b ph1e ph2 ph2_b ph1r ph1r_b
++        vrefp vrefn vcm vcmx vbref1 vbn vbncas vbp vbpcas vdda 0 mdac1_core
 
 * 15 cycles in 32 samples; 0.236 V peak each side is -0.5 dBFS
 .param tclk = 25n

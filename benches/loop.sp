@@ -5,7 +5,6 @@
 * First-stage loop gain and phase margins in hold
 * ============================================================================
 
-.include ../spice/mdac1_core.spice
 .include ../spice/stage.spice
 .include supplies.inc
 .include stage1.inc

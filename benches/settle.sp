@@ -5,7 +5,6 @@
 * First residue at the end of hold against its settled value
 * ============================================================================
 
-.include ../spice/mdac1_core.spice
 .include ../spice/stage.spice
 .include supplies.inc
 .include stage1.inc

@@ -5,7 +5,6 @@
 * Start-up of bias, clocks and the first two stages
 * ============================================================================
 
-.include ../spice/mdac1_core.spice
 .include ../spice/stage.spice
 .include stage1.inc
 
