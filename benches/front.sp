@@ -38,8 +38,8 @@ save ph1 ph1e ph2 lat1 d0 d1 r1p r1n r2p r2n vbn vbp vcmx vrefp vrefn hilatp hil
 +    xmdac1.xcnh1.platep xmdac1.xcnh1.platen xmdac1.xcnh2.platep xmdac1.xcnh2.platen
 +    xmdac1.xcnl1.platep xmdac1.xcnl1.platen xmdac1.xcnl2.platep xmdac1.xcnl2.platen
 
-* The record is the 32 samples taken from 900 ns on; only that window is kept.
-tran 0.1n 1702n 890n uic
+* The record is the 32 samples taken from 500 ns on; only that window is kept.
+tran 0.1n 1302n 490n uic
 
 * ----------------------------------------------------------------------------
 * Settled check over the record
@@ -52,8 +52,8 @@ tran 0.1n 1702n 890n uic
 let cm1 = (v(r1p) + v(r1n))/2
 let cm2 = (v(r2p) + v(r2n))/2
 let drift = 0
-let period = 36
-while period < 52
+let period = 20
+while period < 36
   let end1 = 24n + period*25n
   let end2 = 12n + period*25n
   let later1 = end1 + 400n
