@@ -11,8 +11,8 @@
 .include stage1.inc
 
 xmdac1   inp inn r1p r1n r1p r1n hilatp hilatn lolatp lolatn
-+        pa_u pa_d pb_u pb_d na_u na_d nb_u nb_d ph1 ph1_b ph1e ph2 ph2_b
-+        vrefp vrefn vcm vcmx vbn vbncas vbp vbpcas vdda 0 mdac1_core
++        pa_u pa_d pb_u pb_d na_u na_d nb_u nb_d ph1 ph1_b ph1e ph2 ph2_b ph1r ph1r_b
++        vrefp vrefn vcm vcmx vbref1 vbn vbncas vbp vbpcas vdda 0 mdac1_core
 
 * 15 cycles in 32 samples; 0.236 V peak each side is -0.5 dBFS
 .param tclk = 25n
@@ -34,67 +34,41 @@ rclk     clk_src clk  50
 .control
 set num_threads=1
 set xtrtol=7
-save ph1 ph1e ph2 lat1 d0 d1 r1p r1n r2p r2n vbn vbp vcmx vrefp vrefn hilatp hilatn lolatp lolatn
+save ph1 ph1e ph2 lat1 d0 d1 r1p r1n r2p r2n vbn vbp vcmx vbref1 vbref2 vrefp vrefn
++    hilatp hilatn lolatp lolatn
 +    xmdac1.sump xmdac1.sumn xmdac1.cfp xmdac1.cfn xmdac1.csap xmdac1.csan xmdac1.csbp xmdac1.csbn
 +    xmdac1.xcnh1.platep xmdac1.xcnh1.platen xmdac1.xcnh2.platep xmdac1.xcnh2.platen
 +    xmdac1.xcnl1.platep xmdac1.xcnl1.platen xmdac1.xcnl2.platep xmdac1.xcnl2.platen
 
-* The record is the 32 samples taken from 900 ns on; only that window is kept.
-tran 0.1n 1702n 890n uic
+* The record is the 32 samples taken from 250 ns on; only that window is kept.
+tran 0.1n 1052n 230n uic
+
+* The record repeats after 32 samples, so each level is read as it starts
+* and 32 periods later, and each stage output at the end of a hold.
+let settle_count = 7
+let settle_span = 800n
+let settle1 = v(vbn)
+let settle2 = v(vbp)
+let settle3 = v(vcmx)
+let settle4 = v(vbref1)
+let settle5 = v(vbref2)
+let settle6 = (v(r1p) + v(r1n))/2
+let settle7 = (v(r2p) + v(r2n))/2
+let settle1_at = 250n
+let settle2_at = 250n
+let settle3_at = 250n
+let settle4_at = 250n
+let settle5_at = 250n
+let settle6_at = 249.5n
+let settle7_at = 237n
+.endc
+.include settled.inc
 
 * ----------------------------------------------------------------------------
-* Settled check over the record
+* Record
 * ----------------------------------------------------------------------------
 
-* Bias lines and output common modes at the end of every stage-1 and stage-2
-* hold of the first half of the record, against their values 16 samples
-* later. The sine moves them with its magnitude, and 16 samples on the
-* sampled input has the same magnitude and the opposite sign.
-let cm1 = (v(r1p) + v(r1n))/2
-let cm2 = (v(r2p) + v(r2n))/2
-let drift = 0
-let period = 36
-while period < 52
-  let end1 = 24n + period*25n
-  let end2 = 12n + period*25n
-  let later1 = end1 + 400n
-  let later2 = end2 + 400n
-  meas tran vbn_now   find v(vbn)  at=$&end1
-  meas tran vbn_then  find v(vbn)  at=$&later1
-  meas tran vbp_now   find v(vbp)  at=$&end1
-  meas tran vbp_then  find v(vbp)  at=$&later1
-  meas tran vcmx_now  find v(vcmx) at=$&end1
-  meas tran vcmx_then find v(vcmx) at=$&later1
-  meas tran cm1_now   find cm1     at=$&end1
-  meas tran cm1_then  find cm1     at=$&later1
-  meas tran cm2_now   find cm2     at=$&end2
-  meas tran cm2_then  find cm2     at=$&later2
-  let away = abs(vbn_now - vbn_then)
-  if abs(vbp_now - vbp_then) > away
-    let away = abs(vbp_now - vbp_then)
-  end
-  if abs(vcmx_now - vcmx_then) > away
-    let away = abs(vcmx_now - vcmx_then)
-  end
-  if abs(cm1_now - cm1_then) > away
-    let away = abs(cm1_now - cm1_then)
-  end
-  if abs(cm2_now - cm2_then) > away
-    let away = abs(cm2_now - cm2_then)
-  end
-  if away > drift
-    let drift = away
-  end
-  let period = period + 1
-end
-let drift_mv = drift*1e3
-echo "front: largest drift of bias and common modes over the record, mV:"
-print drift_mv
-
-* ----------------------------------------------------------------------------
-* Record, written only once settled
-* ----------------------------------------------------------------------------
-
+.control
 * Held charge of the MDAC over its four 100 fF units, as an input voltage.
 * Each comparator's plates are the mean of its two compnet units.
 let mdac    = (2*(v(xmdac1.cfp) - v(xmdac1.sump)) + v(xmdac1.csap) + v(xmdac1.csbp) - 2*v(xmdac1.sump)
@@ -112,13 +86,9 @@ let latch   = v(lat1)
 let hi      = v(d1)
 let lo      = v(d0)
 
-if drift < 1m
-  set wr_singlescale
-  set wr_vecnames
-  wrdata front.dat pse ps hold latch mdac hiplate hilat loplate lolat residue vref hi lo
-else
-  echo "front: not settled within 1 mV over the record, no record written"
-end
+set wr_singlescale
+set wr_vecnames
+wrdata front.dat pse ps hold latch mdac hiplate hilat loplate lolat residue vref hi lo
 .endc
 
 .end
