@@ -5,8 +5,8 @@ Amplifier design failures
 This file records the failures met while designing ``ota1``, ``ota2``,
 ``cmfb1``, ``cmfb2`` and ``bias``, with the cause and the fix of each. Figures
 are schematic simulations, and each names the deck that produced it.
-The decks named here were block runs made while the cell was designed;
-they are not kept in the repository, and their figures are schematic.
+Decks named with ``_dev`` or ``_x`` were block or exploration runs made while
+the cell was designed; they are not kept in the repository.
 
 1. Bias cell
 ============
@@ -29,6 +29,21 @@ short-channel output cascode, whose source fell to 0.1 V at ss, 1.14 V,
 -40 C, and the OTA gain dropped to 55 dB (``loop_dev.sp``). ``vbncas`` now
 comes from a diode-connected copy of the cascode unit standing on a
 24 kohm rppd, so every cascode source sits near 0.24 V at every corner.
+
+1.3 Bias lines took 300 to 500 ns to settle
+-------------------------------------------
+
+Every reference branch ran at 10 uA. The ``vbp`` line carries the gates of
+all tail and output-load devices, about 5 pF in the whole converter, and the
+input mirror of ``ibias`` had 4 um long devices. After a supply step ``vbp``
+was slewed by 10 uA and ``vbn`` still moved by 1 mV after 400 ns at tt
+(``long_x.sp``, stages 1 and 2). The ``vbp`` and ``vbn`` branches now run at
+80 uA, ``vbncas`` at 40 uA and ``vbpcas`` at 20 uA, all at the old current
+densities, and the ``ibias`` input mirror uses 1 um devices. With stages 1
+and 2 every bias line is within 1 mV of its final value 100 to 125 ns after
+the supply step (``long_y.sp``, ss, 1.14 V, -40 C and ff, 1.26 V, 85 C), and
+in the whole converter at slow-hot within 212 ns, ``vcmx`` being the last
+(``code_x.sp``). The four branches take 220 uA by design instead of 40 uA.
 
 2. Amplifiers
 =============
@@ -65,8 +80,65 @@ defines their differential level during the sample phase. The state reached
 the floating inputs through the gate-drain capacitance of the pair, so each
 residue carried about 2% of the previous one (flip-around variant of
 ``settle_dev.sp``, tt). A PMOS cascode with its gate at ``vss`` now shields
-the pair drains, which leaves about 0.5%. The remaining memory is listed as
-an open item.
+the pair drains, which left about 0.5%. The first-stage outputs are now
+shorted on the reset phase as well, which removes the rest (see the note on
+the amplifier reset).
+
+2.4 Output common mode 20 mV off at the corners
+-----------------------------------------------
+
+The CMFB reference was ``vbn``, which is the right level only if the tail
+sources deliver their nominal current. The tail sits 0.34 V below ``vdda``
+at ss, 1.14 V, 85 C and 0.5 V below it at ff, 1.26 V, 85 C, while their
+reference diodes sit near 0.55 V, so channel-length modulation and, at
+slow-hot, the edge of the triode region moved the needed ``cmfb`` level by
++23 mV at slow-hot and -21 mV at fast-hot against ``vbn`` (``ota_x.sp``,
+operating points with a common-mode servo). Longer tail devices and an
+all-controlled tail with a matched diode left -14 to +5 mV. The CMFB
+reference now comes from a replica of one amplifier half in the bias cell
+(``vbref1`` for ``ota1``, ``vbref2`` for ``ota2``), which sees the same tail
+voltage. Its output is within 0.6 mV of the level that ``ota1`` needs at the
+four corners (``rep_x.sp``).
+
+2.5 Slow CMFB convergence
+-------------------------
+
+With 30 fF refresh capacitors against 60 fF sense capacitors the
+common-mode error fell to about 0.78 of itself each period (``long_x.sp``,
+tt), so a power-up took 20 periods to reach 1 mV. The refresh capacitors
+are now four times the sense capacitors, and the error falls to about 0.2
+per period. They load the outputs only while the stage samples.
+
+2.6 Switch charge on the CMFB node
+----------------------------------
+
+With the replica reference the remaining common-mode error was the channel
+charge that the sample-phase switches leave on ``cmfb`` when they open:
++9.4 mV on stage 1 and +16.2 mV on stage 2 at fast-hot (``long_y.sp``).
+A dummy switch of the same width, with both ends on ``cmfb`` and its gate on
+the hold phase, takes that charge back. The errors are now +2.5 mV and
++4.1 mV at fast-hot and +0.5 mV and -4.6 mV at tt (``long_yd.sp``).
+
+2.7 Replica oscillation without load
+------------------------------------
+
+The ``ota1`` replica oscillated near 450 MHz at ss, 1.14 V, -40 C whenever
+no refresh capacitor hung on its output, which showed in ``loop2`` as an
+11.3 mV move of ``vbref1``. The 5 kohm nulling resistor held the loop gain
+between -1.2 and +0.5 dB from 100 MHz to 1.3 GHz, past the 180 degree
+point. The nulling resistors are now about 1/gm of each replica's second
+stage and the Miller capacitors slightly larger. Both replicas keep at least
+63 degrees and 10 dB of gain margin at the four corners, with and without a
+refresh load (``repac_x.sp``, AC loop gain broken at the control gate).
+
+2.8 Common mode calibrated while sampling
+-----------------------------------------
+
+A CMFB that tied ``cmfb`` to the shorted outputs while the stage sampled,
+and charged the sense capacitors to ``vcm`` there, needs no reference. At
+slow-hot its common-mode loop rang for the whole sample phase and the
+output common mode of stages 1 and 2 drifted by 80 to 130 mV over 100 ns
+(``long_n.sp``). It was dropped for the replica reference.
 
 3. Simulator traps
 ==================

@@ -66,3 +66,21 @@ point failed with "timestep too small". The same circuits converge at ss and
 converges alone at every corner. A testbench that holds both cells must set
 ``.option noopiter``, so that the solve starts with gmin stepping. This
 option leaves the results at tt and ff unchanged.
+
+3. Amplifier reset
+==================
+
+3.1 Loop open at the start of hold
+----------------------------------
+
+The output short shared the sample-phase gate ``bs``. It opened when ``bs``
+fell, while the feedback switches closed only when ``bh`` had risen, about
+0.65 ns later at slow-hot (``settle_x.sp`` on the first cut). In that gap the summing nodes float and the
+outputs flew to about -0.6 V and back, so each hold started from a step
+near 1 V. The shorts of the outputs and of the first-stage outputs now sit
+on their own boosted reset gate ``br``, driven from the new clock phases
+``ph1r`` and ``ph2r``. A reset phase is the other phase delayed by two
+0.6 um long inverters and its drivers, and inverted. At slow-hot ``bh``
+starts to rise at 288.6 ns and is at its full level at 289.0 ns, and ``br``
+starts to fall at 289.1 ns (``settle_y.sp``). The hold step is 0.48 V at
+the four corners (``settle`` bench).

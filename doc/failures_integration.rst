@@ -30,15 +30,16 @@ In every clock state some bootstrap capacitors, summing nodes and latch
 inputs are joined to the rest of the circuit only by capacitors, so the DC
 solution is undefined. The operating point of the whole converter failed
 after every fallback (6 minutes of CPU). The transient benches now start
-with ``uic`` from initial conditions on the bias lines, stage outputs and
-CMFB nodes; power-up from zero is the ``startup`` bench's job.
+with ``uic``, which powers the circuit up from zero (see 2.8).
 
 2.2 First samples after the start
 ---------------------------------
 
-From those initial conditions the codes of clock periods 3 and 5 were 41 and
-12 LSB off, while every later code was within 2 LSB (``code`` run). The
-record now starts at period 6 and the run lasts 1065 ns, about 43 periods.
+The codes of clock periods 3 and 5 were 41 and 12 LSB off, while every
+later code was within 2 LSB (``code`` run). They were start-up samples, not
+the effect of the initial conditions that the deck then set (see 2.8). The
+record now starts at the first sampling edge after 230 ns, once the
+settled-state check has passed.
 
 2.3 Run time of the code test
 -----------------------------
@@ -87,3 +88,46 @@ before it ran. ``option noopiter`` in the deck header broke the transient's
 initial point instead. Set in the control script just before the AC runs, it
 skips the direct Newton start, and gmin stepping finds the hold state
 (67.2 dB and 85.3 degrees, ``loop`` at slow-cold).
+
+2.8 Initial conditions had no effect
+------------------------------------
+
+With ``tran ... uic`` the ``.ic`` values did not hold: ``vbn`` read 0.04 V
+and ``vcmx`` 0.008 V at 1 ps in the slow-hot ``code`` run, so every bench
+was a power-up from zero inside its counted window. The ``.ic`` lines are
+gone and every bench powers up from zero. Before its counted window each
+bench reads the bias lines and every stage's output common mode twice, a
+whole number of steady-state periods apart, through ``benches/settled.inc``,
+and ends without a figure if any moved by more than 1 mV. The ``settle``
+and ``loop`` benches now run twelve periods, ``loop2`` fourteen, and the
+code record starts at the first sampling edge after 230 ns.
+
+2.9 Loop probe pinned at zero residue
+-------------------------------------
+
+The summing-node mimic tied both summing nodes to one level, which forces
+the differential input, and so the residue, to zero in the AC operating
+point. A point at +0.45 V of residue gave the same 63.49 dB as zero
+residue. The summing nodes now follow a servo that holds the residue at its
+transient value, and the +0.45 V point gives 60.04 dB at tt.
+
+2.10 Vectors overwritten in the last transient plot
+---------------------------------------------------
+
+In ``loop`` the vectors made after the last transient land in that
+transient's plot, so ``let residue = tran1.residue`` overwrote
+``tran3.residue``, and the third operating point repeated the first. The
+vectors that carry values between plots now have names of their own.
+
+2.11 Control-language traps
+---------------------------
+
+``foreach`` over a variable list did not iterate inside an included control
+block, and a ``$variable`` in an ``if`` inside a loop gave "missing if
+condition". ``settled.inc`` therefore takes numbered vectors (``settle1``,
+``settle2``, ...) and a ``while`` loop. ``option noopiter``, which the AC
+analyses need at slow and cold, also broke the initial point of a later
+transient, so ``loop`` runs all its transients before any AC analysis. A
+``meas`` that cannot run leaves its old value, and a window outside the run
+is clipped without an error, so every in-deck measurement checks its
+instants and a sentinel before it prints.
