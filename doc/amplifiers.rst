@@ -63,7 +63,8 @@ residues, 16 samples after power-up. The first cut is commit fb3540d.
 --------------------------
 
 The ``settle`` bench gives the following figures for the counted hold of a
--0.443 V residue. The hold step is the largest distance of the residue from
+-0.443 V residue. The ss, -40 C run is on commit e613389; the others came
+before its change of the replica compensation. The hold step is the largest distance of the residue from
 its end-of-hold value over the hold, against the 0.5 V of the plan.
 
 .. list-table::
@@ -169,7 +170,9 @@ supply, averaged from 250 to 350 ns (``power_x.sp``, not kept).
 =======
 
 The figures below are against the aims of the slow-hot closure, all on the
-schematic.
+schematic. The ``code`` runs are on commit e613389; the ``loop`` runs came
+before its change of the replica compensation, which is not in the loop
+that they probe.
 
 .. list-table::
    :header-rows: 1
