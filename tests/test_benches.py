@@ -3,10 +3,15 @@
 # Known answers for the in-deck bench measurements
 # ============================================================================
 
+import math
 import pathlib
 import subprocess
+import sys
 
+import numpy as np
 import pytest
+
+import adcmeas
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -135,3 +140,95 @@ def test_settled_missing_waveform_fails(tmp_path):
     assert run.returncode != 0
     assert "not settled: settle3 cannot be read" in run.stdout
     assert "figure = 1" not in run.stdout
+
+
+# ----------------------------------------------------------------------------
+# Record start of the code run and common-mode error of the loop runs
+# ----------------------------------------------------------------------------
+
+PERIOD = 25e-9
+
+
+def sine(time):
+    return 0.472 * np.sin(2 * math.pi * 18.75e6 * time + 0.3)
+
+
+def write_counted_run(path, counted_from, garbage_until):
+    """Ideal codes, garbage for samples before garbage_until, counted column from counted_from."""
+    edges_needed = 48
+    time = np.linspace(0, edges_needed * PERIOD, 96001)
+    clock = np.where((time % PERIOD) < PERIOD / 2, 1.2, 0.0)
+    falls = PERIOD / 2 + PERIOD * np.arange(edges_needed)
+    codes = adcmeas.ideal_codes(sine(falls), 0.5).astype(int)
+    codes[falls < garbage_until] = 0
+    shown = np.zeros((len(time), 8))
+    for index, fall in enumerate(falls[:-5]):
+        window = (time >= fall + 4.5 * PERIOD) & (time < fall + 5.5 * PERIOD)
+        for bit in range(8):
+            shown[window, bit] = (codes[index] >> (7 - bit)) & 1
+    source = sine(time)
+    columns = [time, clock, 0.6 + source / 2, 0.6 - source / 2, np.ones(len(time))]
+    columns += [shown[:, bit] for bit in range(8)]
+    columns.append((time >= counted_from).astype(float))
+    header = "time clk_src srcp srcn valid " + " ".join(f"code{bit}" for bit in range(7, -1, -1)) + " counted"
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+
+
+def post(script, *arguments):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / script), *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
+def test_code_record_starts_where_counted(tmp_path):
+    # garbage codes up to 220 ns; the record starts at the 237.5 ns edge
+    write_counted_run(tmp_path / "code.dat", 230e-9, 220e-9)
+    run = post("post_code.py", tmp_path / "code.dat")
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(figures["max_error_lsb"]) == 0
+
+
+def test_code_record_counted_early_sees_garbage(tmp_path):
+    write_counted_run(tmp_path / "code.dat", 100e-9, 220e-9)
+    run = post("post_code.py", tmp_path / "code.dat")
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(figures["max_error_lsb"]) > 50
+
+
+def test_code_never_counted_fails(tmp_path):
+    write_counted_run(tmp_path / "code.dat", 2e-6, 0)
+    run = post("post_code.py", tmp_path / "code.dat")
+    assert run.returncode != 0
+    assert "no clock edge inside the counted time" in run.stdout + run.stderr
+
+
+def loop_file(path):
+    frequency = np.logspace(3, 10, 141)
+    loop = 1000 / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 4e8))
+    np.savetxt(path, np.column_stack([frequency, loop.real, loop.imag, loop.real, loop.imag]),
+               header="frequency tdm_re tdm_im tcm_re tcm_im", comments="")
+
+
+def test_common_error_largest_either_sign(tmp_path):
+    loop_file(tmp_path / "loop1.dat")
+    for lines in ("stage1 0.2252\nstage1 -2.6095\n", "stage1 -2.6095\nstage1 0.2252\n"):
+        (tmp_path / "common.dat").write_text(lines)
+        run = post("post_loop.py", tmp_path / "loop1.dat", "--common", tmp_path / "common.dat")
+        assert run.returncode == 0, run.stderr
+        assert "cm_error_mv = 2.61" in run.stdout
+
+
+def test_common_error_garbled_fails(tmp_path):
+    loop_file(tmp_path / "loop1.dat")
+    for lines in ("stage1 abc\n", "stage1\n", "stage1 -1e+33\n", ""):
+        (tmp_path / "common.dat").write_text(lines)
+        run = post("post_loop.py", tmp_path / "loop1.dat", "--common", tmp_path / "common.dat")
+        assert run.returncode != 0
+        assert "cm_error_mv" not in run.stdout
+
+
+def test_common_error_missing_file_fails(tmp_path):
+    loop_file(tmp_path / "loop1.dat")
+    run = post("post_loop.py", tmp_path / "loop1.dat", "--common", tmp_path / "none.dat")
+    assert run.returncode != 0
+    assert "cannot read" in run.stdout + run.stderr
