@@ -32,7 +32,9 @@ def instants(table):
     read at the end of hold, before ph2 falls.
     """
     time = table["time"]
-    high = np.max(table["hold"])
+    # Couplings kick the phases above the supply for a moment, so the high
+    # level is taken from the plateau rather than the peak.
+    high = np.percentile(table["hold"], 75)
     if high <= 0:
         raise adcmeas.MeasureError("the clock phases never rise")
 
@@ -100,7 +102,7 @@ def figures(path, record=32):
     difference = adcmeas.worst_difference(mdac, [values["hi"], values["lo"]])
 
     # over one whole coherent record the sampled sine sums to zero
-    high = np.max(table["hold"])
+    high = np.percentile(table["hold"], 75)
     level = (np.round(np.interp(hold_end, time, table["hi"]) / high)
              + np.round(np.interp(hold_end, time, table["lo"]) / high) - 1)
     residue = np.interp(hold_end, time, table["residue"])

@@ -55,13 +55,15 @@ def phase(time, falls_at, rises_at):
     return HIGH * np.minimum(up, down)
 
 
-def write_record(path, periods=34, skew=None, offset=0.0, kicks=(), leak=0.0, low_threshold=-THRESHOLD):
+def write_record(path, periods=34, skew=None, offset=0.0, kicks=(), leak=0.0, low_threshold=-THRESHOLD,
+                 overshoot=0.0):
     """A front record of ideal networks.
 
     skew maps "hi" and "lo" to the delay of that comparator's sampling instant
     against the MDAC's. kicks lists (comparator, time after its bottom plate
     opens, step) applied to its far plate. leak moves the hi latch-side node
-    between reading and decision in the samples above zero.
+    between reading and decision in the samples above zero. overshoot adds a
+    100 ps spike of that share of the supply after every phase edge.
     """
     skew = {"hi": 0.0, "lo": 0.0, **(skew or {})}
     time = np.arange(0, periods * PERIOD, STEP)
@@ -75,6 +77,11 @@ def write_record(path, periods=34, skew=None, offset=0.0, kicks=(), leak=0.0, lo
              "ps": phase(time, TOP_PLATE_OPEN, 0.0),
              "hold": phase(time, HOLD_FALL, HOLD_RISE),
              "latch": HIGH - phase(time, HOLD_FALL, LATCH_FALL)}
+    if overshoot:
+        for name in ("pse", "ps", "hold", "latch"):
+            rising = np.diff(table[name], prepend=table[name][0]) > 0
+            spike = np.convolve(rising, np.ones(int(100e-12 / STEP) + 1), mode="full")[:len(time)] > 0
+            table[name] = table[name] + overshoot * HIGH * spike
 
     # the held charge shows on the MDAC's caps only once its loop has settled
     sampled = source(frozen)
@@ -125,6 +132,14 @@ def test_matched_networks_agree(tmp_path):
     assert result["lo_threshold_mv"] == pytest.approx(-125.0, abs=0.05)
     assert result["hi_ratio"] == pytest.approx(RATIO, rel=1e-3)
     assert result["samples"] == 32
+
+
+def test_phase_overshoot_changes_nothing(tmp_path):
+    counted = write_record(tmp_path / "front.dat", skew={"hi": 100e-12}, overshoot=0.1)
+    result = post_front.figures(tmp_path / "front.dat")
+    expected = source(counted + 100e-12) - source(counted)
+    assert result["samples"] == 32
+    assert result["hi"] - result["mdac"] == pytest.approx(expected, abs=5e-5)
 
 
 def test_skew_gives_difference_along_the_slope(tmp_path):
