@@ -116,3 +116,15 @@ with the first cut), inside the 1.5 ns allowed for decision, latch, decode
 and DAC switch. The DAC plates are within 10 % of their swing after
 2.04 ns (1.96 ns with the first cut), and the rest of that step falls in the
 settling window.
+
+6. Settled check of the first front bench refused every mismatch sample
+=======================================================================
+
+Until a shared check existed, ``front`` compared each bias line and output
+common mode at the end of a hold with its value 16 samples later, where the
+sampled input has the same magnitude and the opposite sign. Without
+mismatch the lines agreed within 0.4 mV at every corner. With mismatch the
+common modes also carry a part odd in the input, and the first three of
+five samples at tt moved 3.2, 3.1 and 9.9 mV, so no record was written. The
+bench now uses the shared check, which reads every line one whole record
+(32 samples) apart, where the input repeats exactly.
