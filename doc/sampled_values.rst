@@ -50,6 +50,12 @@ decision             ``lat1`` at 95 % of its fall, plates settled
 MDAC and residue     ``ph2`` at 95 % of its fall
 ===================  ====================================================
 
+The percentages are of the phases' high level, which is taken from the
+plateau of ``ph2`` (its 75th percentile) rather than from its peak. On the
+extracted core the couplings of the boosted gate lines kick the phases up to
+1.26 V at ss, 1.14 V, -40 C, and a peak-based level then left no 95 %
+crossing and no sample.
+
 The measurement fails when a comparator's charge changes by more than 2 mV
 (as an input voltage) between reading and decision, because a reading
 instant would then be wrong.

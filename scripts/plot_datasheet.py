@@ -20,8 +20,7 @@ import post_loop
 def plot_code(data, output, title):
     result = post_code.figures(data, 0.5, 6, 32, 5, 15)
     table = adcmeas.read_table(data, ["time", "clk_src", "srcp", "srcn"])
-    falls = adcmeas.crossings(table["time"], table["clk_src"], np.max(table["clk_src"]) / 2, -1)
-    edges = falls[6:38] + result["aperture_ps"] * 1e-12
+    edges = result["edges"] + result["aperture_ps"] * 1e-12
     source = table["srcp"] - table["srcn"]
     ideal = adcmeas.ideal_codes(np.interp(edges, table["time"], source), 0.5)
 

@@ -53,6 +53,7 @@ def figures(path, vref, first, record, latency, signal_bin):
         "sndr32_db": adcmeas.sndr(codes, signal_bin),
         "aperture_ps": delay * 1e12,
         "codes": codes,
+        "edges": edges,
     }
 
 
