@@ -4,18 +4,12 @@
 * ============================================================================
 
 .control
-* last time each quantity was away from its final value: bias lines at any
-* time, output common modes at the end of each hold
-meas tran vcmx_end find v(vcmx) at=1490n
-meas tran vbn_end  find v(vbn)  at=1490n
-let away_vcmx = abs(v(vcmx) - vcmx_end)
-let away_vbn  = abs(v(vbn) - vbn_end)
-meas tran t_vcmx when away_vcmx=0.01 fall=last
-meas tran t_vbn  when away_vbn=0.01 fall=last
-let latest = t_vcmx
-if t_vbn > latest
-  let latest = t_vbn
-end
+* Every quantity is read at the end of each hold, where the stages use it.
+* Clock edges kick vcmx by more than 10 mV on the drawn core, so a reading
+* at any time would find the last edge of the run.
+meas tran vcmx_end find v(vcmx) at=1474n
+meas tran vbn_end  find v(vbn)  at=1474n
+let latest = 0
 
 let cm1 = (v(r1p) + v(r1n))/2
 let cm2 = (v(r2p) + v(r2n))/2
@@ -27,6 +21,18 @@ while period < 58
   let hold2_end = 12n + period*25n
   meas tran cm1_now find cm1 at=$&hold1_end
   meas tran cm2_now find cm2 at=$&hold2_end
+  meas tran vcmx_now find v(vcmx) at=$&hold1_end
+  meas tran vbn_now  find v(vbn)  at=$&hold1_end
+  if abs(vcmx_now - vcmx_end) > 0.01
+    if hold1_end > latest
+      let latest = hold1_end
+    end
+  end
+  if abs(vbn_now - vbn_end) > 0.01
+    if hold1_end > latest
+      let latest = hold1_end
+    end
+  end
   if abs(cm1_now - cm1_end) > 0.01
     if hold1_end > latest
       let latest = hold1_end

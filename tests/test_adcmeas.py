@@ -311,8 +311,8 @@ def test_probe_on_known_loop(tmp_path):
 # Start-up measurement on known waveforms
 # ----------------------------------------------------------------------------
 
-def run_startup(tmp_path, vcmx, vbn, cm1, cm2):
-    text = (CASES / "startup_known.sp").read_text()
+def run_startup(tmp_path, vcmx, vbn, cm1, cm2, text=None):
+    text = text or (CASES / "startup_known.sp").read_text()
     text = text.replace("../../benches/startup_measure.inc", str(ROOT / "benches" / "startup_measure.inc"))
     for name, value in (("T_VCMX", vcmx), ("T_VBN", vbn), ("T_CM1", cm1), ("T_CM2", cm2)):
         text = text.replace(f"'{name}+", f"'{value}+").replace(f" {name} ", f" {value} ")
@@ -333,5 +333,15 @@ def test_startup_output_common_mode_last(tmp_path):
 def test_startup_worst_in_both_orders(tmp_path):
     # stage-2 hold ends fall at 12 + 25k ns: 887 ns before 900 ns
     assert run_startup(tmp_path, "300n", "200n", "500n", "900n") == pytest.approx(887, abs=0.5)
-    assert run_startup(tmp_path, "200n", "1000n", "500n", "300n") == pytest.approx(1000.5, abs=1)
-    assert run_startup(tmp_path, "1000n", "200n", "500n", "300n") == pytest.approx(1000.5, abs=1)
+    # bias lines are read at the stage-1 hold ends too: 999 ns before 1000 ns
+    assert run_startup(tmp_path, "200n", "1000n", "500n", "300n") == pytest.approx(999, abs=0.5)
+    assert run_startup(tmp_path, "1000n", "200n", "500n", "300n") == pytest.approx(999, abs=0.5)
+
+
+def test_startup_ignores_a_kick_between_hold_ends(tmp_path):
+    # a 1 ns, 50 mV kick on vcmx at 1480 ns falls between hold ends
+    text = (CASES / "startup_known.sp").read_text().replace(
+        "'T_VCMX+1n' 0.3 1500n 0.3)", "'T_VCMX+1n' 0.3 1480n 0.3 1480.2n 0.35 1481n 0.35 1481.2n 0.3 1500n 0.3)")
+    assert "1480.2n" in text
+    assert run_startup(tmp_path, "300n", "200n", "600n", "500n", text) == pytest.approx(599, abs=0.5)
+
