@@ -131,3 +131,14 @@ transient, so ``loop`` runs all its transients before any AC analysis. A
 ``meas`` that cannot run leaves its old value, and a window outside the run
 is clipped without an error, so every in-deck measurement checks its
 instants and a sentinel before it prints.
+
+2.12 Clock kicks read as start-up on the drawn core
+---------------------------------------------------
+
+With the extracted first stage in every bench, ``startup`` gave 1489 ns at
+every corner in one CI run (commit c5e656b), against 176 ns on the
+schematic at slow-hot. The bench read ``vcmx`` and ``vbn`` at every instant,
+and on the extracted core each clock edge kicks ``vcmx`` by more than 10 mV
+for a moment, so the last kick of the run was taken as the settling time.
+The bias lines are now read at the end of each stage-1 hold, as the output
+common modes are, and a test puts a 50 mV kick between two hold ends.
