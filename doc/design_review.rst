@@ -184,7 +184,8 @@ more nodes saved. Its findings are listed in the following table.
      - The first-stage outputs of ``ota1`` and ``ota2`` are shorted while
        their stage samples, and the feedback closes before the output
        short opens.
-     - ``settle`` prints the step at the start of hold (at most 0.5 V).
+     - ``settle`` prints the step at the start of hold (own row, at most
+       0.5 V), met on the schematic and still open on the extracted core.
    * - DR-18
      - ``loop`` took its operating point at zero residue only. ``ota1``
        loses about 10 dB of gain at a 0.5 V residue, so the loop gain at

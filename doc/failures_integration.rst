@@ -137,8 +137,10 @@ instants and a sentinel before it prints.
 
 With the extracted first stage in every bench, ``startup`` gave 1489 ns at
 every corner in one CI run (commit c5e656b), against 176 ns on the
-schematic at slow-hot. The bench read ``vcmx`` and ``vbn`` at every instant,
-and on the extracted core each clock edge kicks ``vcmx`` by more than 10 mV
-for a moment, so the last kick of the run was taken as the settling time.
+schematic at slow-hot. The bench read ``vcmx`` and ``vbn`` at every instant.
+``vcmx`` was still 10 mV from its final value at 1488.9 ns, 1.4 ns after a
+clock edge, and a schematic run at a corner crossing with ``vcmx`` written
+out showed a 13.6 mV dip after every falling clock edge, so the last dip of
+the run was taken as the settling time.
 The bias lines are now read at the end of each stage-1 hold, as the output
 common modes are, and a test puts a 50 mV kick between two hold ends.

@@ -89,16 +89,17 @@ targets for margin and gate nothing.
 | start-up from a 100 ns supply ramp (ns) | own row, at most 1000 | | - / 149 | - / 162 | - / 174 | 176 / 224 |
 
 Every locked transistor row is met at every corner on the extracted core.
-Three aims are missed. The loop gain at the peak residue is 50.16 dB at
-fast-hot against the 53 dB aimed for, because the first-stage load
-cascodes of `ota1` leave saturation there. The schematic's 47.68 dB of
-32-sample SNDR at fast-hot is below the 48 dB aim, while the extracted core
-gives 50.11 dB. The hold step exceeds 0.5 V by up to 11 mV on the extracted
-core, which the routing load of the drawn outputs adds, and the row stays
-open in `signoff/pending`. On the extracted core the stage-1 thresholds at
-slow-cold read +-90 mV against the nominal 125 mV, because the latch-side
-wiring lowers the network ratio from 0.74 to 0.59. The code test still
-passes there, and the shift is an open item.
+Two aims are missed. The loop gain at the peak residue is 50.16 dB at
+fast-hot against the 53 dB aimed for, and an `ota1` sweep on the schematic
+showed the first-stage load cascodes leaving saturation there. The
+schematic's 47.68 dB of 32-sample SNDR at fast-hot is below the 48 dB aim,
+while the extracted core gives 50.11 dB. The own row on the hold step is
+missed on the extracted core by 1 to 11 mV, 22 to 33 mV above the schematic
+at the same corner, and stays open in `signoff/pending`. The waveform
+behind it has not been read yet. On the extracted core the stage-1
+thresholds at slow-cold read +-90 mV against the nominal 125 mV, as the
+fitted network ratio falls from 0.74 to 0.59. The code test still passes
+there, and the shift is an open item.
 
 In that CI run the start-up rows failed at 1489 ns at every corner. The
 start-up measurement read `vcmx` at every instant, and on the extracted core
