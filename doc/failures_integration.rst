@@ -20,6 +20,38 @@ PMOS input pair was cut off, and the residues went to the rails (local
 ``front`` deck). The lines now read drain, gate, source, bulk, and the
 summing nodes sit within 10 mV of ``vcmx`` while sampling.
 
+1.2 Hold step raised by the stage-2 array
+-----------------------------------------
+
+With the extracted first stage, the ``settle`` hold step was 0.501 to
+0.511 V over the four corners (CI run on commit c5e656b), above the 0.5 V
+of the plan, for a settled residue of -0.444 V. A tt run with the stage-2
+plates written out (commit a5cfcfe, extracted core) showed why. When the
+stage-2 sampling gates rise, 0.1 ns after ``ph2``, the stage-2 array still
+holds the previous sample (0.39 V across the flip-around pair and 0.5 V
+across each DAC pair). Sharing that charge pushed the first-stage outputs
+to +0.060 V against the 2 um output short, which was still closed, so the
+hold started 0.06 V on the wrong side of zero.
+
+Three changes were tried on copies of that tt deck.
+
+=========================================================  ============
+change                                                     hold step (V)
+=========================================================  ============
+reset released 0.9 ns later (long-L pair at 1.2 um)        0.5035
+reset released 1.5 ns later (long-L pair at 1.8 um)        0.5037
+stage-2 reset started as its early phase falls             0.5031
+output short 8 um instead of 2 um                          0.4698
+=========================================================  ============
+
+A later release lets the kick decay under the short, but the largest
+distance is reached at the kick itself, so it did not help. The short is
+now 8 um in ``mdac1_core`` (drawn and extracted) and 4 um in ``stage``, in
+the same ratio as before. On the extracted core the hold step is
+0.470 V at tt, 0.489 V at ss_cold, 0.466 V at ff_hot and 0.476 V at
+slow-hot, with the residue settling error unchanged within 0.003 mV
+(``signoff sim`` of ``settle``).
+
 2. Benches
 ==========
 

@@ -1237,7 +1237,7 @@ proc mdac1_core_cell {} {
     bootstrap_cell
     cmfb1_cell
     ota1_cell
-    set short [mos n 2 0.13 1]
+    set short [mos n 8 0.13 1]
     new_cell mdac1_core
 
     # ------------------------------------------------------------------

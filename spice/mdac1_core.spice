@@ -76,9 +76,10 @@ xdand    csan na_d vrefn vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xdbnu    csbn nb_u vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 xdbnd    csbn nb_d vrefn vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
-* output short on the reset phase, so every hold starts from zero; 2 um
-* shorts 0.5 pF per side well inside half a period
-xshort   outp br  outn  vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* output short on the reset phase, so every hold starts from zero. At 8 um
+* it also holds down the kick of the stage-2 array, which carries the last
+* input of stage 2 onto these outputs when it starts to sample.
+xshort   outp br  outn  vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
 
 * ----------------------------------------------------------------------------
 * Amplifier and common-mode feedback
