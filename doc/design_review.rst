@@ -183,9 +183,10 @@ more nodes saved. Its findings are listed in the following table.
      - serious
      - The first-stage outputs of ``ota1`` and ``ota2`` are shorted while
        their stage samples, and the feedback closes before the output
-       short opens.
+       short opens. The output short of stage 1 is 8 um wide, so that it
+       also holds down the charge of the stage-2 array.
      - ``settle`` prints the step at the start of hold (own row, at most
-       0.5 V), met on the schematic and still open on the extracted core.
+       0.5 V) at every corner and at slow-hot.
    * - DR-18
      - ``loop`` took its operating point at zero residue only. ``ota1``
        loses about 10 dB of gain at a 0.5 V residue, so the loop gain at
