@@ -11,8 +11,9 @@ The locked corners take process, supply, temperature and passives together.
 The specification's ranges also allow the crossings below, and the shortest
 bench of each block was run once at each of them, outside CI. The runs used
 a throw-away configuration that includes ``signoff/adc.toml`` and adds these
-corners, on a scratch merge of this branch with the amplifier, reset-phase
-and bias rework (amp commit e613389). Figures are schematic.
+corners, on a scratch merge of the amplifier, reset-phase and bias rework
+(commit e613389). Figures are schematic, except those of start-up
+(section 3).
 
 1. Crossings
 ============
@@ -48,23 +49,19 @@ loop2 gain (dB)                            53.2         63.4         55.0
 loop2 cm error (mV)                        4.99         15.05        5.04
 front difference (at most 25 mV)           0.96         3.92         1.04         yes
 front hi threshold (mV)                    125.24       124.62       124.04
-startup settle (at most 1000 ns)           1488.6       1489.2       1488.7       no
+startup settle (at most 1000 ns)           174          162          162          yes
+startup settle, 85 C (at most 1000 ns)                  199                       yes
 =========================================  ===========  ===========  ===========  =====
 
 The settle, loop2 and front runs passed the shared settled check before
 their figures were taken.
 
-3. Start-up misses
-==================
+3. Start-up
+===========
 
-The ``startup`` figure is the last time a bias line was 10 mV away from its
-value at 1490 ns, or an output common mode 10 mV away at the end of a hold.
-At all three crossings it falls 1.4 ns after the clock edge at 1487.5 ns.
-A rerun at ff_low_hot with ``vcmx`` written out shows why. From 500 ns on,
-``vcmx`` repeats the same dip in every period, from 0.2868 V down to
-0.2720 V for about 1.5 ns after each falling clock edge, as the bottom-plate
-switches open and the next stage's close. The dip is 13.6 mV deep, so the
-10 mV criterion counts the last dip before the end of the run, and the miss
-is the measurement's, not a late start-up. The start-up measurement now
-reads the bias lines at the end of each hold (integration note 2.12), but
-the crossings were not run again with it, so the case stays listed.
+The first ``startup`` runs at the crossings, on the schematic with the
+measurement of that time, gave 1489 ns at all three. That was the
+measurement's fault and not a late start-up (integration note 2.12). The
+bench was run again at the three crossings with the fixed measurement, on
+commit c471d1e with the extracted first stage, and those are the figures in
+the table. At ss_cold_bcs the run at 85 C gave 199 ns.

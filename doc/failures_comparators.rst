@@ -128,3 +128,27 @@ common modes also carry a part odd in the input, and the first three of
 five samples at tt moved 3.2, 3.1 and 9.9 mV, so no record was written. The
 bench now uses the shared check, which reads every line one whole record
 (32 samples) apart, where the input repeats exactly.
+
+7. Thresholds 28 % low at slow and cold on the extracted core
+=============================================================
+
+With the first stage extracted, ``front`` gave stage-1 thresholds of
++90.4 and -90.2 mV at ss_cold, against 123.8 and -125.4 mV at tt (CI run on
+commit c5e656b). A rerun of that ss_cold deck with the Cb plates written
+out showed the cause. Each plate now carries 8.8 fF of wiring beside its
+own Cb, and it was still 0.09 V short of ``vrefp`` when the latch clock
+fell, 0.35 ns after ``ph2`` rose. Lengthening the long-L pair of the latch
+delay on copies of that deck gave the following.
+
+===========================  ====================  ======================
+latch pair length            ph2 to latch (ns)     thresholds (mV)
+===========================  ====================  ======================
+0.45 um                      0.35                  +90.4 / -90.2
+0.6 um                       0.46                  +111.6 / -112.3
+0.8 um                       0.66                  +124.8 / -126.0
+===========================  ====================  ======================
+
+The pair is now 0.8 um for both latch clocks. On the extracted core the
+thresholds read +124.7 and -126.0 mV at ss_cold and +129.7 and -131.2 mV
+at tt (``signoff sim`` of ``front`` on commit bf2598c). The sampled-value
+difference rose from 9.69 to 10.76 mV at ss_cold, against the 25 mV row.
