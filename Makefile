@@ -86,5 +86,5 @@ clean:
 # ----------------------------------------------------------------------------
 
 # code test over 10 fixed mismatch seeds
-code-seeds: all
+code-seeds: all layout
 	signoff sim $(CONFIG) code --corner tt --samples 10 | tee build/code-seeds.log
