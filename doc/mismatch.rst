@@ -10,9 +10,8 @@ Code test over fixed-seed mismatch samples
 The code test was run over ten mismatch samples at tt, 1.2 V and 27 C, with
 seeds 1 to 10, on commit bf2598c with the extracted first stage
 (``signoff sim signoff/adc.toml code --corner tt --samples 10 -j 3``, the
-command of ``make code-seeds`` with three runs at a time). Every device of
-the kit carries its mismatch in each sample, and the release bar is 2 LSB
-on every seed.
+command of ``make code-seeds`` with three runs at a time). Each sample is
+one fixed-seed mismatch draw, and the release bar is 2 LSB on every seed.
 
 1. Results
 ==========
