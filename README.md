@@ -53,15 +53,16 @@ delivers the code of a sample five clock periods after its sampling edge.
 ## 3. Results
 
 Extracted figures come from the `signoff run signoff/adc.toml` of one run of
-`.ci/run` on a clean clone of commit c5e656b, with `mdac1_core` taken from its
+`.ci/run` on a clean clone of commit 9c3d415, with `mdac1_core` taken from its
 extracted layout (capacitance only) and every other block from its schematic.
-Schematic figures come from single-bench `signoff sim` runs on the schematic
-netlists before the layout was put back (`code` on commit e613389, `settle`
-and `loop` on the commit before it, whose change of the replica
-compensation is outside the probed loop, and `front` on commit 59260e6). The
-typical corner is tt, 1.2 V, 27 C. Slow-cold is ss, 1.14 V, -40 C with wcs
-passives, fast-hot is ff, 1.26 V, 85 C with bcs passives, and slow-hot is ss,
-1.14 V, 85 C with wcs passives.
+Schematic figures of `settle`, `loop` and the nominal `front` come from one
+`signoff sim --schematic` run of those benches on the same commit. The other
+schematic figures are older single-bench runs, made before the output short
+was widened and the latch clock delayed (`code` on commit e613389, `loop2` and
+`startup` on the commit before it, the `front` mismatch samples on commit
+59260e6). The typical corner is tt, 1.2 V, 27 C. Slow-cold is ss, 1.14 V,
+-40 C with wcs passives, fast-hot is ff, 1.26 V, 85 C with bcs passives, and
+slow-hot is ss, 1.14 V, 85 C with wcs passives.
 
 The rows of the specification and the project's own rows are listed in the
 following table. Each cell gives the schematic figure, then the extracted
@@ -73,41 +74,43 @@ targets for margin and gate nothing.
 | code test, largest error (LSB) | at most 2 | 1 | 0 / 1 | 0 / 1 | 1 / 1 | 1 / 1 |
 | code test, 32-sample SNDR (dB) | recorded | 48 | 50.48 / 50.36 | 51.70 / 50.10 | 47.68 / 50.11 | 50.16 / 50.11 |
 | code test, aperture delay (ps) | recorded | | 76 / 44 | 104 / 44 | 70 / 44 | - / 44 |
-| power (mW) | at most 13, tt | under 4 | 3.37 / 3.44 | 2.99 / 3.06 | 3.75 / 3.83 | 3.02 / 3.09 |
+| power (mW) | at most 13, tt | under 4 | 3.37 / 3.45 | 2.99 / 3.06 | 3.75 / 3.83 | 3.02 / 3.10 |
 | code test at 60 MS/s, largest error (LSB) | stretch, at most 2 | | - / 1 | | | |
-| sampled-value difference (mV) | at most 25 | 15 | 2.00 / 5.64 | 4.71 / 9.69 | 0.94 / 4.16 | |
-| the same, five mismatch samples at tt (mV) | at most 25 | | 2.41 to 2.83 / 5.19 to 7.94 | | | |
-| stage-1 residue offset, five mismatch samples at tt (mV) | own row, at most 7.8 | | 2.28 to 6.20 / 0.74 to 5.66 | | | |
-| first residue settling error (mV) | at most 3.906 | 2 at slow-hot | 0.011 / 0.045 | 0.053 / 0.178 | 0.0003 / 0.034 | 0.113 / 0.313 |
-| hold step at the start of hold (V) | own row, at most 0.5 | | 0.479 / 0.503 | 0.478 / 0.511 | 0.481 / 0.504 | 0.477 / 0.501 |
-| stage-1 loop gain at the worse residue point (dB) | at least 50 | 53 | 60.04 / 59.69 | 63.60 / 63.37 | 50.54 / 50.16 | 51.73 / 51.25 |
-| stage-1 phase margin (deg) | at least 60 | | 84.4 / 74.7 | 85.5 / 77.0 | 76.0 / 68.5 | 88.2 / 77.1 |
-| stage-1 common-mode phase margin (deg) | own row, at least 45 | | 77.4 / 76.5 | 77.9 / 75.6 | 76.6 / 76.9 | 83.4 / 82.3 |
-| stage-1 output common mode against `vcm` (mV) | own row, at most 10 | | 0.40 / 5.71 | 0.30 / 7.13 | 2.63 / 2.78 | 2.61 / 8.82 |
-| stages 2 and 6, phase margin (deg) | own row, at least 60 | | 79.1 / 79.1 | 88.1 / 88.1 | - / 70.0 | |
-| stages 2 and 6, common-mode phase margin (deg) | own row, at least 45 | | 79.2 / 79.2 | 79.7 / 79.7 | 79.3 / 79.3 | |
+| sampled-value difference (mV) | at most 25 | 15 | 2.13 / 5.74 | 4.80 / 10.76 | 0.96 / 4.15 | |
+| the same, five mismatch samples at tt (mV) | at most 25 | | 2.41 to 2.83 / 5.47 to 6.26 | | | |
+| stage-1 residue offset, five mismatch samples at tt (mV) | own row, at most 7.8 | | 2.28 to 6.20 / 0.85 to 3.78 | | | |
+| stage-1 thresholds (mV) | recorded, nominal 125 | | 124.7 / 129.7 and -131.2 | 124.1 / 124.7 and -126.0 | 125.4 / 130.8 and -132.4 | |
+| first residue settling error (mV) | at most 3.906 | 2 at slow-hot | 0.009 / 0.046 | 0.046 / 0.175 | 0.002 / 0.040 | 0.081 / 0.290 |
+| hold step at the start of hold (V) | own row, at most 0.5 | | 0.459 / 0.469 | 0.459 / 0.489 | 0.455 / 0.466 | 0.454 / 0.475 |
+| stage-1 loop gain at the worse residue point (dB) | at least 50 | 53 | 60.05 / 59.69 | 63.61 / 63.37 | 50.55 / 50.15 | 51.73 / 51.27 |
+| stage-1 phase margin (deg) | at least 60 | | 84.1 / 74.5 | 85.2 / 76.8 | 75.7 / 68.3 | 87.9 / 76.9 |
+| stage-1 common-mode phase margin (deg) | own row, at least 45 | | 77.4 / 76.5 | 77.8 / 75.5 | 76.5 / 76.9 | 83.4 / 82.2 |
+| stage-1 output common mode against `vcm` (mV) | own row, at most 10 | | 0.69 / 5.72 | 0.28 / 7.16 | 2.98 / 3.26 | 2.66 / 8.40 |
+| stages 2 and 6, phase margin (deg) | own row, at least 60 | | 79.1 / 78.9 | 88.1 / 87.9 | - / 69.9 | |
+| stages 2 and 6, common-mode phase margin (deg) | own row, at least 45 | | 79.2 / 79.1 | 79.7 / 79.6 | 79.3 / 79.2 | |
 | start-up from a 100 ns supply ramp (ns) | own row, at most 1000 | | - / 149 | - / 162 | - / 174 | 176 / 224 |
 
-Every locked transistor row is met at every corner on the extracted core.
-Two aims are missed. The loop gain at the peak residue is 50.16 dB at
-fast-hot against the 53 dB aimed for, and an `ota1` sweep on the schematic
-showed the first-stage load cascodes leaving saturation there. The
-schematic's 47.68 dB of 32-sample SNDR at fast-hot is below the 48 dB aim,
-while the extracted core gives 50.11 dB. The own row on the hold step is
-missed on the extracted core by 1 to 11 mV, 22 to 33 mV above the schematic
-at the same corner, and stays open in `signoff/pending`. The waveform
-behind it has not been read yet. On the extracted core the stage-1
-thresholds at slow-cold read +-90 mV against the nominal 125 mV, as the
-fitted network ratio falls from 0.74 to 0.59. The code test still passes
-there, and the shift is an open item.
+Every locked transistor row and every own row is met at every corner on the
+extracted core. Two aims are missed. The loop gain at the peak residue is
+50.15 dB at fast-hot against the 53 dB aimed for, and an `ota1` sweep on the
+schematic showed the first-stage load cascodes leaving saturation there. The
+schematic's 47.68 dB of 32-sample SNDR at fast-hot (the older run) is below
+the 48 dB aim, while the extracted core gives 50.11 dB.
 
-In that CI run the start-up rows failed at 1489 ns at every corner. The
-start-up measurement read `vcmx` at every instant, and on the extracted core
-each clock edge kicks `vcmx` by more than 10 mV, so the last kick of the run
-was taken as the settling time. The measurement now reads the bias lines at
-the end of each hold, as it reads the output common modes. The fixed
-measurement gave 149 ns at tt, 162 ns at slow-cold, 174 ns at fast-hot and 224 ns at slow-hot in single `startup` runs on commit 5d18ec5 on
-the extracted core.
+Two faults of the first extracted runs were mended in this round. The
+hold step was 0.501 to 0.511 V, because the stage-2 array still holds its
+previous sample when it starts to sample the first-stage outputs. A wider
+output short now holds that kick down (`doc/failures_integration.rst`, note
+1.2). The stage-1 thresholds were 28% low at slow-cold, because the latch
+fired before the threshold flips had landed through their extracted wiring.
+The latch clock now fires 0.3 ns later (`doc/failures_comparators.rst`,
+note 7).
+
+The code test over ten fixed mismatch seeds at tt, on the extracted core,
+gives 1 LSB of largest error on every seed and 48.93 to 50.36 dB of 32-sample
+SNDR (`doc/mismatch.rst`). The block benches were also run at the corner
+crossings that the specification's ranges allow, and met every row there
+(`doc/crossings.rst`).
 
 The code test of the whole converter at the typical corner, on the extracted
 core, is shown below (made by `scripts/plot_datasheet.py` from the `code`
@@ -125,22 +128,33 @@ The power shares of the blocks at tt, on the schematic, are given in
 `doc/amplifiers.rst`. The stage-1 MDAC takes 0.73 mW, each later stage
 0.37 mW, the bias with its replicas 0.61 mW and the clock generator 0.15 mW.
 
-### 3.1 Run times
+### 3.1 Planted faults
+
+Each planted fault is a patch that `signoff run` applies to a copy of the
+project. Both were caught in that CI run.
+
+| fault | slip | caught by |
+|---|---|---|
+| `ota2_nulling_resistor` | both nulling resistors of `ota2` drawn 1.4 um long instead of 14 um | `phase_margin_stage2`, 54.01 deg at fast-hot against at least 60 |
+| `dummy_on_sump` | bottom plates of the two array dummies of `mdac1_core` tied to the `sump` line instead of `vss` | LVS of `mdac1_core` |
+
+### 3.2 Run times
 
 Each bench run is one ngspice run on one thread. The times below are the
-wall times of the runs of that CI run, with ten runs sharing eight cores, so
-they bound the CPU time from above. The whole `signoff run` of the converter
-took 1773 s in that run.
+wall times of the runs of that CI run, with up to ten runs sharing eight
+cores, so they bound the CPU time from above. The spec check of the
+converter took 1615 s and its fault check 150 s. The whole `.ci/run` took
+1884 s, 84 s over the 30 minutes aimed for.
 
 | bench | seconds per run |
 |---|---|
-| `code` (1140 ns, whole converter and logic) | 879 to 1162 |
-| `code60` | 1093 |
-| `front` | 349 to 415 |
-| `settle` | 126 to 145 |
-| `loop` | 234 to 280 |
-| `loop2` | 184 to 203 |
-| `startup` | 371 to 425 |
+| `code` (1140 ns, whole converter and logic) | 841 to 991 |
+| `code60` | 962 |
+| `front` | 322 to 363 |
+| `settle` | 94 to 102 |
+| `loop` | 199 to 222 |
+| `loop2` | 168 to 175 |
+| `startup` | 384 to 435 |
 
 ## 4. Layout of the first-stage core
 
