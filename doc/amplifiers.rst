@@ -90,6 +90,11 @@ its end-of-hold value over the hold, against the 0.5 V of the plan.
 The residue first moves about 30 mV away from its final value when ``br``
 falls, which is why the step exceeds the 0.443 V residue.
 
+These runs predate the 8 um output short of stage 1 (integration note 1.2).
+With it, a schematic run of ``settle`` on commit 9c3d415 gives hold steps of
+0.459, 0.459, 0.455 and 0.454 V and settling errors of 0.009, 0.046, 0.002
+and 0.081 mV, in the order of the table.
+
 3. Start-up
 ===========
 
