@@ -233,12 +233,10 @@ The gate lines load each bootstrap capacitor (726 fF) with about
 100 fF, and in the ``settle`` runs the boosted step of ``gp`` and ``bh`` is
 about 83% of the supply.
 
-The residue settling of the extracted core is given below. Each figure is
-one run of the ``settle`` bench through ``signoff sim`` on
-``signoff/mdac1.toml``. The waveforms were read at each corner. The
-residue is taken 12.5 ns into the last hold and again at 285 ns, and
-between the two readings ``vbn`` moved by at most 0.1 mV and the output
-common mode by less than 1.2 mV.
+The residue settling of the extracted core is given below, from the
+``settle`` runs of ``signoff run signoff/mdac1.toml`` in one run of
+``.ci/run`` on commit 9c3d415. The residue is read at the end of the
+counted hold and again late in a stretched hold.
 
 .. list-table::
    :header-rows: 1
@@ -247,17 +245,18 @@ common mode by less than 1.2 mV.
      - error (mV)
      - limit (mV)
    * - tt, 1.2 V, 27 C
-     - 0.039
+     - 0.046
      - 3.906
    * - ss, 1.14 V, -40 C
-     - 0.168
+     - 0.175
      - 3.906
    * - ff, 1.26 V, 85 C
-     - 0.027
+     - 0.040
      - 3.906
 
 The slow-hot corner (ss, 1.14 V, 85 C) is not in this configuration's
-limits and was not run on the extracted core.
+limits. The converter's configuration runs it on the extracted core and
+gives 0.290 mV.
 
 7. Planted fault
 ================
