@@ -61,6 +61,7 @@ xdand    csan na_d vrefn vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xdbnu    csbn nb_u vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xdbnd    csbn nb_d vrefn vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
+* output short, half of stage 1's, against the kick of the next array
 xshort   outp br  outn  vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 
 * ----------------------------------------------------------------------------
