@@ -64,4 +64,5 @@ measurement of that time, gave 1489 ns at all three. That was the
 measurement's fault and not a late start-up (integration note 2.12). The
 bench was run again at the three crossings with the fixed measurement, on
 commit c471d1e with the extracted first stage, and those are the figures in
-the table. At ss_cold_bcs the run at 85 C gave 199 ns.
+the table. At ss_cold_bcs the run at 85 C gave 199 ns. Only the printed
+figures and end values of these runs were read, not their waveforms.

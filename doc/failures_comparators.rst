@@ -135,9 +135,9 @@ bench now uses the shared check, which reads every line one whole record
 With the first stage extracted, ``front`` gave stage-1 thresholds of
 +90.4 and -90.2 mV at ss_cold, against 123.8 and -125.4 mV at tt (CI run on
 commit c5e656b). A rerun of that ss_cold deck with the Cb plates written
-out showed the cause. Each plate now carries 8.8 fF of wiring beside its
-own Cb, and it was still 0.09 V short of ``vrefp`` when the latch clock
-fell, 0.35 ns after ``ph2`` rose. Lengthening the long-L pair of the latch
+out showed the cause. The extracted netlist gives each plate 8.8 fF of
+wiring beside its own Cb, and the plate was still 0.09 V short of ``vrefp``
+when the latch clock fell, 0.35 ns after ``ph2`` rose. Lengthening the long-L pair of the latch
 delay on copies of that deck gave the following.
 
 ===========================  ====================  ======================

@@ -33,14 +33,16 @@ across each DAC pair). Sharing that charge pushed the first-stage outputs
 to +0.060 V against the 2 um output short, which was still closed, so the
 hold started 0.06 V on the wrong side of zero.
 
-Three changes were tried on copies of that tt deck.
+Three changes were tried on copies of that tt deck. The wider short was
+tried by editing the device width in the extracted netlist, and the early
+reset by starting each reset phase as the early phase before it falls.
 
 =========================================================  ============
 change                                                     hold step (V)
 =========================================================  ============
 reset released 0.9 ns later (long-L pair at 1.2 um)        0.5035
 reset released 1.5 ns later (long-L pair at 1.8 um)        0.5037
-stage-2 reset started as its early phase falls             0.5031
+reset phases started as the early phases fall              0.5031
 output short 8 um instead of 2 um                          0.4698
 =========================================================  ============
 
@@ -50,7 +52,8 @@ now 8 um in ``mdac1_core`` (drawn and extracted) and 4 um in ``stage``, in
 the same ratio as before. On the extracted core the hold step is
 0.470 V at tt, 0.489 V at ss_cold, 0.466 V at ff_hot and 0.476 V at
 slow-hot, with the residue settling error unchanged within 0.003 mV
-(``signoff sim`` of ``settle``).
+(``signoff sim`` of ``settle`` on commit c471d1e, after the layout was
+redrawn and extracted).
 
 2. Benches
 ==========
@@ -176,3 +179,15 @@ out showed a 13.6 mV dip after every falling clock edge, so the last dip of
 the run was taken as the settling time.
 The bias lines are now read at the end of each stage-1 hold, as the output
 common modes are, and a test puts a 50 mV kick between two hold ends.
+
+2.13 Circuit slips that left no figure
+--------------------------------------
+
+The first planted circuit faults were tried on copies before one was kept.
+A ``vbp`` mirror at 2:1, the ``vbncas`` resistor drawn 2.3 um long instead
+of 23 um, and a slow non-overlap delay of ``ph2`` each made the settled
+check refuse the run, so no figure was printed, and a crash is no catch. A
+stage-2 array with 100 fF units moved the fast-hot phase margin by only
+1.6 deg. The kept fault draws both ``ota2`` nulling resistors 1.4 um long
+instead of 14 um, which leaves every DC level in place, and the CI run on
+commit 9c3d415 caught it at 54.01 deg of stage-2 phase margin at fast-hot.

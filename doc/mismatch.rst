@@ -34,4 +34,6 @@ seed    largest error (LSB)    32-sample SNDR (dB)     power (mW)
 ======  =====================  ======================  ==========
 
 Every seed meets the 2 LSB bar with 1 LSB of largest error. The same run
-gave 1 LSB and 50.36 dB without mismatch.
+gave 1 LSB and 50.36 dB without mismatch. Each run passed its settled check
+before its record, and only the printed figures were read, not the
+waveforms.

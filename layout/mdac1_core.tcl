@@ -1237,6 +1237,7 @@ proc mdac1_core_cell {} {
     bootstrap_cell
     cmfb1_cell
     ota1_cell
+    # output short, one 8 um finger as in the schematic
     set short [mos n 8 0.13 1]
     new_cell mdac1_core
 

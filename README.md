@@ -58,9 +58,10 @@ extracted layout (capacitance only) and every other block from its schematic.
 Schematic figures of `settle`, `loop` and the nominal `front` come from one
 `signoff sim --schematic` run of those benches on the same commit. The other
 schematic figures are older single-bench runs, made before the output short
-was widened and the latch clock delayed (`code` on commit e613389, `loop2` and
-`startup` on the commit before it, the `front` mismatch samples on commit
-59260e6). The typical corner is tt, 1.2 V, 27 C. Slow-cold is ss, 1.14 V,
+was widened and the latch clock delayed (`code` on commit e613389, the `front`
+mismatch samples on commit 59260e6, and `startup` at slow-hot as given in
+`doc/amplifiers.rst`). `loop2` holds no drawn cell, so its figures are those of
+the CI run in both places. The typical corner is tt, 1.2 V, 27 C. Slow-cold is ss, 1.14 V,
 -40 C with wcs passives, fast-hot is ff, 1.26 V, 85 C with bcs passives, and
 slow-hot is ss, 1.14 V, 85 C with wcs passives.
 
@@ -86,8 +87,8 @@ targets for margin and gate nothing.
 | stage-1 phase margin (deg) | at least 60 | | 84.1 / 74.5 | 85.2 / 76.8 | 75.7 / 68.3 | 87.9 / 76.9 |
 | stage-1 common-mode phase margin (deg) | own row, at least 45 | | 77.4 / 76.5 | 77.8 / 75.5 | 76.5 / 76.9 | 83.4 / 82.2 |
 | stage-1 output common mode against `vcm` (mV) | own row, at most 10 | | 0.69 / 5.72 | 0.28 / 7.16 | 2.98 / 3.26 | 2.66 / 8.40 |
-| stages 2 and 6, phase margin (deg) | own row, at least 60 | | 79.1 / 78.9 | 88.1 / 87.9 | - / 69.9 | |
-| stages 2 and 6, common-mode phase margin (deg) | own row, at least 45 | | 79.2 / 79.1 | 79.7 / 79.6 | 79.3 / 79.2 | |
+| stages 2 and 6, phase margin (deg) | own row, at least 60 | | 78.9 / 78.9 | 87.9 / 87.9 | 69.9 / 69.9 | |
+| stages 2 and 6, common-mode phase margin (deg) | own row, at least 45 | | 79.1 / 79.1 | 79.6 / 79.6 | 79.2 / 79.2 | |
 | start-up from a 100 ns supply ramp (ns) | own row, at most 1000 | | - / 149 | - / 162 | - / 174 | 176 / 224 |
 
 Every locked transistor row and every own row is met at every corner on the
