@@ -169,6 +169,30 @@ def loop_figures(frequency, loop):
     return gain_db, margin, 10**crossing
 
 
+def gain_margin(frequency, loop):
+    """Gain margin in dB where the phase of T(f) first reaches -180 degrees.
+
+    A loop whose phase stays above -180 degrees over the sweep gets the
+    margin at the highest frequency, which is a lower bound.
+    """
+    frequency = np.asarray(frequency)
+    loop = np.asarray(loop)
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    beyond = np.nonzero(phase <= -180)[0]
+    if len(beyond) == 0:
+        return -20 * math.log10(abs(loop[-1]))
+    index = beyond[0]
+    if index == 0:
+        raise MeasureError("phase at -180 degrees at the lowest frequency")
+    log_f = np.log10(frequency[index - 1:index + 1])
+    share = (-180 - phase[index - 1]) / (phase[index] - phase[index - 1])
+    crossing = log_f[0] + share * (log_f[1] - log_f[0])
+    magnitude = np.interp(crossing, np.log10(frequency), np.abs(loop))
+    return -20 * math.log10(magnitude)
+
+
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
     sys.exit(1)
