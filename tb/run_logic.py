@@ -70,7 +70,7 @@ def compile_bench(folder, root=ROOT):
 
 
 def simulate(folder, image, stream, samples, reset_sample):
-    return run(["vvp", "-n", str(image), f"+stream={stream}", f"+samples={samples}",
+    return run(["vvp", "-n", str(image), f"+stream={pathlib.Path(stream).resolve()}", f"+samples={samples}",
                 f"+reset_sample={reset_sample}"], pathlib.Path(folder) / "logic_sim.log")
 
 
@@ -83,7 +83,7 @@ def bench(folder, root=ROOT):
     print(f"logic: {samples} samples written, second reset at sample {stream['reset_sample']}")
 
     image = compile_bench(folder, root)
-    output = simulate(folder, image, "logic_stream.hex", samples, stream["reset_sample"])
+    output = simulate(folder, image, folder / "logic_stream.hex", samples, stream["reset_sample"])
     for line in output.splitlines():
         if line.startswith("miss at sample"):
             print(f"logic: {line}")
