@@ -71,6 +71,11 @@ let residue = v(r1p) - v(r1n)
 let hold_start = 287.5n
 let hold_read = 300n
 let hold_settled = 385n
+
+* record and stretched hold, for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat residue
 .endc
 .include settle_measure.inc
 

@@ -57,18 +57,41 @@ def plot_loop(data, output, title):
     figure.savefig(output, dpi=90)
 
 
+def plot_settle(data, output, title, start=286e-9, read=300e-9, settled=385e-9):
+    table = adcmeas.read_table(data, ["time", "residue"])
+    time, residue = table["time"], table["residue"]
+    if time[0] > start or time[-1] < settled:
+        raise adcmeas.MeasureError(f"{data}: the record does not cover {start * 1e9:.0f} to {settled * 1e9:.0f} ns")
+    window = (time >= start) & (time <= read + 1e-9)
+    final = np.interp(settled, time, residue)
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 3.6), sharex=True,
+                                          gridspec_kw={"height_ratios": [2, 1]})
+    upper.plot(time[window] * 1e9, residue[window], lw=0.8)
+    upper.axvline(read * 1e9, color="grey", lw=0.5)
+    upper.set_ylabel("residue (V)")
+    upper.set_title(title, fontsize=8)
+    lower.plot(time[window] * 1e9, (residue[window] - final) * 1e3, lw=0.8)
+    lower.axvline(read * 1e9, color="grey", lw=0.5)
+    for bound in (3.906, -3.906):
+        lower.axhline(bound, color="grey", lw=0.5, ls="--")
+    lower.set_ylim(-10, 10)
+    lower.set_ylabel("error (mV)")
+    lower.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["code", "loop"])
+    parser.add_argument("kind", choices=["code", "loop", "settle"])
     parser.add_argument("data")
     parser.add_argument("output")
     parser.add_argument("--title", default="")
     arguments = parser.parse_args()
     try:
-        if arguments.kind == "code":
-            plot_code(arguments.data, arguments.output, arguments.title)
-        else:
-            plot_loop(arguments.data, arguments.output, arguments.title)
+        plot = {"code": plot_code, "loop": plot_loop, "settle": plot_settle}[arguments.kind]
+        plot(arguments.data, arguments.output, arguments.title)
     except adcmeas.MeasureError as error:
         adcmeas.fail(str(error))
 
