@@ -1,0 +1,71 @@
+# ============================================================================
+# test_datasheet_table.py
+# Characteristics table against known values
+# ============================================================================
+
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+import datasheet_table
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "scripts" / "datasheet_table.py"
+
+
+def entries(text, about):
+    lines = text.splitlines()
+    start = lines.index(f"   * - {about}")
+    block = []
+    for line in lines[start + 1:]:
+        if line.startswith("   * -"):
+            break
+        block.append(line.strip()[1:].strip())
+    return block
+
+
+def build():
+    values = datasheet_table.read_values(CASES / "datasheet_values.csv")
+    rows = datasheet_table.read_rows(CASES / "datasheet_config.toml")
+    rows += datasheet_table.goal_rows(CASES / "datasheet_config.toml", values)
+    return datasheet_table.table(rows, values, "a known run")
+
+
+def test_corners_go_to_their_columns():
+    row = entries(build(), "loop gain")
+    assert row == ["at least 50", "60.50", "63.25", "50.10", "", "", "dB", "extracted stage 1"]
+
+
+def test_slow_hot_goes_to_its_column():
+    assert entries(build(), "loop gain, slow-hot")[1:5] == ["", "", "", "51.30"]
+
+
+def test_mismatch_range_whatever_the_order():
+    assert entries(build(), "residue offset")[5] == "0.9 to 6.2"
+
+
+def test_goal_is_the_difference():
+    row = entries(build(), "model against transistors, 32-sample SNDR difference at tt (goal)")
+    assert row[0] == "at most 3"
+    assert row[1] == "1.3"
+
+
+def test_unmeasured_row_is_said():
+    assert entries(build(), "model SNDR")[1] == "not measured"
+
+
+def test_run_is_named():
+    assert "a known run" in build().splitlines()[0]
+
+
+@pytest.mark.parametrize("values", ["datasheet_garbled.csv", "empty.dat", "no_such_file.csv"])
+def test_bad_values_fail(values, tmp_path):
+    run = subprocess.run([sys.executable, str(SCRIPT), "--config", str(CASES / "datasheet_config.toml"),
+                          "--values", str(CASES / values), "--run", "x", str(tmp_path / "out.rst")],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "error" in run.stderr
+    assert not (tmp_path / "out.rst").exists()
