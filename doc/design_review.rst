@@ -210,6 +210,6 @@ more nodes saved. Its findings are listed in the following table.
      - Every xschem leaf was a grid of symbols joined only by net labels,
        which netlists correctly but cannot be read as a circuit.
      - minor
-     - The drawn cells (``ota1``, ``cmfb1``, ``bootstrap``, ``compnet``)
-       are redrawn with wires in signal-flow order; the other leaves follow.
+     - Every leaf is redrawn with wires in signal-flow order, the drawn
+       cells (``ota1``, ``cmfb1``, ``bootstrap``, ``compnet``) first.
      - Netlists compared device by device before and after the redraw.
