@@ -8,8 +8,7 @@ acastage design review results
 The architecture was reviewed before design work against the specification and
 the locked limits, by reading and hand calculation. Every finding below was
 fixed in the architecture before the first circuit was drawn. The last column
-names the bench or test that covers the finding, or says that the covering run
-is still to come.
+names the bench or test that covers the finding.
 
 2. Findings
 ===========
@@ -51,7 +50,8 @@ The findings of the first review are listed in the following table.
      - serious
      - OTA1 gets 1.0 LSB with a pair of about 10 um2, stages 2 to 6 get
        0.81 LSB, and the tally closes at 1.82 LSB.
-     - ``front`` prints the residue offset; mismatch code runs still to come.
+     - ``front`` prints the residue offset over five mismatch samples; the
+       10-seed code run gave 1 LSB on every seed (``doc/mismatch.rst``).
    * - DR-5
      - OTA1 open loop while sampling starts each hold from a 1.24 V step,
        which does not settle in the window.
@@ -76,13 +76,14 @@ The findings of the first review are listed in the following table.
      - serious
      - Stage-1 gain error 0.56% and settling to 1/512 of Vref at slow and
        cold, 47.0 dB in the same case.
-     - Model bench, still to come.
+     - ``model`` bench, rows ``sndr``, ``sndr_slow_hot`` and
+       ``sndr_mismatch``.
    * - DR-9
      - CI did not fit in time.
      - serious
      - ``code`` and ``code60`` hold 40 periods; faults aim at short benches;
        CPU time of every bench is recorded.
-     - CPU times in the datasheet, section 4.
+     - Run times in the datasheet, section 8.
    * - DR-10
      - Scaling text and table disagreed.
      - minor
@@ -92,7 +93,7 @@ The findings of the first review are listed in the following table.
      - Thermal-noise budget held only at 27 C.
      - minor
      - 0.44 mV rms at 85 C.
-     - Model bench, still to come.
+     - ``model`` bench at slow-hot, with its noise taken at 85 C.
 
 3. Second review
 ================
@@ -124,8 +125,8 @@ The cases of the second review are listed in the following table.
        ``residue_offset_mismatch`` holds it to 7.8 mV at the stage output
        (1 LSB at the input) over five mismatch samples. The 10-seed code
        run must meet 2 LSB before a release.
-     - ``front`` mismatch runs in CI; the 10-seed run is listed in
-       ``signoff/pending``.
+     - ``front`` mismatch runs in CI; the 10-seed code run is recorded in
+       ``doc/mismatch.rst``.
    * - DR-14
      - A NAND SR latch behind a PMOS-input StrongARM loses the digits at
        reset, because both latch outputs reset low.
@@ -134,9 +135,9 @@ The cases of the second review are listed in the following table.
        reset until the next decision. The digits change about 1.6 ns
        after their deciding clock edge; ``adc_correct`` takes odd stages
        on the rising and even stages on the falling edge of ``clkd``, in
-       the middle of that window. The flow's input delays are still to
-       come with the flow.
-     - Comparator block runs; ``code`` bench.
+       the middle of that window. The flow's input delays follow the same
+       timing.
+     - Comparator block runs; ``code``, ``logic`` and ``flow`` benches.
 
 4. Review of the first cut
 ==========================
