@@ -1,0 +1,139 @@
+# ============================================================================
+# parameters.py
+# Model parameters from block results and netlists
+# ============================================================================
+
+import dataclasses
+import math
+
+import numpy as np
+
+from model import effects, pipeline
+
+
+class ParameterError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Settling from a stretched hold
+# ----------------------------------------------------------------------------
+
+LINEAR_FROM = 10e-3    # error band where settling is read as linear (V)
+LINEAR_TO = 1e-3
+SLEW_FROM = 0.1        # share of the step where the slew rate is read
+SLEW_TO = 0.9
+SLOPE_SPAN = 0.1e-9    # slope of the residue averaged over this span
+
+
+def first_time_within(time, error, band):
+    """First time after which |error| stays inside the band."""
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if len(outside) == 0 or outside[-1] == len(time) - 1:
+        raise ParameterError(f"the hold never settles within {band * 1e3:g} mV")
+    return time[outside[-1] + 1]
+
+
+def hold_timing(time, residue, settled):
+    """Linear time constant and slew rate of one hold, from its waveform.
+
+    tau is the time from 10 mV to 1 mV of error over ln 10. The slew rate is
+    the steepest slope, over 0.1 ns, while the residue is 10 % to 90 % of the
+    way to its settled value.
+    """
+    if abs(settled) < 0.2:
+        raise ParameterError(f"a settled residue of {settled * 1e3:.1f} mV is too small to read settling")
+    error = residue - settled
+    tau = (first_time_within(time, error, LINEAR_TO) - first_time_within(time, error, LINEAR_FROM)) / math.log(
+        LINEAR_FROM / LINEAR_TO)
+    grid = np.arange(time[0], time[-1] - SLOPE_SPAN, SLOPE_SPAN / 5)
+    share = np.interp(grid, time, residue) / settled
+    slope = (np.interp(grid + SLOPE_SPAN, time, residue) - np.interp(grid, time, residue)) / SLOPE_SPAN
+    inside = (share >= SLEW_FROM) & (share <= SLEW_TO)
+    if tau <= 0 or not np.any(inside):
+        raise ParameterError("the hold waveform cannot be read for settling")
+    slew_rate = float(np.max(np.abs(slope[inside])))
+    return tau, slew_rate
+
+
+@dataclasses.dataclass
+class Settling:
+    tau: float
+    slew_rate: float
+    window: float
+    measured: list        # (step, error at the end of hold) of each stretched hold
+
+
+def settling(hold):
+    """tau and SR are read from each stretched hold and averaged; the window is the shortest
+    that gives one of the errors measured at the end of hold."""
+    stretched = np.nonzero(np.isfinite(hold.settled))[0]
+    if len(stretched) == 0:
+        raise ParameterError("no stretched hold")
+    timings = [hold_timing(time, residue, hold.settled[index])
+               for (time, residue), index in zip(hold.waves, stretched)]
+    tau = float(np.mean([timing[0] for timing in timings]))
+    slew_rate = float(np.mean([timing[1] for timing in timings]))
+    measured = [(float(hold.settled[index]), float(hold.settled[index] - hold.ends[index])) for index in stretched]
+    windows = []
+    for step, error in measured:
+        if error * step > 0:
+            windows.append(effects.settling_window(step, error, tau, slew_rate))
+    # An overshoot or a settled end leaves nothing to scale.
+    window = min(windows) if windows else math.inf
+    return Settling(tau, slew_rate, window, measured)
+
+
+# ----------------------------------------------------------------------------
+# Static transfer
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Transfer:
+    gain: float
+    levels: np.ndarray     # residue at zero input for d = -1, 0, +1
+    misfit: float          # rms of the fit's residuals (V)
+
+
+def static_transfer(inputs, digits, settled):
+    """Least-squares fit of r = G vin + c_d with one gain and one level per digit."""
+    inputs, digits, settled = map(np.asarray, (inputs, digits, settled))
+    present = set(digits.tolist())
+    if present != {-1, 0, 1}:
+        raise ParameterError(f"the samples cover digits {sorted(present)}, not -1, 0 and +1")
+    if len(inputs) < 5:
+        raise ParameterError("too few samples to fit a gain and three levels")
+    design = np.column_stack([inputs] + [(digits == digit).astype(float) for digit in (-1, 0, 1)])
+    solution, *_ = np.linalg.lstsq(design, settled, rcond=None)
+    misfit = float(np.sqrt(np.mean((design @ solution - settled)**2)))
+    return Transfer(float(solution[0]), solution[1:], misfit)
+
+
+def stage_from_hold(hold, ramp_index=None):
+    """Settling and static transfer of one stage from its samples in a transfer run."""
+    timing = settling(hold)
+    digits = hold.bits.sum(axis=1) - 1
+    static = hold.ends + effects.settling_error(hold.ends, timing.tau, timing.slew_rate, timing.window)
+    static = np.where(np.isfinite(hold.settled), hold.settled, static)
+    used = np.ones(len(hold.inputs), dtype=bool)
+    if ramp_index is not None:
+        used[ramp_index] = False
+    transfer = static_transfer(hold.inputs[used], digits[used], static[used])
+    return timing, transfer, static
+
+
+def aperture(hold, transfer, static, ramp_index, level, slope):
+    """Sampling delay from the ramp sample, whose input crosses its level at the clock edge."""
+    digit = hold.bits[ramp_index].sum() - 1
+    sampled = (static[ramp_index] - transfer.levels[digit + 1]) / transfer.gain
+    return effects.aperture_delay(sampled, level, slope)
+
+
+def stage(timing, transfer, thresholds, ktc_rms, amplifier_rms):
+    return pipeline.Stage(gain=transfer.gain, levels=tuple(transfer.levels), thresholds=tuple(thresholds),
+                          tau=timing.tau, slew_rate=timing.slew_rate, window=timing.window,
+                          ktc_rms=ktc_rms, amplifier_rms=amplifier_rms)
+
+
+def copy_stage(stage):
+    return dataclasses.replace(stage)

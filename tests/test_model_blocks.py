@@ -1,0 +1,290 @@
+# ============================================================================
+# test_model_blocks.py
+# Block results, netlist values and parameters of the model bench
+# ============================================================================
+
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from model import bench, blocks, effects, netlist, parameters, pipeline
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+HIGH = 1.2
+
+
+# ----------------------------------------------------------------------------
+# A transfer run with a known answer
+# ----------------------------------------------------------------------------
+
+GAIN1, LEVELS1, TAU1, APERTURE = 1.996, (0.4991, -0.0012, -0.5005), 1.1e-9, 40e-12
+GAIN2, LEVELS2, TAU2 = 1.998, (0.4995, 0.0004, -0.4997), 0.9e-9
+START = 1.5e-9             # settling starts this long after the clock edge
+
+
+def pwl_at(points, time):
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def hold_wave(time, starts, ends, finals, tau):
+    wave = np.zeros_like(time)
+    for start, end, final in zip(starts, ends, finals):
+        inside = (time > start + START) & (time <= end)
+        wave[inside] = final * (1 - np.exp(-(time[inside] - start - START) / tau))
+    return wave
+
+
+def held_bits(time, starts, bits):
+    levels = np.zeros((len(time), 2))
+    for index, start in enumerate(starts):
+        levels[time >= start + 1.7e-9] = bits[index] * HIGH
+    return levels
+
+
+def decide(values):
+    bits = effects.decisions(values, pipeline.STAGE_THRESHOLDS)
+    return bits, bits.sum(axis=1) - 1
+
+
+def write_transfer(path, plan):
+    time = np.arange(0, plan.stop, 0.01e-9)
+    vin = pwl_at(plan.source(+1), time) - pwl_at(plan.source(-1), time)
+    edges = plan.edges
+    taken = pwl_at(plan.source(+1), edges + APERTURE) - pwl_at(plan.source(-1), edges + APERTURE)
+    bits1, digit1 = decide(taken)
+    final1 = GAIN1 * taken + np.array(LEVELS1)[digit1 + 1]
+    r1 = hold_wave(time, edges, plan.stage1_ends, final1, TAU1)
+
+    edges2 = plan.stage1_ends + blocks.EDGE / 2
+    input2 = np.interp(plan.stage1_ends - blocks.READ_EARLY, time, r1)
+    bits2, digit2 = decide(input2)
+    final2 = GAIN2 * input2 + np.array(LEVELS2)[digit2 + 1]
+    r2 = hold_wave(time, edges2, plan.stage2_ends, final2, TAU2)
+
+    digits1 = held_bits(time, edges, bits1)
+    digits2 = held_bits(time, edges2, bits2)
+    columns = {"time": time, "clk_src": pwl_at(plan.clock(HIGH), time),
+               "srcp": 0.6 + vin / 2, "srcn": 0.6 - vin / 2, "r1p": 0.6 + r1 / 2, "r1n": 0.6 - r1 / 2,
+               "r2p": 0.6 + r2 / 2, "r2n": 0.6 - r2 / 2, "d0": digits1[:, 0], "d1": digits1[:, 1],
+               "d2": digits2[:, 0], "d3": digits2[:, 1]}
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.9e")
+    return final1, final2
+
+
+@pytest.fixture(scope="module")
+def known_transfer(tmp_path_factory):
+    plan = blocks.transfer_plan()
+    path = tmp_path_factory.mktemp("transfer") / "transfer.dat"
+    finals = write_transfer(path, plan)
+    return plan, blocks.read_transfer(path, plan, HIGH), finals
+
+
+def test_transfer_plan_matches_the_code_clock():
+    plan = blocks.transfer_plan()
+    assert plan.edges[0] == pytest.approx(blocks.WARMUP_PERIODS * 25e-9 + 12.55e-9)
+    assert np.diff(plan.edges[:7]) == pytest.approx([25e-9] * 6)
+    stretched = [index for index, sample in enumerate(plan.samples) if sample.stretched]
+    assert plan.stage1_ends[stretched] - plan.edges[stretched] == pytest.approx(
+        [12.45e-9 + blocks.STRETCH] * len(stretched))
+
+
+def test_known_transfer_gives_its_stages(known_transfer):
+    plan, (hold1, hold2), _ = known_transfer
+    ramp = bench.RAMP_INDEX
+    timing1, transfer1, static1 = parameters.stage_from_hold(hold1, ramp)
+    timing2, transfer2, _ = parameters.stage_from_hold(hold2)
+    assert transfer1.gain == pytest.approx(GAIN1, abs=2e-5)
+    assert transfer1.levels == pytest.approx(LEVELS1, abs=5e-6)
+    assert transfer2.gain == pytest.approx(GAIN2, abs=2e-5)
+    assert transfer2.levels == pytest.approx(LEVELS2, abs=5e-6)
+    assert timing1.tau == pytest.approx(TAU1, rel=0.02)
+    assert timing2.tau == pytest.approx(TAU2, rel=0.02)
+    delay = parameters.aperture(hold1, transfer1, static1, ramp, plan.samples[ramp].level, blocks.RAMP_SLOPE)
+    assert delay == pytest.approx(APERTURE, abs=1e-12)
+
+
+def test_known_transfer_settling_scales_with_the_step(known_transfer):
+    _, (hold1, _), _ = known_transfer
+    timing = parameters.settling(hold1)
+    window = 12.4e-9 - START
+    for step in (0.42, 0.2, -0.1):
+        expected = step * math.exp(-window / TAU1)
+        assert effects.settling_error(step, timing.tau, timing.slew_rate, timing.window) == pytest.approx(
+            expected, rel=0.1)
+
+
+def test_known_transfer_reads_digits_and_inputs(known_transfer):
+    plan, (hold1, hold2), finals = known_transfer
+    levels = np.array([sample.level for sample in plan.samples])
+    flat = ~np.array([sample.ramp for sample in plan.samples])
+    assert hold1.inputs[flat] == pytest.approx(levels[flat], abs=1e-9)
+    assert list(hold1.bits.sum(axis=1) - 1) == list(np.sign(np.round(levels / 0.25)).astype(int))
+    stretched = np.isfinite(hold1.settled)
+    assert hold1.settled[stretched] == pytest.approx(finals[0][stretched], abs=1e-7)
+    assert hold2.settled[stretched] == pytest.approx(finals[1][stretched], abs=1e-7)
+
+
+def test_static_transfer_needs_every_digit():
+    with pytest.raises(parameters.ParameterError):
+        parameters.static_transfer([0.1, 0.2, 0.3, 0.05, 0.02], [0, 0, 1, 0, 0], [0.2, 0.4, 0.1, 0.1, 0.04])
+
+
+def test_settling_needs_a_large_stretched_step():
+    time = np.linspace(0, 30e-9, 3001)
+    with pytest.raises(parameters.ParameterError):
+        parameters.hold_timing(time, 0.05 * (1 - np.exp(-time / 1e-9)), 0.05)
+
+
+# ----------------------------------------------------------------------------
+# Waveform and printed results
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["model_transfer_no_column.dat", "model_transfer_garbled.dat",
+                                  "model_transfer_short_row.dat", "empty.dat", "no_such_file.dat"])
+def test_bad_transfer_data_fails(name):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(CASES / name, blocks.TRANSFER_COLUMNS)
+
+
+def test_transfer_outside_the_waveform_fails(known_transfer):
+    table = {"time": np.array([0.0, 1e-9]), "r1": np.array([0.0, 1.0])}
+    with pytest.raises(blocks.BlockError):
+        blocks.value_at(table, "r1", [2e-9])
+
+
+def test_amplifier_results_known():
+    values = blocks.amplifier_results((CASES / "model_amplifiers_known.log").read_text())
+    assert values["offset2"] == -2e-3
+    assert values["noise1"] == 8e-4
+    assert values["noise2"] == 9.5e-4
+
+
+@pytest.mark.parametrize("name", ["model_amplifiers_missing.log", "model_amplifiers_garbled.log"])
+def test_bad_amplifier_results_fail(name):
+    with pytest.raises(blocks.BlockError):
+        blocks.amplifier_results((CASES / name).read_text())
+
+
+def test_amplifier_result_printed_twice_fails():
+    text = (CASES / "model_amplifiers_known.log").read_text()
+    with pytest.raises(blocks.BlockError):
+        blocks.amplifier_results(text + "noise1 = 1.0e-03\n")
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+
+def case_run(tmp_path, name, marker="case: done"):
+    environment = blocks.Environment(tmp_path / "h", tmp_path / "n", tmp_path, 27.0)
+    return blocks.run(environment, name.split(".")[0], (CASES / name).read_text(), marker, minutes=1)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_good_deck_runs(tmp_path):
+    output = case_run(tmp_path, "model_deck_good.sp")
+    assert blocks.printed_values(output, ["current"])["current"] == pytest.approx(1e-3)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+@pytest.mark.parametrize("name", ["model_deck_error.sp", "model_deck_missing_vector.sp",
+                                  "model_deck_unsettled.sp", "model_deck_silent.sp"])
+def test_failed_deck_fails(tmp_path, name):
+    with pytest.raises(blocks.BlockError):
+        case_run(tmp_path, name)
+
+
+def test_unfilled_deck_field_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.fill("amplifiers.sp", {"header": "h", "netlist": "n", "root": "r"})
+
+
+# ----------------------------------------------------------------------------
+# Capacitors from netlists
+# ----------------------------------------------------------------------------
+
+def test_cmim_of_the_stage1_unit():
+    assert netlist.cmim(8.11e-6, 8.11e-6) == pytest.approx(99.96e-15, abs=0.01e-15)
+
+
+def test_stage_capacitors_known():
+    values = netlist.stage_capacitors((CASES / "model_stage_caps.spice").read_text(), "half")
+    unit = 151.6e-15
+    assert values["cf"] == pytest.approx(2 * unit)
+    assert values["cs_a"] == pytest.approx(unit)
+    assert values["cs_b"] == pytest.approx(unit)
+    assert values["cp"] == pytest.approx(3e-15)
+    assert values["out"] == pytest.approx(12e-15)
+    assert values["cmfb"] == pytest.approx(30.72e-15)
+
+
+def test_corner_area_scales_the_area_term_only():
+    values = netlist.stage_capacitors((CASES / "model_stage_caps.spice").read_text(), "half", 1.1 * 1.5e-3)
+    assert values["cs_a"] == pytest.approx(1.1 * 150e-15 + 1.6e-15)
+
+
+def test_capacitor_with_multiplier_fails():
+    text = (CASES / "model_stage_caps.spice").read_text()
+    with pytest.raises(netlist.NetlistError):
+        netlist.capacitors(netlist.subcircuit(text, "doubled"))
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.stage_capacitors((CASES / "model_stage_caps.spice").read_text(), "stage")
+
+
+def test_cmim_area_from_the_header(tmp_path):
+    library = tmp_path / "cornerCAP.lib"
+    library.write_text(".LIB cap_typ\n.param cap_carea = 1.5E-15\n.ENDL cap_typ\n"
+                       ".LIB cap_wcs\n.param cap_carea = 1.1*1.5E-15\n.ENDL cap_wcs\n")
+    assert netlist.cmim_area(f".lib {library} cap_wcs\n", "/") == pytest.approx(1.65e-3)
+    assert netlist.cmim_area(f".lib {library} cap_typ\n", "/") == pytest.approx(1.5e-3)
+    with pytest.raises(netlist.NetlistError):
+        netlist.cmim_area("* no library\n", "/")
+
+
+# ----------------------------------------------------------------------------
+# The bench itself
+# ----------------------------------------------------------------------------
+
+def test_bench_outside_signoff_fails():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr
+    assert "sndr_db" not in done.stdout
+
+
+def test_bench_with_missing_netlist_fails(tmp_path):
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
+    (tmp_path / "header.spice").write_text("* header\n")
+    done = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "cells.spice does not exist" in done.stderr
+
+
+def test_code_record_matches_the_code_bench():
+    code = (ROOT / "benches" / "code.sp").read_text()
+    sources = (ROOT / "benches" / "converter.inc").read_text()
+    assert ".param amp  = 0.236" in code and ".param fin  = 18.75meg" in code and ".param tclk = 25n" in code
+    assert "let counted = time ge 230n" in code
+    assert "sin(0.6 {amp}  {fin} 0 0 10)" in sources
+    assert "pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})" in sources
+    # the first falling edge after 230 ns is the middle of the fall that starts at 237.5 ns
+    assert bench.CODE_FIRST_EDGE == pytest.approx(237.55e-9)
+    assert bench.AMPLITUDE == pytest.approx(2 * 0.236)
+    assert bench.CODE_PHASE == pytest.approx(math.radians(10))
