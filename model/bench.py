@@ -3,18 +3,19 @@
 # The model bench: block runs, parameters and figures
 # ============================================================================
 
+import dataclasses
 import math
 import os
 import sys
 
 import numpy as np
 
-from model import blocks, effects, netlist, parameters, pipeline, spectrum
+from model import blocks, effects, mismatch, netlist, parameters, pipeline, spectrum
 
-RATE = 40e6
 RECORD = 4096
 INPUT_FREQUENCY = 18.75e6
-AMPLITUDE = 0.472          # differential peak, -0.5 dBFS of the 0.5 V reference
+AMPLITUDE_DBFS = -0.5
+AMPLITUDE = 0.472          # differential peak of the code sine, -0.5 dBFS of the 0.5 V reference
 NOISE_SEED = 20261223
 
 # Code bench: falling edges of clk_src from the first one after 230 ns, and
@@ -91,17 +92,47 @@ def amplifier_run(environment, caps):
 # Converter
 # ----------------------------------------------------------------------------
 
+def latch_run(environment, high):
+    plan = blocks.latch_plan()
+    blocks.run(environment, "latches", blocks.latch_deck(environment, plan, high), "latches: written")
+    trips, falling = blocks.read_latches(environment.folder / "latches.dat", plan, high)
+    if not np.all(falling):
+        raise blocks.BlockError("a latch output rises with its input difference: the latch polarity is not the converter's")
+    return trips
+
+
+def comparator_thresholds(network, flips, units, trips, generator):
+    """Thresholds of one stage's or the flash's comparators at the stage input.
+
+    Each latch trip point is referred back through its network, and each
+    network's Cb/Ca is drawn where there is a generator.
+    """
+    gain = effects.network_gain(network["ca"], network["cb_total"], 0.0)
+    found = []
+    for flip, trip in zip(flips, trips):
+        ratio = (network["cb"] / network["ca"] if generator is None else
+                 mismatch.threshold_ratio(generator, network["ca_area"], network["cb_area"], units)
+                 * network["cb"] / network["ca"])
+        found.append(effects.capacitive_threshold(1.0, ratio, flip, pipeline.VREF) - trip / gain)
+    return tuple(found)
+
+
 def build(environment):
     high = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2")))
     caps = capacitors(environment)
     hold1, hold2 = transfer_run(environment, high)
     amplifiers = amplifier_run(environment, caps)
 
+    # A mismatch sample draws its own latch offsets in ngspice and its own
+    # capacitors of stages 3 to 6 and of every comparator network in Python.
+    drawing = environment.seed is not None
+    trips = latch_run(environment, high) if drawing else np.zeros(blocks.LATCHES)
+    generator = np.random.default_rng([environment.seed, 1]) if drawing else None
+
     network = caps["network"]
-    stage_thresholds = [effects.capacitive_threshold(network["ca"], network["cb"], flips, pipeline.VREF)
-                        for flips in STAGE_FLIPS]
-    flash_thresholds = [effects.capacitive_threshold(network["ca"], network["cb"], flips, pipeline.VREF)
-                        for flips in FLASH_FLIPS]
+    thresholds = [comparator_thresholds(network, STAGE_FLIPS, 2 if stage == 0 else 1,
+                                        trips[2 * stage:2 * stage + 2], generator) for stage in range(6)]
+    flash_thresholds = comparator_thresholds(network, FLASH_FLIPS, 1, trips[12:15], generator)
 
     timing1, transfer1, static1 = parameters.stage_from_hold(hold1, RAMP_INDEX)
     timing2, transfer2, _ = parameters.stage_from_hold(hold2)
@@ -109,28 +140,34 @@ def build(environment):
                                 blocks.TRANSFER_SAMPLES[RAMP_INDEX].level, blocks.RAMP_SLOPE)
 
     temperature = environment.temperature
-    first = parameters.stage(timing1, transfer1, stage_thresholds,
-                             effects.ktc_noise(temperature, sampled(caps["stage1"])),
+    stage1, stage2 = caps["stage1"], caps["stage2"]
+    first = parameters.stage(timing1, transfer1, thresholds[0], effects.ktc_noise(temperature, sampled(stage1)),
                              amplifiers["noise1"])
-    later = parameters.stage(timing2, transfer2, stage_thresholds,
-                             effects.ktc_noise(temperature, sampled(caps["stage2"])),
-                             amplifiers["noise2"])
-    converter = pipeline.Converter(
-        stages=[first] + [parameters.copy_stage(later) for _ in range(5)],
-        flash=pipeline.Flash(tuple(flash_thresholds), effects.ktc_noise(temperature, network["ca"])),
-        aperture=delay)
+    second = parameters.stage(timing2, transfer2, thresholds[1], effects.ktc_noise(temperature, sampled(stage2)),
+                              amplifiers["noise2"])
+    stages = [first, second]
+    nominal = (stage2["cs_a"] / stage2["cf"], stage2["cs_b"] / stage2["cf"])
+    beta = effects.feedback_factor(stage2["cs_a"] + stage2["cs_b"], stage2["cf"], stage2["cp"])
+    for index in range(2, 6):
+        later = dataclasses.replace(second, thresholds=thresholds[index])
+        if drawing:
+            drawn = mismatch.stage_ratios(generator, stage2["unit_area"], stage2["cf_units"])
+            ratios = tuple(value * stage2["cf_units"] * part for value, part in zip(drawn, nominal))
+            later = parameters.stage_with_draws(later, nominal, ratios, amplifiers[f"offset{index + 1}"] / beta)
+        stages.append(later)
 
+    converter = pipeline.Converter(
+        stages=stages, flash=pipeline.Flash(flash_thresholds, effects.ktc_noise(temperature, network["ca"])),
+        aperture=delay)
     report = {"caps": caps, "timing": (timing1, timing2), "transfer": (transfer1, transfer2),
-              "amplifiers": amplifiers}
+              "amplifiers": amplifiers, "trips": trips}
     return converter, report
 
 
 def figures(converter):
-    signal_bin = spectrum.odd_bin(RECORD, INPUT_FREQUENCY, RATE)
-    instants = np.arange(RECORD) / RATE
-    noise = np.random.default_rng(NOISE_SEED)
-    codes = pipeline.sine_record(converter, AMPLITUDE, signal_bin / RECORD * RATE, instants, noise=noise)
-    code_instants = CODE_FIRST_EDGE + np.arange(CODE_RECORD) / RATE
+    signal_bin = spectrum.odd_bin(RECORD, INPUT_FREQUENCY, pipeline.RATE)
+    codes = pipeline.record(converter, RECORD, signal_bin, AMPLITUDE_DBFS, noise=True, seed=NOISE_SEED)
+    code_instants = CODE_FIRST_EDGE + np.arange(CODE_RECORD) / pipeline.RATE
     codes32 = pipeline.sine_record(converter, AMPLITUDE, INPUT_FREQUENCY, code_instants, CODE_PHASE)
     return {"sndr_db": spectrum.sndr(codes, signal_bin), "sfdr_db": spectrum.sfdr(codes, signal_bin),
             "sndr32_db": spectrum.sndr(codes32, CODE_BIN), "signal_bin": signal_bin, "codes32": codes32}
@@ -154,6 +191,9 @@ def main():
     except (blocks.BlockError, parameters.ParameterError, netlist.NetlistError, spectrum.SpectrumError) as error:
         fail(str(error))
     describe(converter, report)
+    about = {name.lower(): os.environ.get(f"SIGNOFF_{name}", "")
+             for name in ("CORNER", "PROCESS", "VDD", "TEMP", "RES", "CAP", "SEED")}
+    parameters.save(converter, environment.folder / "model_parameters.json", about)
     note(f"record of {RECORD} samples, signal in bin {result['signal_bin']}")
     note("codes32 " + " ".join(str(code) for code in result["codes32"]))
     print(f"sndr_db = {result['sndr_db']:.2f}")

@@ -321,3 +321,76 @@ def printed_values(output, names):
 
 def amplifier_results(output):
     return printed_values(output, AMPLIFIER_VALUES)
+
+
+# ----------------------------------------------------------------------------
+# Latch trip points
+# ----------------------------------------------------------------------------
+
+LATCHES = 15               # two in each of six stages, three in the flash
+LATCH_PERIOD = 3e-9
+LATCH_STEPS = 19
+LATCH_SPAN = 45e-3         # largest differential input either way (V)
+LATCH_COMMON = 0.11
+
+
+@dataclasses.dataclass
+class LatchPlan:
+    steps: np.ndarray      # differential input of each decision
+    stop: float
+
+    @property
+    def reads(self):
+        """End of each evaluation, while the clock is low."""
+        return (np.arange(len(self.steps)) + 2) * LATCH_PERIOD - 2 * EDGE
+
+    def clock(self, high):
+        points = [(0.0, high)]
+        for index in range(len(self.steps) + 1):
+            start = index * LATCH_PERIOD
+            points += [(start + LATCH_PERIOD / 2, high), (start + LATCH_PERIOD / 2 + EDGE, 0.0),
+                       (start + LATCH_PERIOD - EDGE, 0.0), (start + LATCH_PERIOD, high)]
+        return points
+
+    def source(self, sign):
+        points = [(0.0, LATCH_COMMON + sign * self.steps[0] / 2)]
+        for index, step in enumerate(self.steps):
+            change = (index + 1) * LATCH_PERIOD + LATCH_PERIOD / 4
+            points += [(change, points[-1][1]), (change + EDGE, LATCH_COMMON + sign * step / 2)]
+        points.append((self.stop, points[-1][1]))
+        return points
+
+
+def latch_plan():
+    steps = np.linspace(-LATCH_SPAN, LATCH_SPAN, LATCH_STEPS)
+    return LatchPlan(steps, (len(steps) + 1) * LATCH_PERIOD + LATCH_PERIOD / 2)
+
+
+def latch_deck(environment, plan, high):
+    instances = "\n".join(f"x{index} inp inn lat q{index} qb{index} dp{index} dn{index} vddd 0 strongarm"
+                          for index in range(LATCHES))
+    return fill("latches.sp", {
+        "header": environment.header, "netlist": environment.netlist,
+        "input_p": pwl(plan.source(+1)), "input_n": pwl(plan.source(-1)), "clock": pwl(plan.clock(high)),
+        "latches": instances, "outputs": " ".join(f"q{index}" for index in range(LATCHES)),
+        "stop": f"{plan.stop * 1e9:.4f}n",
+    })
+
+
+def read_latches(path, plan, high):
+    """Trip point of each latch, as inp - inn, and whether q falls as inp - inn rises."""
+    names = [f"q{index}" for index in range(LATCHES)]
+    table = read_table(path, ["time"] + names)
+    trips, falling = [], []
+    for name in names:
+        level = value_at(table, name, plan.reads)
+        if np.any(np.abs(level - high / 2) < 0.3 * high):
+            raise BlockError(f"latch output {name} is mid-level where it is read")
+        decided = level > high / 2
+        changes = np.nonzero(decided[1:] != decided[:-1])[0]
+        if len(changes) != 1:
+            raise BlockError(f"latch output {name} changes {len(changes)} times over the staircase, not once")
+        index = changes[0]
+        trips.append((plan.steps[index] + plan.steps[index + 1]) / 2)
+        falling.append(bool(decided[index]))
+    return np.array(trips), np.array(falling)

@@ -3,6 +3,7 @@
 # Capacitor values read from SPICE netlists
 # ============================================================================
 
+import collections
 import math
 import pathlib
 import re
@@ -71,8 +72,11 @@ def cmim(width, length, area=CMIM_AREA_TYPICAL):
     return area * width * length + 2 * CMIM_SIDEWALL * (width + length)
 
 
+Capacitor = collections.namedtuple("Capacitor", "first second value area")
+
+
 def capacitors(lines, area=CMIM_AREA_TYPICAL):
-    """(node, node, farad) of every cap_cmim and plain capacitor in the lines."""
+    """Every cap_cmim and plain capacitor in the lines; area is the cap_cmim's in um2, else 0."""
     found = []
     for line in lines:
         words = line.split()
@@ -81,16 +85,17 @@ def capacitors(lines, area=CMIM_AREA_TYPICAL):
             values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line.lower()))
             if values.get("m", "1") != "1":
                 raise NetlistError(f"cap_cmim with m other than 1: {line}")
-            found.append((words[1], words[2], cmim(number(values["w"]), number(values["l"]), area)))
+            width, length = number(values["w"]), number(values["l"])
+            found.append(Capacitor(words[1], words[2], cmim(width, length, area), width * length * 1e12))
         elif first.startswith("c") and len(words) >= 4:
-            found.append((words[1], words[2], number(words[3])))
+            found.append(Capacitor(words[1], words[2], number(words[3]), 0.0))
     return found
 
 
 def between(found, first, second):
     """Total capacitance between two nodes, either way round."""
     pair = {first.lower(), second.lower()}
-    return sum(value for a, b, value in found if {a.lower(), b.lower()} == pair)
+    return sum(part.value for part in found if {part.first.lower(), part.second.lower()} == pair)
 
 
 def on_node(found, node, leave_out=()):
@@ -98,12 +103,12 @@ def on_node(found, node, leave_out=()):
     node = node.lower()
     others = {name.lower() for name in leave_out}
     total = 0.0
-    for a, b, value in found:
-        a, b = a.lower(), b.lower()
+    for part in found:
+        a, b = part.first.lower(), part.second.lower()
         if node in (a, b) and a != b:
             other = b if a == node else a
             if other not in others:
-                total += value
+                total += part.value
     return total
 
 
@@ -138,16 +143,29 @@ def stage_capacitors(text, name, area=CMIM_AREA_TYPICAL):
     half_b = between(found, "csbp", "sump")
     if min(cf, half_a, half_b) <= 0:
         raise NetlistError(f"{name}: no flip-around array between cfp, csap, csbp and sump")
-    return {"cf": cf, "cs_a": half_a, "cs_b": half_b,
+    units = [part.area for part in found if part.area > 0
+             and {part.first.lower(), part.second.lower()} in ({"cfp", "sump"}, {"csap", "sump"}, {"csbp", "sump"})]
+    feedback = [part for part in found if part.area > 0 and {part.first.lower(), part.second.lower()} == {"cfp", "sump"}]
+    return {"cf": cf, "cs_a": half_a, "cs_b": half_b, "unit_area": min(units), "cf_units": len(feedback),
             "cp": on_node(found, "sump", ("cfp", "csap", "csbp")),
             "out": on_node(found, "outp", ("cmfb",)), "cmfb": between(found, "outp", "cmfb")}
 
 
+def unit_area(found, first, second):
+    """Area in um2 of the one cap_cmim between two nodes."""
+    pair = {first.lower(), second.lower()}
+    areas = [part.area for part in found if {part.first.lower(), part.second.lower()} == pair and part.area > 0]
+    if len(areas) != 1:
+        raise NetlistError(f"{len(areas)} cap_cmim units between {first} and {second}, not one")
+    return areas[0]
+
+
 def network_capacitors(text, area=CMIM_AREA_TYPICAL):
-    """Ca and one Cb unit of a compnet."""
+    """Ca and one Cb unit of a compnet, with their areas in um2."""
     found = capacitors(subcircuit(text, "compnet"), area)
     ca = between(found, "latp", "platep")
     cb = between(found, "latp", "flip1p")
     if ca <= 0 or cb <= 0:
         raise NetlistError("compnet: no Ca between latp and platep or no Cb between latp and flip1p")
-    return {"ca": ca, "cb": cb, "cb_total": on_node(found, "latp", ("platep",))}
+    return {"ca": ca, "cb": cb, "cb_total": on_node(found, "latp", ("platep",)),
+            "ca_area": unit_area(found, "latp", "platep"), "cb_area": unit_area(found, "latp", "flip1p")}

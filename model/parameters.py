@@ -4,6 +4,7 @@
 # ============================================================================
 
 import dataclasses
+import json
 import math
 
 import numpy as np
@@ -135,5 +136,66 @@ def stage(timing, transfer, thresholds, ktc_rms, amplifier_rms):
                           ktc_rms=ktc_rms, amplifier_rms=amplifier_rms)
 
 
-def copy_stage(stage):
-    return dataclasses.replace(stage)
+def stage_with_draws(stage, nominal, drawn, offset):
+    """A copy of a measured stage, moved by its own capacitor ratios and residue offset.
+
+    The measured gain over the nominal ratio gives 1 / (1 + 1/T), and the
+    measured DAC step gives the reference the DAC sees. Both are kept, and
+    the gain and DAC levels follow the drawn ratios.
+    """
+    scale = stage.gain / (1 + sum(nominal))
+    loop_gain = scale / (1 - scale) if scale < 1 else math.inf
+    reference = (stage.levels[0] - stage.levels[2]) / (2 * scale * sum(nominal))
+    shift = (effects.dac_levels(*drawn, reference, loop_gain) - effects.dac_levels(*nominal, reference, loop_gain))
+    return dataclasses.replace(stage, gain=effects.stage_gain(*drawn, loop_gain),
+                               levels=tuple(np.asarray(stage.levels) + shift + offset))
+
+
+# ----------------------------------------------------------------------------
+# Parameter files
+# ----------------------------------------------------------------------------
+
+STAGE_FIELDS = [field.name for field in dataclasses.fields(pipeline.Stage)]
+
+
+def save(converter, path, about):
+    """Writes the parameters of one bench run, with what the run was, as JSON."""
+    record = {"about": about,
+              "stages": [{name: to_plain(getattr(stage, name)) for name in STAGE_FIELDS}
+                         for stage in converter.stages],
+              "flash": {"thresholds": to_plain(converter.flash.thresholds), "ktc_rms": converter.flash.ktc_rms},
+              "aperture": converter.aperture}
+    with open(path, "w") as handle:
+        json.dump(record, handle, indent=1)
+
+
+def to_plain(value):
+    if isinstance(value, (tuple, list, np.ndarray)):
+        return [float(item) for item in value]
+    return None if value == math.inf else float(value)
+
+
+def load(path):
+    """A converter from a parameter file that the model bench wrote."""
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+        stages = [pipeline.Stage(**{name: read_field(stage, name) for name in STAGE_FIELDS})
+                  for stage in record["stages"]]
+        if len(stages) != len(pipeline.Converter().stages):
+            raise ValueError(f"{len(stages)} stages")
+        flash = pipeline.Flash(tuple(record["flash"]["thresholds"]), float(record["flash"]["ktc_rms"]))
+        return pipeline.Converter(stages, flash, float(record["aperture"]))
+    except OSError as error:
+        raise ParameterError(f"cannot read {path}: {error.strerror}")
+    except (ValueError, KeyError, TypeError) as error:
+        raise ParameterError(f"{path} is not a parameter file of the model bench: {error}")
+
+
+def read_field(stage, name):
+    value = stage[name]
+    if name == "window" and value is None:
+        return math.inf
+    if isinstance(value, list):
+        return tuple(float(item) for item in value)
+    return float(value)

@@ -10,6 +10,7 @@ import numpy as np
 from model import correction, effects
 
 VREF = 0.5
+RATE = 40e6
 STAGE_THRESHOLDS = (-VREF / 4, VREF / 4)
 FLASH_THRESHOLDS = (-VREF / 2, 0.0, VREF / 2)
 
@@ -84,3 +85,11 @@ def sine_record(converter, amplitude, frequency, instants, phase=0.0, noise=None
     """Codes of a sine sampled at the given clock edges, each late by the aperture delay."""
     taken = np.asarray(instants) + converter.aperture
     return convert(converter, amplitude * np.sin(2 * np.pi * frequency * taken + phase), noise)
+
+
+def record(converter, samples, signal_bin, amplitude_dbfs, noise=True, seed=0):
+    """Codes of a coherent sine record at 40 MS/s: signal_bin cycles in the record, amplitude in dBFS."""
+    amplitude = VREF * 10**(amplitude_dbfs / 20)
+    instants = np.arange(samples) / RATE
+    generator = np.random.default_rng(seed) if noise else None
+    return sine_record(converter, amplitude, signal_bin / samples * RATE, instants, noise=generator)

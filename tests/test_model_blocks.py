@@ -288,3 +288,121 @@ def test_code_record_matches_the_code_bench():
     assert bench.CODE_FIRST_EDGE == pytest.approx(237.55e-9)
     assert bench.AMPLITUDE == pytest.approx(2 * 0.236)
     assert bench.CODE_PHASE == pytest.approx(math.radians(10))
+
+
+# ----------------------------------------------------------------------------
+# Latch trip points
+# ----------------------------------------------------------------------------
+
+def write_latches(path, plan, trips, rising=()):
+    time = np.arange(0, plan.stop, 0.01e-9)
+    difference = pwl_at(plan.source(+1), time) - pwl_at(plan.source(-1), time)
+    columns = {"time": time}
+    for index in range(blocks.LATCHES):
+        trip = trips[index]
+        decided = difference > trip if index in rising else difference < trip
+        columns[f"q{index}"] = decided * HIGH
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.9e")
+
+
+def test_latch_trip_points_known(tmp_path):
+    plan = blocks.latch_plan()
+    step = plan.steps[1] - plan.steps[0]
+    trips = np.linspace(-30e-3, 30e-3, blocks.LATCHES)
+    write_latches(tmp_path / "latches.dat", plan, trips, rising=(4,))
+    found, falling = blocks.read_latches(tmp_path / "latches.dat", plan, HIGH)
+    assert found == pytest.approx(trips, abs=step / 2 + 1e-12)
+    assert list(falling) == [index != 4 for index in range(blocks.LATCHES)]
+
+
+def test_latch_outside_the_staircase_fails(tmp_path):
+    plan = blocks.latch_plan()
+    trips = np.zeros(blocks.LATCHES)
+    trips[7] = 2 * blocks.LATCH_SPAN
+    write_latches(tmp_path / "latches.dat", plan, trips)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_latches(tmp_path / "latches.dat", plan, HIGH)
+
+
+def test_latch_trip_moves_the_threshold_against_its_sign():
+    network = {"ca": 25e-15, "cb": 3.125e-15, "cb_total": 6.25e-15, "ca_area": 16.2, "cb_area": 1.9}
+    gain = 25 / 31.25
+    nominal = bench.comparator_thresholds(network, bench.STAGE_FLIPS, 1, [0.0, 0.0], None)
+    moved = bench.comparator_thresholds(network, bench.STAGE_FLIPS, 1, [8e-3, -4e-3], None)
+    assert nominal == pytest.approx((-0.125, 0.125))
+    assert moved == pytest.approx((-0.125 - 8e-3 / gain, 0.125 + 4e-3 / gain))
+
+
+# ----------------------------------------------------------------------------
+# Capacitor draws
+# ----------------------------------------------------------------------------
+
+def test_unit_sigma_is_the_kit_matching():
+    from model import mismatch
+    assert mismatch.unit_sigma(100.0) == pytest.approx(1e-3)
+    assert mismatch.unit_sigma(25.0) == pytest.approx(2e-3)
+
+
+def test_stage_ratio_spread():
+    from model import mismatch
+    generator = np.random.default_rng(1)
+    draws = np.array([mismatch.stage_ratios(generator, 32.7, 2) for _ in range(4000)])
+    # one side's Csa/Cf spreads by sigma sqrt(1 + 1/2) / 2; the mean of two sides by 1/sqrt(2) of that
+    expected = mismatch.unit_sigma(32.7) * math.sqrt(1.5) / 2 / math.sqrt(2)
+    assert draws.mean(axis=0) == pytest.approx([0.5, 0.5], abs=1e-4)
+    assert draws.std(axis=0) == pytest.approx([expected, expected], rel=0.1)
+
+
+def test_stage_with_draws_keeps_the_nominal_stage():
+    stage = pipeline.Stage(gain=1.998, levels=(0.4993, -0.0002, -0.4997))
+    same = parameters.stage_with_draws(stage, (0.5, 0.5), (0.5, 0.5), 0.0)
+    assert same.gain == pytest.approx(stage.gain)
+    assert same.levels == pytest.approx(stage.levels)
+
+
+def test_stage_with_draws_moves_gain_levels_and_offset():
+    stage = pipeline.Stage(gain=2.0, levels=(0.5, 0.0, -0.5))
+    moved = parameters.stage_with_draws(stage, (0.5, 0.5), (0.51, 0.5), 2e-3)
+    assert moved.gain == pytest.approx(2.01)
+    assert moved.levels == pytest.approx((0.505 + 2e-3, -0.005 + 2e-3, -0.505 + 2e-3))
+
+
+# ----------------------------------------------------------------------------
+# Parameter files and records
+# ----------------------------------------------------------------------------
+
+def test_parameter_file_round_trip(tmp_path):
+    converter = pipeline.Converter(aperture=37e-12)
+    converter.stages[0] = pipeline.Stage(gain=1.9989, levels=(0.4997, -0.0002, -0.5), window=1.02e-8,
+                                         ktc_rms=1.4e-4, amplifier_rms=8e-4)
+    converter.stages[3].window = math.inf
+    parameters.save(converter, tmp_path / "model_parameters.json", {"corner": "tt"})
+    loaded = parameters.load(tmp_path / "model_parameters.json")
+    assert loaded == converter
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"stages": [], "flash": {"thresholds": [], "ktc_rms": 0}, "aperture": 0}',
+                                  "not json"])
+def test_bad_parameter_file_fails(tmp_path, text):
+    (tmp_path / "model_parameters.json").write_text(text)
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(tmp_path / "model_parameters.json")
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(tmp_path / "none.json")
+
+
+def test_record_amplitude_and_noise():
+    converter = pipeline.Converter()
+    quiet = pipeline.record(converter, 4096, 1919, -0.5, noise=False)
+    assert quiet.max() - quiet.min() == pytest.approx(2 * 0.4720 / (1 / 256), abs=1.5)
+    lower = pipeline.record(converter, 4096, 1919, -6.5, noise=False)
+    assert lower.max() - lower.min() == pytest.approx(2 * 0.2366 / (1 / 256), abs=1.5)
+    converter.stages[0].ktc_rms = 3e-3
+    assert np.array_equal(pipeline.record(converter, 4096, 1919, -0.5, True, 4),
+                          pipeline.record(converter, 4096, 1919, -0.5, True, 4))
+    assert not np.array_equal(pipeline.record(converter, 4096, 1919, -0.5, True, 4), quiet)
