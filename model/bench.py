@@ -25,8 +25,6 @@ CODE_RECORD = 32
 CODE_BIN = 15
 CODE_PHASE = math.radians(10)
 
-STAGE_FLIPS = (-2, 2)
-FLASH_FLIPS = (-4, 0, 4)
 RAMP_INDEX = [index for index, sample in enumerate(blocks.TRANSFER_SAMPLES) if sample.ramp][0]
 
 
@@ -58,6 +56,24 @@ def capacitors(environment):
         "route1": route,
     }
     return values
+
+
+def comparator_wiring(environment):
+    """Flipped Cb units of every comparator, from the networks' switch gates in the netlists.
+
+    The first stage is read from its LVS schematic, since its extracted
+    netlist is flat.
+    """
+    network_ports = netlist.ports(environment.netlist.read_text(), "compnet")
+    wiring = {}
+    for name in ("mdac1_core", "stage", "flash"):
+        text = (blocks.ROOT / "spice" / f"{name}.spice").read_text()
+        wiring[name] = netlist.comparator_flips(text, name, network_ports)
+    expected = {"mdac1_core": 2, "stage": 2, "flash": 3}
+    for name, count in expected.items():
+        if len(wiring[name]) != count:
+            raise netlist.NetlistError(f"{name} has {len(wiring[name])} comparators, not {count}")
+    return wiring
 
 
 def sampled(capacitance):
@@ -101,20 +117,21 @@ def latch_run(environment, high):
     return trips
 
 
-def comparator_thresholds(network, flips, units, trips, generator):
-    """Thresholds of one stage's or the flash's comparators at the stage input.
+def comparator_thresholds(network, comparators, trips, generator):
+    """Thresholds of one stage's or the flash's comparators at the stage input, lowest first.
 
-    Each latch trip point is referred back through its network, and each
-    network's Cb/Ca is drawn where there is a generator.
+    comparators holds the flipped Cb units of each comparator, one entry per
+    compnet unit. Each latch trip point is referred back through its network,
+    and each network's Cb/Ca is drawn where there is a generator.
     """
     gain = effects.network_gain(network["ca"], network["cb_total"], 0.0)
     found = []
-    for flip, trip in zip(flips, trips):
-        ratio = (network["cb"] / network["ca"] if generator is None else
-                 mismatch.threshold_ratio(generator, network["ca_area"], network["cb_area"], units)
-                 * network["cb"] / network["ca"])
-        found.append(effects.capacitive_threshold(1.0, ratio, flip, pipeline.VREF) - trip / gain)
-    return tuple(found)
+    for flips, trip in zip(comparators, trips):
+        ratio = network["cb"] / network["ca"]
+        if generator is not None:
+            ratio *= mismatch.threshold_ratio(generator, network["ca_area"], network["cb_area"], len(flips))
+        found.append(effects.capacitive_threshold(1.0, ratio, np.mean(flips), pipeline.VREF) - trip / gain)
+    return tuple(sorted(found))
 
 
 def build(environment):
@@ -130,9 +147,10 @@ def build(environment):
     generator = np.random.default_rng([environment.seed, 1]) if drawing else None
 
     network = caps["network"]
-    thresholds = [comparator_thresholds(network, STAGE_FLIPS, 2 if stage == 0 else 1,
+    flips = comparator_wiring(environment)
+    thresholds = [comparator_thresholds(network, flips["mdac1_core" if stage == 0 else "stage"],
                                         trips[2 * stage:2 * stage + 2], generator) for stage in range(6)]
-    flash_thresholds = comparator_thresholds(network, FLASH_FLIPS, 1, trips[12:15], generator)
+    flash_thresholds = comparator_thresholds(network, flips["flash"], trips[12:15], generator)
 
     timing1, transfer1, static1 = parameters.stage_from_hold(hold1, RAMP_INDEX)
     timing2, transfer2, _ = parameters.stage_from_hold(hold2)

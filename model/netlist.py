@@ -169,3 +169,58 @@ def network_capacitors(text, area=CMIM_AREA_TYPICAL):
         raise NetlistError("compnet: no Ca between latp and platep or no Cb between latp and flip1p")
     return {"ca": ca, "cb": cb, "cb_total": on_node(found, "latp", ("platep",)),
             "ca_area": unit_area(found, "latp", "platep"), "cb_area": unit_area(found, "latp", "flip1p")}
+
+
+# ----------------------------------------------------------------------------
+# Comparator networks
+# ----------------------------------------------------------------------------
+
+# Gate levels in the sample and hold phases of the stage that holds the network
+PHASE_LEVELS = {"ps": (1, 0), "ps_b": (0, 1), "ph": (0, 1), "ph_b": (1, 0),
+                "vdda": (1, 1), "vddd": (1, 1), "vss": (0, 0), "0": (0, 0), "gnd": (0, 0)}
+FLIP_PLATES = (("u1p", "d1p", 1), ("u2p", "d2p", 1), ("u1n", "d1n", -1), ("u2n", "d2n", -1))
+
+
+def ports(text, name):
+    for line in joined_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise NetlistError(f"no subcircuit {name}")
+
+
+def plate_level(up, down, phase, where):
+    """1 where a Cb plate sits at vrefp, 0 at vrefn: the PMOS on up ties it to vrefp, the NMOS on down to vrefn."""
+    try:
+        pmos_on = PHASE_LEVELS[up][phase] == 0
+        nmos_on = PHASE_LEVELS[down][phase] == 1
+    except KeyError as error:
+        raise NetlistError(f"{where}: a Cb switch gate is on {error.args[0]}, which is no phase or supply")
+    if pmos_on == nmos_on:
+        raise NetlistError(f"{where}: a Cb plate is {'shorted between the references' if pmos_on else 'left floating'}")
+    return 1 if pmos_on else 0
+
+
+def comparator_flips(text, name, network_ports):
+    """Flipped Cb units of each comparator, p side less n side, one list entry per compnet unit.
+
+    The comparators are keyed by their latch-side node, in the order of the netlist.
+    """
+    found = {}
+    for line in subcircuit(text, name):
+        words = [word for word in line.split() if "=" not in word]
+        if not words[0].lower().startswith("x") or words[-1].lower() != "compnet":
+            continue
+        nodes = dict(zip(network_ports, (word.lower() for word in words[1:-1])))
+        if len(words) - 2 != len(network_ports):
+            raise NetlistError(f"{name}: {words[0]} has {len(words) - 2} nodes, compnet has {len(network_ports)}")
+        flips = 0
+        for up, down, sign in FLIP_PLATES:
+            where = f"{name}.{words[0]}"
+            sample = plate_level(nodes[up], nodes[down], 0, where)
+            hold = plate_level(nodes[up], nodes[down], 1, where)
+            flips += sign * (hold - sample)
+        found.setdefault(nodes["latp"], []).append(flips)
+    if not found:
+        raise NetlistError(f"{name} holds no compnet")
+    return list(found.values())

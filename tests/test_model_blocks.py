@@ -329,10 +329,13 @@ def test_latch_outside_the_staircase_fails(tmp_path):
 def test_latch_trip_moves_the_threshold_against_its_sign():
     network = {"ca": 25e-15, "cb": 3.125e-15, "cb_total": 6.25e-15, "ca_area": 16.2, "cb_area": 1.9}
     gain = 25 / 31.25
-    nominal = bench.comparator_thresholds(network, bench.STAGE_FLIPS, 1, [0.0, 0.0], None)
-    moved = bench.comparator_thresholds(network, bench.STAGE_FLIPS, 1, [8e-3, -4e-3], None)
+    nominal = bench.comparator_thresholds(network, [[-2], [2]], [0.0, 0.0], None)
+    moved = bench.comparator_thresholds(network, [[-2], [2]], [8e-3, -4e-3], None)
     assert nominal == pytest.approx((-0.125, 0.125))
     assert moved == pytest.approx((-0.125 - 8e-3 / gain, 0.125 + 4e-3 / gain))
+    # two units that flip one each make a threshold of half of two that flip two each
+    assert bench.comparator_thresholds(network, [[2, 0], [2, 2]], [0.0, 0.0], None) == pytest.approx(
+        (0.0625, 0.125))
 
 
 # ----------------------------------------------------------------------------
@@ -406,3 +409,29 @@ def test_record_amplitude_and_noise():
     assert np.array_equal(pipeline.record(converter, 4096, 1919, -0.5, True, 4),
                           pipeline.record(converter, 4096, 1919, -0.5, True, 4))
     assert not np.array_equal(pipeline.record(converter, 4096, 1919, -0.5, True, 4), quiet)
+
+
+# ----------------------------------------------------------------------------
+# Comparator wiring
+# ----------------------------------------------------------------------------
+
+NETWORK_PORTS = ["inp", "inn", "latp", "latn", "gp", "gn", "pse", "ph", "u1p", "d1p", "u1n", "d1n",
+                 "u2p", "d2p", "u2n", "d2n", "vrefp", "vrefn", "vcmx", "vdda", "vss"]
+
+
+def test_comparator_flips_of_the_project_netlists():
+    for name, expected in (("mdac1_core", [[2, 2], [-2, -2]]), ("stage", [[2], [-2]]),
+                           ("flash", [[-4], [0], [4]])):
+        text = (ROOT / "spice" / f"{name}.spice").read_text()
+        assert netlist.comparator_flips(text, name, NETWORK_PORTS) == expected
+
+
+def test_comparator_flips_known_and_broken():
+    text = (CASES / "model_networks.spice").read_text()
+    assert netlist.comparator_flips(text, "known", NETWORK_PORTS) == [[2], [-4], [0]]
+    with pytest.raises(netlist.NetlistError, match="shorted"):
+        netlist.comparator_flips(text, "shorted", NETWORK_PORTS)
+    with pytest.raises(netlist.NetlistError, match="floating"):
+        netlist.comparator_flips(text, "floating", NETWORK_PORTS)
+    with pytest.raises(netlist.NetlistError, match="no phase"):
+        netlist.comparator_flips(text, "unknown_gate", NETWORK_PORTS)
