@@ -199,6 +199,18 @@ def describe(converter, report):
              f"slew {stage.slew_rate * 1e-9:.3f} V/ns, window {stage.window * 1e9:.2f} ns, "
              f"kT/C {stage.ktc_rms * 1e6:.1f} uV, amplifier {stage.amplifier_rms * 1e6:.1f} uV")
     note(f"aperture delay {converter.aperture * 1e12:.1f} ps")
+    for index, (name, transfer) in enumerate(zip(("stage1", "stage2"), report["transfer"]), start=1):
+        caps = report["caps"][name]
+        try:
+            loop_gain = effects.loop_gain_from_gain(transfer.gain, caps["cs_a"] / caps["cf"], caps["cs_b"] / caps["cf"])
+            text = f"{20 * math.log10(loop_gain):.1f} dB"
+        except ValueError:
+            text = "not defined, the gain is at or above the netlist's ratio"
+        note(f"stage {index}: loop gain with the netlist's capacitor ratio {text}, fit misfit "
+             f"{transfer.misfit * 1e6:.1f} uV")
+    offsets = " ".join(f"{report['amplifiers'][f'offset{index}'] * 1e3:.3f}" for index in range(1, 7))
+    note(f"amplifier offsets, stages 1 to 6: {offsets} mV")
+    note("latch trip points: " + " ".join(f"{trip * 1e3:.1f}" for trip in report["trips"]) + " mV")
 
 
 def main():
@@ -206,7 +218,8 @@ def main():
         environment = blocks.Environment.from_signoff()
         converter, report = build(environment)
         result = figures(converter)
-    except (blocks.BlockError, parameters.ParameterError, netlist.NetlistError, spectrum.SpectrumError) as error:
+    except (blocks.BlockError, parameters.ParameterError, netlist.NetlistError, spectrum.SpectrumError,
+            ValueError) as error:
         fail(str(error))
     describe(converter, report)
     about = {name.lower(): os.environ.get(f"SIGNOFF_{name}", "")
