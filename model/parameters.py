@@ -21,40 +21,40 @@ class ParameterError(Exception):
 # ----------------------------------------------------------------------------
 
 LINEAR_FROM = 10e-3    # error band where settling is read as linear (V)
-LINEAR_TO = 1e-3
+LINEAR_TO = 0.1e-3
 SLEW_FROM = 0.1        # share of the step where the slew rate is read
 SLEW_TO = 0.9
 SLOPE_SPAN = 0.1e-9    # slope of the residue averaged over this span
 
 
-def first_time_within(time, error, band):
-    """First time after which |error| stays inside the band."""
-    outside = np.nonzero(np.abs(error) > band)[0]
-    if len(outside) == 0 or outside[-1] == len(time) - 1:
-        raise ParameterError(f"the hold never settles within {band * 1e3:g} mV")
-    return time[outside[-1] + 1]
+def envelope(error):
+    """Largest |error| from each point to the end of the hold."""
+    return np.maximum.accumulate(np.abs(error)[::-1])[::-1]
 
 
 def hold_timing(time, residue, settled):
     """Linear time constant and slew rate of one hold, from its waveform.
 
-    tau is the time from 10 mV to 1 mV of error over ln 10. The slew rate is
-    the steepest slope, over 0.1 ns, while the residue is 10 % to 90 % of the
+    tau comes from a straight-line fit of the log of the error envelope
+    (the largest error from each instant on) while it falls from 10 mV to
+    0.1 mV, so a ringing hold is read by its peaks. The slew rate is the
+    steepest slope, over 0.1 ns, while the residue is 10 % to 90 % of the
     way to its settled value.
     """
     if abs(settled) < 0.2:
         raise ParameterError(f"a settled residue of {settled * 1e3:.1f} mV is too small to read settling")
-    error = residue - settled
-    tau = (first_time_within(time, error, LINEAR_TO) - first_time_within(time, error, LINEAR_FROM)) / math.log(
-        LINEAR_FROM / LINEAR_TO)
+    upper = envelope(residue - settled)
+    inside = (upper <= LINEAR_FROM) & (upper >= LINEAR_TO)
+    if np.count_nonzero(inside) < 3 or upper[-1] > LINEAR_TO:
+        raise ParameterError(f"the hold never settles from {LINEAR_FROM * 1e3:g} mV to {LINEAR_TO * 1e3:g} mV")
+    slope = np.polyfit(time[inside], np.log(upper[inside]), 1)[0]
     grid = np.arange(time[0], time[-1] - SLOPE_SPAN, SLOPE_SPAN / 5)
     share = np.interp(grid, time, residue) / settled
-    slope = (np.interp(grid + SLOPE_SPAN, time, residue) - np.interp(grid, time, residue)) / SLOPE_SPAN
-    inside = (share >= SLEW_FROM) & (share <= SLEW_TO)
-    if tau <= 0 or not np.any(inside):
+    rise = (np.interp(grid + SLOPE_SPAN, time, residue) - np.interp(grid, time, residue)) / SLOPE_SPAN
+    moving = (share >= SLEW_FROM) & (share <= SLEW_TO)
+    if slope >= 0 or not np.any(moving):
         raise ParameterError("the hold waveform cannot be read for settling")
-    slew_rate = float(np.max(np.abs(slope[inside])))
-    return tau, slew_rate
+    return -1 / slope, float(np.max(np.abs(rise[moving])))
 
 
 @dataclasses.dataclass

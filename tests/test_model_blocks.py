@@ -435,3 +435,11 @@ def test_comparator_flips_known_and_broken():
         netlist.comparator_flips(text, "floating", NETWORK_PORTS)
     with pytest.raises(netlist.NetlistError, match="no phase"):
         netlist.comparator_flips(text, "unknown_gate", NETWORK_PORTS)
+
+
+def test_ringing_hold_is_read_by_its_envelope():
+    time = np.linspace(0, 30e-9, 30001)
+    settled, tau = 0.34, 1.0e-9
+    residue = settled * (1 - np.exp(-time / tau) * np.cos(2 * np.pi * time / 1.6e-9))
+    found, _ = parameters.hold_timing(time, residue, settled)
+    assert found == pytest.approx(tau, rel=0.1)
