@@ -46,14 +46,15 @@ with tau for the rest of the window tw. Every hold starts from shorted
 outputs, so the settling error is a function of the present residue only,
 and the model carries nothing from one sample to the next.
 
-A stage comparator flips one Cb unit up on its p side and one down on its
-n side, so n = 2 (n = -2 for the lo comparator) and its threshold is
-2 Cb/Ca Vref, or Vref/4 with Cb = Ca/8. The flash flips two units on each
-side for its outer thresholds and none for the middle one. n is counted
-from the switch gates of every ``compnet`` instance in the netlists. A latch trip point Vtrip at the latch inputs moves the
-threshold by Vtrip over the network gain g = Ca / (Ca + 2 Cb). The model
-leaves the latch input capacitance out of g, so it reads an offset referred
-to the input about 10 % low.
+A stage comparator flips one Cb unit up on its p side and one down on its n
+side, so n = 2 (n = -2 for the lo comparator) and its threshold is 2 Cb/Ca
+Vref, or Vref/4 with Cb = Ca/8. The flash flips two units on each side for
+its outer thresholds and none for the middle one. n is counted from the
+switch gates of every ``compnet`` instance in the netlists. A latch trip
+point Vtrip at the latch inputs moves the threshold by Vtrip over the
+network gain g = Ca / (Ca + 2 Cb). The model leaves the latch input
+capacitance out of g, so it reads an offset referred to the input about 10 %
+low.
 
 Noise is drawn once per sample from a generator with a fixed seed (sampled
 noise at each stage input, hold noise at each stage output, and sqrt(2 k T /
@@ -136,13 +137,13 @@ switch, all at once.
 
 ``ota1`` and ``ota2`` are each placed in the capacitive feedback of their
 hold, with Cf, Cs, the summing-node capacitance and the CMFB capacitors from
-the netlists and the next stage's sampling array and comparator networks
-as load. A hold loop has no DC path, so 1 TH chokes tie the summing nodes
-and the CMFB node to servos, as in ``loop``; they are open at every frequency
-of the noise analysis. The output noise of the differential pair is
-integrated from 1 kHz to 20 GHz. ngspice's devices are silent in transient,
-so this is an estimate of the hold noise, not a transient noise run. The
-switches of the hold are left out of it.
+the netlists and the next stage's sampling array and comparator networks as
+load. A hold loop has no DC path, so 1 TH chokes tie the summing nodes and
+the CMFB node to servos, as in ``loop``; they are open at every frequency of
+the noise analysis. The output noise of the differential pair is integrated
+from 1 kHz to 20 GHz. ngspice's devices are silent in transient, so this is
+an estimate of the hold noise, not a transient noise run. The switches of
+the hold are left out of it.
 
 The same run holds one amplifier for each of stages 3 to 6. At the
 operating point the servo holds each amplifier's outputs together, and the
@@ -169,11 +170,12 @@ as well, and their spread is overstated by about the square root of two.
 
 The long record holds 4096 samples at 40 MS/s, with the signal in bin 1919
 (18.740 MHz) at -0.5 dBFS and with noise on. Bins 1919 and 1921 lie equally
-near 18.75 MHz, and the lower one is taken. The 32-sample record is taken
-at the code bench's sampling instants (falling edges of ``clk_src`` from
-the first after 230 ns), late by ta, from the code bench's sine of 0.472 V differential peak at 18.75 MHz
-with its phase of 10 degrees at t = 0, with noise off. Its SNDR is the
-definition of ``scripts/adcmeas.py`` with the signal in bin 15.
+near 18.75 MHz, and the lower one is taken. The 32-sample record is taken at
+the code bench's sampling instants (falling edges of ``clk_src`` from the
+first after 230 ns), late by ta, from the code bench's sine of 0.472 V
+differential peak at 18.75 MHz with its phase of 10 degrees at t = 0, with
+noise off. Its SNDR is the definition of ``scripts/adcmeas.py`` with the
+signal in bin 15.
 
 3.1 Corners
 -----------
@@ -238,7 +240,8 @@ so its window is unbounded and the model gives it no settling error.
 The thermal noise at the input sums each stage's kT/C and hold noise over
 the gain ahead of it. It is 0.49 to 0.54 mV rms, and the hold noise of
 ``ota1`` gives about 0.40 mV of it. Quantization gives 1.13 mV rms, so the
-SNDR with noise lies about 0.8 dB below the 49.4 dB of an ideal 8-bit converter at -0.5 dBFS.
+SNDR with noise lies about 0.8 dB below the 49.4 dB of an ideal 8-bit
+converter at -0.5 dBFS.
 
 The settling errors agree with the ``settle`` bench of the same CI run on
 the extracted core (0.046 mV at tt, 0.175 mV at ss_cold and 0.290 mV at
