@@ -11,7 +11,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; 
 LEAVES   := ota1 cmfb1 bootstrap strongarm compnet ota2 cmfb2 clockgen decode bias
 CONFIG   := signoff/adc.toml
 
-.PHONY: all netlists rtl layout test signoff clean code-seeds
+.PHONY: all netlists rtl layout test signoff clean code-seeds datasheet
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -64,6 +64,34 @@ build/lvs/mdac1_core.spice: spice/mdac1_core.spice $(MDAC1_LEAVES:%=build/xschem
 
 doc/mdac1_layout.png: build/layout/mdac1_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+# ----------------------------------------------------------------------------
+# Datasheet plots and table from the runs of one signoff run
+# ----------------------------------------------------------------------------
+
+# RUN names that run in words, for the table's comment line
+SIGNOFF_OUT ?= build/signoff
+RUN         ?= the last signoff run in $(SIGNOFF_OUT)
+ADC_SPEC    := $(SIGNOFF_OUT)/adc/spec
+MODEL_TT    := $(ADC_SPEC)/model/tt/model_parameters.json
+
+datasheet:
+	python3 scripts/plot_datasheet.py code $(ADC_SPEC)/code/tt/code.dat doc/code_tt.png \
+		--title "code test at tt, extracted first stage"
+	python3 scripts/plot_datasheet.py loop $(ADC_SPEC)/loop/tt/loop1p.dat doc/loop_tt.png \
+		--title "stage-1 loop gain in hold at tt, +0.45 V residue, extracted first stage"
+	python3 scripts/plot_datasheet.py settle $(ADC_SPEC)/settle/tt/settle.dat doc/settle_tt.png \
+		--title "first residue in the stretched hold at tt, extracted first stage"
+	python3 scripts/plot_model.py spectrum $(MODEL_TT) doc/model_spectrum.png \
+		--title "model with noise, tt parameters"
+	python3 scripts/plot_model.py frequency $(MODEL_TT) doc/model_frequency.png \
+		--title "model with noise, tt parameters"
+	python3 scripts/plot_model.py amplitude $(MODEL_TT) doc/model_amplitude.png \
+		--title "model with noise, tt parameters"
+	python3 scripts/datasheet_table.py --run "$(RUN)" \
+		--config signoff/adc.toml --values $(ADC_SPEC)/values.csv \
+		--config signoff/mdac1.toml --values $(SIGNOFF_OUT)/mdac1/spec/values.csv \
+		doc/characteristics.rst
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,381 @@
+.. ==========================================================
+.. datasheet.rst
+.. Datasheet of the pipelined converter
+.. ==========================================================
+
+===================================================
+acastage: 8-bit 40 MS/s pipelined ADC, IHP SG13G2
+===================================================
+
+1. Description
+==============
+
+acastage is an 8-bit, 40 MS/s pipelined analog-to-digital converter for the
+baseband receive path of a radio chip on IHP SG13G2, at 1.2 V. Full scale is
+1 V peak-to-peak differential around 0.6 V, driven from a 50 ohm source. The
+input is sampled directly on the first-stage MDAC, with no front-end
+sample-and-hold amplifier, and the first-stage comparators sample through
+copies of the MDAC's switches on the same bootstrapped gates and early-phase
+line. Six 1.5-bit stages and a 2-bit flash give 15 raw digits, which
+``adc_correct`` aligns and adds into an 8-bit code.
+
+Each MDAC is a flip-around ``cap_cmim`` array around a two-stage Miller OTA
+with switched-capacitor common-mode feedback. Every switch on a mid-rail node
+is an NMOS on a bootstrapped gate. Stages 2 to 6 are scaled to half of stage
+1. The comparators are StrongARM latches with capacitively sampled thresholds
+at a quarter of the reference. The bias is a cascoded mirror from a 10 uA
+bench current, and the CMFB references come from replica half-amplifiers. The
+first-stage core is laid out, and every converter figure below is taken with
+its extracted netlist. Offsets and gain errors are untrimmed.
+
+2. Block diagram
+================
+
+The signal path and the blocks that serve it are shown below.
+
+.. code-block:: text
+
+    inp,inn -50R-+-[stage 1: mdac1_core (drawn) + 2 strongarm + decode]-[stage 2]- ... -[stage 6]-[flash]
+                 |    (comparator networks on the MDAC's bootstrapped gates)
+    clk -[clockgen: ph1, ph2, early phases, reset phases, lat1, lat2, clkd]--> every stage
+    ibias -[bias: cascoded mirrors, vcmx, replica CMFB references]--> every OTA and comparator
+    15 raw digits -[adc_correct (SystemVerilog): alignment, redundant-digit addition]--> code[7:0]
+
+Odd stages and the flash sample while ``clk`` is high and even stages while
+it is low. While a stage samples, the outputs of its OTA and of the OTA's
+first stage are shorted, and the short opens only after the hold's feedback
+switches have closed, so every hold starts from zero.
+
+3. Pins
+=======
+
+The pins of the converter core ``adc_core`` and of ``adc_correct`` are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - Pin
+     - Level
+     - Function
+   * - ``inp``, ``inn``
+     - 0.6 V common mode, 0.25 V peak each side at full scale
+     - analog input
+   * - ``clk``
+     - 40 MHz, 50% duty, 0 / ``vddd``
+     - sampling clock
+   * - ``vrefp``, ``vrefn``
+     - 0.85 V, 0.35 V
+     - references, 5 pF on chip between them
+   * - ``vcm``
+     - 0.6 V
+     - output common mode, 2 pF on chip
+   * - ``ibias``
+     - 10 uA into the pin
+     - bias current
+   * - ``vdda``, ``vddd``
+     - 1.2 V (1.14 to 1.26 V)
+     - analog and digital supplies
+   * - ``d0`` to ``d14``
+     - 0 / ``vddd``
+     - raw digits, held until the next decision
+   * - ``clkd``
+     - 0 / ``vddd``
+     - buffered clock, the ``clk`` of ``adc_correct``
+   * - ``rst_n``
+     - 0 / ``vddd``
+     - asynchronous reset of ``adc_correct``, active low
+   * - ``code[7:0]``, ``valid``
+     - 0 / ``vddd``
+     - corrected code, and high while it holds a sample taken after reset
+
+Stage s gives ``d(2s-2)`` (input above -Vref/4) and ``d(2s-1)`` (above
++Vref/4). The flash gives ``d12``, ``d13`` and ``d14`` (above -Vref/2, 0 and
++Vref/2). Vref is 0.5 V.
+
+4. Electrical characteristics
+=============================
+
+4.1 Conditions
+--------------
+
+Every row is judged at the corners of the following table. The slow-hot
+condition is the slow corner taken at 85 C, where the bias current is fixed
+and mobility is lowest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 15 35
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow-cold
+     - ss
+     - 1.14 V
+     - -40 C
+     - wcs resistors, capacitors and bipolars
+   * - fast-hot
+     - ff
+     - 1.26 V
+     - 85 C
+     - bcs
+   * - slow-hot
+     - ss
+     - 1.14 V
+     - 85 C
+     - wcs
+
+4.2 Characteristics
+-------------------
+
+The table below gives every row of the specification and every own row of
+the project, with its limit and its figure at each corner where it is
+judged. The mismatch column gives the range over five fixed-seed mismatch
+samples at tt. The source column says whether the figure comes from the
+transistors with the extracted first stage, from the schematic, from the
+model, from RTL simulation or from the routed logic. The figures come from
+RUN_NAME.
+
+.. include:: characteristics.rst
+
+SUMMARY_OF_CHARACTERISTICS
+
+5. Typical performance
+======================
+
+Each plot below is made by ``scripts/plot_datasheet.py`` (transistor runs) or
+``scripts/plot_model.py`` (model) from the run that its caption names.
+
+5.1 Code test
+-------------
+
+The 32-sample code test of the whole converter at tt, with the extracted
+first stage, against an ideal 8-bit quantizer of the source sine (``code``
+at tt of RUN_SHORT).
+
+.. image:: code_tt.png
+
+5.2 Long-record spectrum
+------------------------
+
+The spectrum of MODEL_RECORD from the model with noise, with block
+parameters from the tt block runs of RUN_SHORT.
+
+.. image:: model_spectrum.png
+
+5.3 SNDR and SFDR against input frequency and amplitude
+-------------------------------------------------------
+
+SNDR and SFDR of the model with noise against the input frequency at
+-0.5 dBFS, and against the input amplitude at 18.75 MHz, with the same
+parameters.
+
+.. image:: model_frequency.png
+
+.. image:: model_amplitude.png
+
+5.4 First-stage loop gain
+-------------------------
+
+The first-stage loop gain in hold at the peak-residue point, with stage 2 as
+load, on the extracted core (``loop`` at tt of RUN_SHORT).
+
+.. image:: loop_tt.png
+
+5.5 First-residue settling
+--------------------------
+
+The first residue at the start of the stretched hold of ``settle``, with the
+error against its settled value below (``settle`` at tt of RUN_SHORT). The
+grey line marks the end of a normal hold and the dashed lines the 3.906 mV
+limit.
+
+.. image:: settle_tt.png
+
+5.6 Layout of the first-stage core
+----------------------------------
+
+``mdac1_core``, 222.7 um by 142.4 um, from the GDS that ``make layout``
+writes (``layout/plot_layout.py``).
+
+.. image:: mdac1_layout.png
+
+6. Timing
+=========
+
+The clock phases and the digit timing are listed in the following table.
+Odd stages are stages 1, 3 and 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Event
+     - Timing
+   * - odd stages and flash sample
+     - while ``clk`` is high (phase 1), the early phase opening first
+   * - odd stages hold, even stages sample
+     - while ``clk`` is low (phase 2)
+   * - non-overlap and early-phase lead
+     - about 0.2 ns each at tt
+   * - stage-1 comparators fire
+     - 0.66 ns after ``ph2`` rises at slow-cold, on ``lat1``
+   * - raw digits change
+     - about 1.6 to 1.7 ns after their deciding edge, then held
+   * - ``adc_correct`` registers
+     - odd stages and flash on the rising edge of ``clkd``, even stages on
+       its falling edge
+   * - latency
+     - the code of the sample taken at a falling edge of ``clk`` is read
+       five periods later
+   * - ``valid``
+     - high from the sixth rising edge after the release of ``rst_n``
+
+The routed ``adc_correct`` meets its constraints at the slow and fast
+Liberty corners with a 5% derate: FLOW_FIGURES (``flow`` of RUN_SHORT). The
+constraints are given in ``doc/flow.rst``.
+
+7. Power by block
+=================
+
+The shares of the power at tt below were taken on the schematic from a
+350 ns run of the converter with a current probe in each block's supply,
+averaged from 250 to 350 ns, and are recorded in ``doc/amplifiers.rst``.
+The whole converter with the extracted first stage takes POWER_TT mW at tt
+(``code`` of RUN_SHORT).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Block
+     - Current (mA)
+     - Power (mW)
+   * - stage-1 MDAC (``ota1``, ``cmfb1``, five bootstraps, comparator networks)
+     - 0.605
+     - 0.73
+   * - stages 2 to 6, each
+     - 0.305
+     - 0.37
+   * - bias, replicas and ``vcmx`` divider
+     - 0.512
+     - 0.61
+   * - ``clockgen``
+     - 0.121
+     - 0.15
+   * - stage-1 comparators and decoder
+     - 0.007
+     - 0.008
+   * - flash
+     - 0.011
+     - 0.014
+
+8. Verification
+===============
+
+VERIFICATION_TEXT
+
+9. Design review
+================
+
+The plan was reviewed before design work and the first cut was reviewed
+after it landed. Each finding, its fix and the run that covers it are given
+in ``doc/design_review.rst``. The findings are summarised below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 42 40
+
+   * - Id
+     - Severity
+     - Finding
+     - Covered by
+   * - DR-1
+     - serious
+     - flash decided on a stale stage-6 residue
+     - ``code``; ``adc_correct`` alignment, ``logic``
+   * - DR-2
+     - serious
+     - mid-rail switches barely conduct at slow-cold
+     - every mid-rail switch bootstrapped; ``loop``, ``settle`` at every corner
+   * - DR-3
+     - serious
+     - input levels twice full scale
+     - 0.236 V peak each side in ``code`` and ``front``
+   * - DR-4
+     - serious
+     - OTA1 offset budget out of reach
+     - ``front`` residue offset over mismatch samples; 10-seed ``code``
+   * - DR-5
+     - serious
+     - OTA open loop while sampling
+     - output short; ``settle`` hold step
+   * - DR-6
+     - serious
+     - speed budget set at slow-cold only
+     - the ``*_slow_hot`` rows
+   * - DR-7
+     - serious
+     - no slewing line in the hold budget
+     - ``settle`` at every corner
+   * - DR-8
+     - serious
+     - noise and distortion budget not divided
+     - ``model`` rows ``sndr``, ``sndr_slow_hot``, ``sndr_mismatch``
+   * - DR-9
+     - serious
+     - CI did not fit
+     - run times of section 8
+   * - DR-10
+     - minor
+     - scaling of later stages unclear
+     - ``stage.spice`` at half of stage 1
+   * - DR-11
+     - minor
+     - noise budget at 27 C only
+     - ``model`` at slow-hot with noise at 85 C
+   * - DR-12
+     - serious
+     - an unbounded delay fit passes an inverted or late converter
+     - fixed latency and polarity, tests of the code measurement
+   * - DR-13
+     - serious
+     - no row sees amplifier offset
+     - ``residue_offset_mismatch``; 10-seed ``code`` run
+   * - DR-14
+     - serious
+     - a NAND SR latch loses the digits at reset
+     - NOR latch, digit timing in ``logic`` and ``flow``
+   * - DR-15
+     - serious
+     - ``.ic`` lines did nothing, every bench powered up inside its window
+     - in-deck settled check in every bench
+   * - DR-16
+     - serious
+     - sampled values read inside a clock edge
+     - ``front`` compares held charge
+   * - DR-17
+     - serious
+     - output short left the first-stage outputs driving
+     - ``settle`` hold step
+   * - DR-18
+     - serious
+     - loop gain taken at zero residue only
+     - ``loop`` at the peak residue
+   * - DR-19
+     - serious
+     - StrongARM offset over its allotment
+     - comparator block mismatch runs
+   * - DR-20
+     - minor
+     - leaves drawn as label grids
+     - every leaf redrawn, netlists compared
