@@ -73,3 +73,17 @@ from 10 mV down to 0.1 mV. On the same waveform it reads 1.369 ns and the
 window 14.17 ns, and on the other corners' runs 0.90 to 1.63 ns. A known
 ringing hold (tau 1 ns, 1.6 ns period) is read as 1.016 ns
 (``test_ringing_hold_is_read_by_its_envelope``).
+
+5. No operating point for one mismatch sample
+=============================================
+
+In the CI run of ``.ci/run`` on commit 8519ad8, the amplifier run of mismatch
+sample 1 at tt found no operating point: direct Newton, gmin stepping,
+source stepping and the transient operating point all failed, and the bench
+stopped with no figure. The redrawn ``ota2`` and ``bias`` netlist their
+devices in another order, so the same seed gave that sample other draws
+than in the runs before. The same deck with ``.option noopiter``, which
+starts with gmin stepping, converges. The deck now sets it. A
+``signoff sim`` of ``model`` at tt with five samples then gave every sample
+a figure (48.42 to 48.62 dB), and the nominal run's noise and figures did
+not change.

@@ -122,9 +122,11 @@ def work_folder():
         raise FlowError("SIGNOFF_DIR is not set")
     work = pathlib.Path(run_dir).resolve() / "orfs"
     flow_home = pathlib.Path(os.environ["FLOW_HOME"]).resolve()
-    for outside in (ROOT, flow_home):
-        if work == outside or outside in work.parents:
-            raise FlowError(f"work folder {work} lies inside {outside}")
+    # signoff run puts its run folders under build/, which holds no source
+    if work == flow_home or flow_home in work.parents:
+        raise FlowError(f"work folder {work} lies inside {flow_home}")
+    if ROOT in work.parents and (ROOT / "build") not in work.parents:
+        raise FlowError(f"work folder {work} lies inside {ROOT} but outside its build folder")
     return work
 
 

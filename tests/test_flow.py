@@ -141,11 +141,24 @@ def test_script_fails_without_reports(flow_run, capsys, figures, route, constrai
     assert "setup_slack_ns" not in capsys.readouterr().out
 
 
-def test_work_folder_outside_repository(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(ROOT / "build"))
+def test_work_folder_outside_sources(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(ROOT / "flow"))
     monkeypatch.setenv("FLOW_HOME", "/nonexistent/flow")
+    with pytest.raises(run_flow.FlowError, match="outside its build folder"):
+        run_flow.work_folder()
+
+
+def test_work_folder_outside_flow_home(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(run_flow.FlowError, match="inside"):
         run_flow.work_folder()
+
+
+def test_work_folder_in_build(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(ROOT / "build" / "signoff" / "adc" / "spec" / "flow" / "tt"))
+    monkeypatch.setenv("FLOW_HOME", "/nonexistent/flow")
+    assert run_flow.work_folder().name == "orfs"
 
 
 def test_script_exits_non_zero_without_run_folder():

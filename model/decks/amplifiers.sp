@@ -80,6 +80,10 @@ x6       o6p o6n dac6 vbn vbncas vbp vbpcas vcmx vbref2 vcm vdda hold2
 .nodeset v(o1p)=0.6 v(o1n)=0.6 v(o2p)=0.6 v(o2n)=0.6 v(o3p)=0.6 v(o3n)=0.6
 +        v(o4p)=0.6 v(o4n)=0.6 v(o5p)=0.6 v(o5n)=0.6 v(o6p)=0.6 v(o6n)=0.6
 
+* Some mismatch draws leave direct Newton and the later steps without an
+* operating point (tt sample 1 of one CI run), so gmin stepping goes first.
+.option noopiter
+
 .control
 set num_threads=1
 op
