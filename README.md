@@ -9,66 +9,32 @@ the MDAC's switches, on the MDAC's own bootstrapped gates and early-phase line,
 so that both sample the same instant. The first-stage core is drawn in Magic,
 and every converter bench simulates its extracted netlist.
 
-## 1. Block diagram
+The datasheet, `doc/datasheet.rst`, holds the description, pins, timing,
+every characteristic at every corner with its source and run, the
+typical-performance plots, the power by block, the verification and the
+design review.
 
-```
- inp,inn ─50Ω─┬─[stage 1: mdac1_core (drawn) + 2 strongarm + decode]─[stage 2]─ … ─[stage 6]─[flash]
-              │    (comparator networks on the MDAC's bootstrapped gates)
- clk ─[clockgen: ph1, ph2, early phases, reset phases, lat1, lat2, clkd]──► every stage
- ibias ─[bias: cascoded mirrors, vcmx, replica CMFB references]──► every OTA and comparator
- 15 raw digits ─[adc_correct (SystemVerilog): alignment, redundant-digit addition]─► code[7:0]
-```
-
-Six 1.5-bit stages and a 2-bit flash give 15 raw digits. Odd stages and the
-flash sample while `clk` is high, and even stages sample while it is low. Each
-MDAC is a flip-around `cap_cmim` array with a two-stage Miller OTA and
-switched-capacitor common-mode feedback. Every switch on a mid-rail node is an
-NMOS on a bootstrapped gate. While a stage samples, its OTA outputs and the
-outputs of the OTA's first stage are shorted on a reset phase, which is
-released only after the hold's feedback switches have closed, so every hold
-starts from zero. The CMFB reference of each amplifier comes from a replica
-half-amplifier in the bias cell.
-
-## 2. Pins
-
-The converter core `adc_core` has the following pins.
-
-| pin | level | function |
-|---|---|---|
-| `inp`, `inn` | 0.6 V common mode, 0.25 V peak each side at full scale | analog input |
-| `clk` | 40 MHz, 50% duty | sampling clock |
-| `vrefp`, `vrefn` | 0.85 V, 0.35 V | references, 5 pF on chip between them |
-| `vcm` | 0.6 V | output common mode, 2 pF on chip |
-| `ibias` | 10 uA into the pin | bias current |
-| `vdda`, `vddd` | 1.2 V (1.14 to 1.26 V) | analog and digital supplies |
-| `d0` to `d14` | 0 / `vddd` | raw digits, held until the next decision |
-| `clkd` | 0 / `vddd` | buffered clock for `adc_correct` |
-
-Stage s gives `d(2s-2)` (input above -Vref/4) and `d(2s-1)` (above +Vref/4).
-The flash gives `d12`, `d13` and `d14` (above -Vref/2, 0 and +Vref/2).
-`adc_correct` registers odd stages and the flash on the rising edge of `clkd`
-and even stages on its falling edge, in the middle of their valid windows, and
-delivers the code of a sample five clock periods after its sampling edge.
-
-## 3. Results
+## 1. Results
 
 Extracted figures come from the `signoff run signoff/adc.toml` of one run of
-`.ci/run` on a clean clone of commit 9c3d415, with `mdac1_core` taken from its
+`.ci/run` on a clean clone of commit cfa53b1, with `mdac1_core` taken from its
 extracted layout (capacitance only) and every other block from its schematic.
 Schematic figures of `settle`, `loop` and the nominal `front` come from one
-`signoff sim --schematic` run of those benches on the same commit. The other
-schematic figures are older single-bench runs, made before the output short
-was widened and the latch clock delayed (`code` on commit e613389, the `front`
-mismatch samples on commit 59260e6, and `startup` at slow-hot as given in
-`doc/amplifiers.rst`). `loop2` holds no drawn cell, so its figures are those of
-the CI run in both places. The typical corner is tt, 1.2 V, 27 C. Slow-cold is ss, 1.14 V,
--40 C with wcs passives, fast-hot is ff, 1.26 V, 85 C with bcs passives, and
-slow-hot is ss, 1.14 V, 85 C with wcs passives.
+`signoff sim --schematic` run of those benches on commit 9c3d415, whose
+netlists are those of cfa53b1 (the leaves redrawn since then netlist the same
+devices on the same nets). The other schematic figures are older single-bench
+runs, made before the output short was widened and the latch clock delayed
+(`code` on commit e613389, the `front` mismatch samples on commit 59260e6, and
+`startup` at slow-hot as given in `doc/amplifiers.rst`). `loop2` holds no
+drawn cell, so its figures are those of the CI run in both places. The
+typical corner is tt, 1.2 V, 27 C. Slow-cold is ss, 1.14 V, -40 C with wcs
+passives, fast-hot is ff, 1.26 V, 85 C with bcs passives, and slow-hot is ss,
+1.14 V, 85 C with wcs passives.
 
-The rows of the specification and the project's own rows are listed in the
-following table. Each cell gives the schematic figure, then the extracted
-figure; a dash marks a run that was not made. The aims are the project's
-targets for margin and gate nothing.
+The transistor rows of the specification and the project's own rows are
+listed in the following table. Each cell gives the schematic figure, then the
+extracted figure; a dash marks a run that was not made. The aims are the
+project's targets for margin and gate nothing.
 
 | figure | limit | aim | tt | slow-cold | fast-hot | slow-hot |
 |---|---|---|---|---|---|---|
@@ -78,8 +44,8 @@ targets for margin and gate nothing.
 | power (mW) | at most 13, tt | under 4 | 3.37 / 3.45 | 2.99 / 3.06 | 3.75 / 3.83 | 3.02 / 3.10 |
 | code test at 60 MS/s, largest error (LSB) | stretch, at most 2 | | - / 1 | | | |
 | sampled-value difference (mV) | at most 25 | 15 | 2.13 / 5.74 | 4.80 / 10.76 | 0.96 / 4.15 | |
-| the same, five mismatch samples at tt (mV) | at most 25 | | 2.41 to 2.83 / 5.47 to 6.26 | | | |
-| stage-1 residue offset, five mismatch samples at tt (mV) | own row, at most 7.8 | | 2.28 to 6.20 / 0.85 to 3.78 | | | |
+| the same, five mismatch samples at tt (mV) | at most 25 | | 2.41 to 2.83 / 5.48 to 6.26 | | | |
+| stage-1 residue offset, five mismatch samples at tt (mV) | own row, at most 7.8 | | 2.28 to 6.20 / 0.86 to 3.76 | | | |
 | stage-1 thresholds (mV) | recorded, nominal 125 | | 124.7 / 129.7 and -131.2 | 124.1 / 124.7 and -126.0 | 125.4 / 130.8 and -132.4 | |
 | first residue settling error (mV) | at most 3.906 | 2 at slow-hot | 0.009 / 0.046 | 0.046 / 0.175 | 0.002 / 0.040 | 0.081 / 0.290 |
 | hold step at the start of hold (V) | own row, at most 0.5 | | 0.459 / 0.469 | 0.459 / 0.489 | 0.455 / 0.466 | 0.454 / 0.475 |
@@ -91,21 +57,13 @@ targets for margin and gate nothing.
 | stages 2 and 6, common-mode phase margin (deg) | own row, at least 45 | | 79.1 / 79.1 | 79.6 / 79.6 | 79.2 / 79.2 | |
 | start-up from a 100 ns supply ramp (ns) | own row, at most 1000 | | - / 149 | - / 162 | - / 174 | 176 / 224 |
 
-Every locked transistor row and every own row is met at every corner on the
-extracted core. Two aims are missed. The loop gain at the peak residue is
+Both configurations gave SIGNOFF PASS in that CI run, and `signoff/pending`
+is empty. Every locked transistor row and every own row is met at every
+corner on the extracted core. Two aims are missed. The loop gain at the peak residue is
 50.15 dB at fast-hot against the 53 dB aimed for, and an `ota1` sweep on the
 schematic showed the first-stage load cascodes leaving saturation there. The
 schematic's 47.68 dB of 32-sample SNDR at fast-hot (the older run) is below
 the 48 dB aim, while the extracted core gives 50.11 dB.
-
-Two faults of the first extracted runs were mended in this round. The
-hold step was 0.501 to 0.511 V, because the stage-2 array still holds its
-previous sample when it starts to sample the first-stage outputs. A wider
-output short now holds that kick down (`doc/failures_integration.rst`, note
-1.2). The stage-1 thresholds were 28% low at slow-cold, because the latch
-fired before the threshold flips had landed through their extracted wiring.
-The latch clock now fires 0.3 ns later (`doc/failures_comparators.rst`,
-note 7).
 
 The code test over ten fixed mismatch seeds at tt, on the extracted core,
 gives 1 LSB of largest error on every seed and 48.93 to 50.36 dB of 32-sample
@@ -113,69 +71,71 @@ SNDR (`doc/mismatch.rst`). The block benches were also run at the corner
 crossings that the specification's ranges allow, and met every row there
 (`doc/crossings.rst`).
 
-The code test of the whole converter at the typical corner, on the extracted
-core, is shown below (made by `scripts/plot_datasheet.py` from the `code`
-run at tt of that CI run).
+The rows of the model, the logic, the flow and the replica loops are listed
+in the following table, from the same CI run. The model takes its parameters
+at each corner from block runs of the extracted first stage and the
+schematic leaves (`doc/model.rst`), the logic rows come from RTL simulation
+in Icarus (`doc/logic.rst`) and the flow rows from the routed `adc_correct`
+(`doc/flow.rst`).
 
-![code test](doc/code_tt.png)
+| figure | limit | source | tt | slow-cold | fast-hot | slow-hot |
+|---|---|---|---|---|---|---|
+| SNDR, 4096 samples at 18.74 MHz, -0.5 dBFS, with noise (dB) | at least 46 | model | 48.67 | 48.81 | 48.64 | 48.69 |
+| the same, five mismatch samples at tt (dB) | at least 46 | model | 48.42 to 48.62 | | | |
+| SFDR of that record (dB) | stretch, at least 55 | model | 70.72 | 67.77 | 66.44 | |
+| 32-sample SNDR of the code record, noise off (dB) | recorded | model | 50.65 | 51.19 | 50.10 | |
+| model against transistors, 32-sample SNDR (dB) | goal, at most 3 | model, extracted | 0.29 | 1.09 | 0.01 | |
+| replica loops, phase margin (deg) | own row, at least 45 | schematic | 71.55 | 76.69 | 63.35 | |
+| replica loops, gain margin (dB) | own row, at least 6 | schematic | 11.99 | 12.53 | 10.71 | |
+| correction logic, failures / vectors | at most 0 / at least 1000 | RTL | 0 / 35343 | | | |
+| correction logic, unknown outputs after reset | own row, 0 | RTL | 0 | | | |
+| routed logic, setup / hold slack at slow and fast, 5% derate (ns) | at least 0 | flow | 7.423 / 0.212 | | | |
+| routed logic, DRC and antenna violations | 0 | flow | 0 | | | |
 
-The first-stage loop gain in hold at the peak residue point, on the
-extracted core, is shown below (made by `scripts/plot_datasheet.py` from the
-`loop` run at tt of that CI run).
+The drawn core alone is checked by `signoff/mdac1.toml`: DRC in the PDK's
+KLayout deck, LVS, extraction of capacitance only and the residue settling
+of the extracted core with stage 2 as load, which gave SIGNOFF PASS in the
+same CI run (`doc/layout.rst`).
 
-![loop gain](doc/loop_tt.png)
-
-The power shares of the blocks at tt, on the schematic, are given in
-`doc/amplifiers.rst`. The stage-1 MDAC takes 0.73 mW, each later stage
-0.37 mW, the bias with its replicas 0.61 mW and the clock generator 0.15 mW.
-
-### 3.1 Planted faults
+## 2. Planted faults
 
 Each planted fault is a patch that `signoff run` applies to a copy of the
-project. Both were caught in that CI run.
+project, one slip a designer could make. Every one was caught in that CI run.
 
 | fault | slip | caught by |
 |---|---|---|
-| `ota2_nulling_resistor` | both nulling resistors of `ota2` drawn 1.4 um long instead of 14 um | `phase_margin_stage2`, 54.01 deg at fast-hot against at least 60 |
+| `ota2_nulling_resistor` | both nulling resistors of `ota2` drawn 1.4 um long instead of 14 um | `phase_margin_stage2`, 54 deg at fast-hot against at least 60 |
+| `flash_threshold_wiring` | the +Vref/2 network of the flash given the Cb switch gates of the middle network | `sndr` of the model, 43.15 to 43.21 dB against at least 46 |
+| `logic_stage3_alignment` | stage 3 of `adc_correct` given one delay register instead of two | `logic_failures`, 20608 failures against at most 0 |
 | `dummy_on_sump` | bottom plates of the two array dummies of `mdac1_core` tied to the `sump` line instead of `vss` | LVS of `mdac1_core` |
 
-### 3.2 Run times
+## 3. Run times
 
-Each bench run is one ngspice run on one thread. The times below are the
-wall times of the runs of that CI run, with up to ten runs sharing eight
-cores, so they bound the CPU time from above. The spec check of the
-converter took 1615 s and its fault check 150 s. The whole `.ci/run` took
-1884 s, 84 s over the 30 minutes aimed for.
+Each bench run is one ngspice run on one thread, except the flow, which uses
+two. The times below are the wall times of the runs of that CI run, with up
+to ten runs sharing eight cores, so they bound the CPU time from above. The
+spec check of the converter took 1515 s and its fault check 358 s. The whole
+`.ci/run` took 2027 s, 3.8 minutes over the 30 minutes aimed for.
 
 | bench | seconds per run |
 |---|---|
-| `code` (1140 ns, whole converter and logic) | 841 to 991 |
-| `code60` | 962 |
-| `front` | 322 to 363 |
-| `settle` | 94 to 102 |
-| `loop` | 199 to 222 |
-| `loop2` | 168 to 175 |
-| `startup` | 384 to 435 |
+| `code` (1140 ns, whole converter and logic) | 775 to 880 |
+| `code60` | 843 |
+| `front` | 247 to 325 |
+| `settle` | 85 to 121 |
+| `loop` | 166 to 232 |
+| `loop2` | 149 to 160 |
+| `startup` | 352 to 371 |
+| `replica` | 1 to 2 |
+| `model` (block runs and a 4096-sample record) | 127 to 152 |
+| `logic` (Icarus) | 1 |
+| `flow` (stock OpenROAD flow) | 50 |
 
-## 4. Layout of the first-stage core
+The model converts a 65536-sample record in 0.05 to 0.09 s of CPU time (five
+repeats with the tt parameters of that CI run). This is a benchmark figure,
+and no test times it.
 
-`mdac1_core` is drawn by one Magic script (`layout/mdac1_core.tcl`) with the
-PDK's own device generators. It holds the flip-around array with dummies in a
-common-centroid row, its sampling, feedback and DAC switches, the five
-bootstrapped gate drives, the four comparator sampling networks on the MDAC's
-early-phase line, `ota1` with a common-centroid input pair, `cmfb1` and the
-output short. The core measures 222.7 um by 142.4 um. The picture below is
-made by `layout/plot_layout.py` from the GDS that `make layout` writes.
-
-![mdac1_core layout](doc/mdac1_layout.png)
-
-`signoff/mdac1.toml` checks the drawn core alone: DRC in the PDK's KLayout
-deck, LVS against `spice/mdac1_core.spice` with its leaves, extraction of
-capacitance only, and the residue settling of the extracted core with stage 2
-as load. The floorplan, the shields that extraction called for and the
-results are described in `doc/layout.rst`.
-
-## 5. Use
+## 4. Use
 
 The sign-off tool `signoff` must be installed; it is the project's sign-off.
 Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed
@@ -190,11 +150,15 @@ bash .ci/run
 make test
 ```
 
-`make sim-BENCH` runs one bench at the typical corner, and `make code-seeds`
-runs the code test over 10 mismatch seeds (outside CI). The kit is taken from
+`make sim-BENCH` runs one bench at the typical corner, `make code-seeds`
+runs the code test over 10 mismatch seeds (outside CI), and `make datasheet`
+redraws the datasheet's plots and characteristics table from the runs of the
+last `signoff run`. The model and its tests need numpy and scipy, and the
+`flow` bench needs OpenROAD-flow-scripts in `$FLOW_HOME` (default
+`/opt/orfs/flow`) with `openroad` and `yosys`. The kit is taken from
 `$PDK_ROOT` (default `/opt/pdk`).
 
-## 6. Files
+## 5. Files
 
 The folders of the project are listed below.
 
@@ -204,8 +168,11 @@ The folders of the project are listed below.
 | `spice/` | levels above the leaves: `mdac1_core`, `stage`, `flash`, `adc_core` |
 | `layout/` | Magic script of `mdac1_core`, EXTBlock fix-up and layout picture |
 | `rtl/` | `adc_correct.sv` |
+| `tb/` | self-checking testbench of `adc_correct`, its digit streams and run script |
+| `flow/` | stock OpenROAD flow settings, constraints and slack report of `adc_correct` |
+| `model/` | Python model of the converter, its block decks and its bench |
 | `benches/` | ngspice decks of every bench and their shared includes |
-| `scripts/` | measurements (`adcmeas.py`, `post_*.py`) and plots |
+| `scripts/` | measurements (`adcmeas.py`, `post_*.py`, `replica_loops.py`), datasheet plots and table |
 | `tests/` | tests of the measurements; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `doc/` | review table, design notes, layout note and failure notes |
+| `doc/` | datasheet, review table, design notes, layout note and failure notes |
