@@ -237,7 +237,8 @@ Odd stages are stages 1, 3 and 5.
    * - odd stages hold, even stages sample
      - while ``clk`` is low (phase 2)
    * - non-overlap and early-phase lead
-     - about 0.2 ns each at tt
+     - each drawn for about 0.2 ns at tt (``doc/failures_clocking.rst``,
+       note 2.1)
    * - stage-1 comparators fire
      - 0.66 ns after ``ph2`` rises at slow-cold, on ``lat1``
    * - raw digits change
