@@ -8,10 +8,16 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# the benches' wrdata reader
+sys.path.insert(0, str(ROOT / "scripts"))
+import adcmeas  # noqa: E402
+
 DECKS = pathlib.Path(__file__).resolve().parent / "decks"
 
 PERIOD = 25e-9
@@ -100,33 +106,11 @@ def run(environment, name, text, marker, minutes=10):
 
 
 def read_table(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    """Columns of a wrdata file, read as the converter benches read theirs."""
     try:
-        with open(path) as handle:
-            lines = [line for line in handle if line.strip()]
-    except OSError as error:
-        raise BlockError(f"cannot read {path}: {error.strerror}")
-    if len(lines) < 3:
-        raise BlockError(f"{path}: no data")
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise BlockError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise BlockError(f"{path}:{number}: {len(fields)} fields, the header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BlockError(f"{path}:{number}: a value is not a number")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BlockError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise BlockError(f"{path}: time runs backwards")
-    return {name: data[:, header.index(name)] for name in names}
+        return adcmeas.read_table(path, names)
+    except adcmeas.MeasureError as error:
+        raise BlockError(str(error))
 
 
 def value_at(table, name, instants):
