@@ -205,10 +205,11 @@ load, on the extracted core (``loop`` at tt of the CI run).
 The first residue at the start of the stretched hold of ``settle``, with the
 error against its settled value below (``settle`` at tt of the CI run). The
 grey line marks the end of a normal hold, where the figure is read, and the
-dashed lines the 3.906 mV limit. The step just after it is the source's next
-edge, which reaches the held stage through its open input switches and dies
-out within 8 ns. The settled value is read at 385 ns, with the source at the
-same level as during the hold.
+dashed lines the 3.906 mV limit. The step just after it starts with the
+source's next edge, while the stage still holds, and every such step in the
+stretched hold dies out within 8 ns. The settled value is read at 385 ns,
+with the source at the same level as during the hold, and the waveform moves
+by less than 0.001 mV from 384 to 386 ns.
 
 .. image:: settle_tt.png
 
@@ -263,7 +264,10 @@ constraints are given in ``doc/flow.rst``.
 
 The shares of the power at tt below were taken on the schematic from a
 350 ns run of the converter with a current probe in each block's supply,
-averaged from 250 to 350 ns, and are recorded in ``doc/amplifiers.rst``.
+averaged from 250 to 350 ns, as recorded in ``doc/amplifiers.rst``, section
+5. That run came before the output short was widened and the latch clock
+delayed, and its total of 3.37 mW is that of the schematic ``code`` run of
+its time. It was not repeated on the present circuit.
 The whole converter with the extracted first stage takes 3.44 mW at tt
 (``code`` of the CI run).
 

@@ -166,3 +166,15 @@ findings, one for each of the global density and 800 um window coverage
 rules of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, which
 the block meets only inside a filled chip. It reported no width, space or
 enclosure finding. The bench does not run this deck.
+
+5. Failure in CI
+================
+
+The first ``.ci/run`` with the flow bench (commit 8519ad8) gave no flow
+figures. The script refused its work folder, because it refused any folder
+inside the project, and ``signoff run`` puts the run folders under
+``build/signoff``. Single ``signoff sim`` runs had used folders outside the
+project, so the check had never met that case. The script now refuses only
+a folder inside ``$FLOW_HOME`` or inside the project but outside ``build/``,
+with a test for each case. The next CI run (commit cfa53b1) gave the figures
+of section 3.
