@@ -33,7 +33,7 @@ rclk     clk_src clk  50
 .control
 set num_threads=1
 set xtrtol=7
-save ph1 ph1e ph2 lat1 d0 d1 r1p r1n r2p r2n vbn vbp vcmx vbref1 vbref2 vrefp vrefn
+save ph1 ph1e ph2 lat1 d0 d1 r1p r1n r2p r2n vbn vbp vcmx vbref1 vbref2 vrefp vrefn clk srcp srcn
 +    hilatp hilatn lolatp lolatn
 +    xmdac1.sump xmdac1.sumn xmdac1.cfp xmdac1.cfn xmdac1.csap xmdac1.csan xmdac1.csbp xmdac1.csbn
 +    xmdac1.xcnh1.platep xmdac1.xcnh1.platen xmdac1.xcnh2.platep xmdac1.xcnh2.platen
@@ -87,7 +87,7 @@ let lo      = v(d0)
 
 set wr_singlescale
 set wr_vecnames
-wrdata front.dat pse ps hold latch mdac hiplate hilat loplate lolat residue vref hi lo
+wrdata front.dat pse ps hold latch mdac hiplate hilat loplate lolat residue vref hi lo srcp srcn clk
 .endc
 
 .end
