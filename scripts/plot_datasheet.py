@@ -20,7 +20,7 @@ import post_loop
 def plot_code(data, output, title):
     result = post_code.figures(data, 0.5, 6, 32, 5, 15)
     table = adcmeas.read_table(data, ["time", "clk_src", "srcp", "srcn"])
-    edges = result["edges"] + result["aperture_ps"] * 1e-12
+    edges = result["edges"] + result["fit_delay_ps"] * 1e-12
     source = table["srcp"] - table["srcn"]
     ideal = adcmeas.ideal_codes(np.interp(edges, table["time"], source), 0.5)
 

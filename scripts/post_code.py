@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # ============================================================================
 # post_code.py
-# Code error, SNDR and aperture of a code run
+# Code error, SNDR and fitted delay of a code run
 # ============================================================================
 
 import argparse
@@ -51,7 +51,7 @@ def figures(path, vref, first, record, latency, signal_bin):
     return {
         "max_error_lsb": largest,
         "sndr32_db": adcmeas.sndr(codes, signal_bin),
-        "aperture_ps": delay * 1e12,
+        "fit_delay_ps": delay * 1e12,
         "codes": codes,
         "edges": edges,
     }
@@ -80,7 +80,7 @@ def main():
         print("codes:", " ".join(str(code) for code in result["codes"]))
     print(f"max_error_lsb = {result['max_error_lsb']:.0f}")
     print(f"sndr32_db = {result['sndr32_db']:.2f}")
-    print(f"aperture_ps = {result['aperture_ps']:.0f}")
+    print(f"fit_delay_ps = {result['fit_delay_ps']:.0f}")
 
 
 if __name__ == "__main__":

@@ -222,7 +222,7 @@ def test_post_code_ideal_run(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["max_error_lsb"]) == 0
-    assert abs(float(figures["aperture_ps"]) - 200) <= 60
+    assert abs(float(figures["fit_delay_ps"]) - 200) <= 60
     assert float(figures["sndr32_db"]) > 44
 
 

@@ -30,6 +30,7 @@ HIGH = 1.2
 STEP = 20e-12
 
 # edges within a period, from its start
+CLOCK_FALL = 11.9e-9
 SAMPLE_OPEN = 12.0e-9
 TOP_PLATE_OPEN = 12.6e-9
 HOLD_RISE = 12.8e-9
@@ -56,14 +57,16 @@ def phase(time, falls_at, rises_at):
 
 
 def write_record(path, periods=34, skew=None, offset=0.0, kicks=(), leak=0.0, low_threshold=-THRESHOLD,
-                 overshoot=0.0):
+                 overshoot=0.0, aperture=None, gain=1.0, held_offset=0.0, columns=None):
     """A front record of ideal networks.
 
     skew maps "hi" and "lo" to the delay of that comparator's sampling instant
     against the MDAC's. kicks lists (comparator, time after its bottom plate
     opens, step) applied to its far plate. leak moves the hi latch-side node
     between reading and decision in the samples above zero. overshoot adds a
-    100 ps spike of that share of the supply after every phase edge.
+    100 ps spike of that share of the supply after every phase edge. With
+    aperture given, the MDAC holds gain times the source that long after the
+    clk edge, plus held_offset; otherwise it holds the source as pse opens.
     """
     skew = {"hi": 0.0, "lo": 0.0, **(skew or {})}
     time = np.arange(0, periods * PERIOD, STEP)
@@ -73,6 +76,9 @@ def write_record(path, periods=34, skew=None, offset=0.0, kicks=(), leak=0.0, lo
     holding = (within >= HOLD_RISE)
 
     table = {"time": time,
+             "clk": phase(time, CLOCK_FALL + 20e-12, 0.0),
+             "srcp": 0.6 + source(time) / 2,
+             "srcn": 0.6 - source(time) / 2,
              "pse": phase(time, SAMPLE_OPEN, 0.0),
              "ps": phase(time, TOP_PLATE_OPEN, 0.0),
              "hold": phase(time, HOLD_FALL, HOLD_RISE),
@@ -85,8 +91,9 @@ def write_record(path, periods=34, skew=None, offset=0.0, kicks=(), leak=0.0, lo
 
     # the held charge shows on the MDAC's caps only once its loop has settled
     sampled = source(frozen)
+    held = sampled if aperture is None else gain * source(start + CLOCK_FALL + aperture) + held_offset
     settling = np.exp(-np.clip(within - HOLD_RISE, 0, None) / 1e-9)
-    table["mdac"] = np.where(holding, sampled + (source(start + HOLD_RISE) - sampled) * settling, source(time))
+    table["mdac"] = np.where(holding, held + (source(start + HOLD_RISE) - held) * settling, source(time))
     high = np.where(holding, sampled > THRESHOLD, 0.0)
     low = np.where(holding, sampled > low_threshold, 0.0)
     level = high + low - 1
@@ -109,8 +116,8 @@ def write_record(path, periods=34, skew=None, offset=0.0, kicks=(), leak=0.0, lo
         table[name + "plate"] = plate
         table[name + "lat"] = node
 
-    np.savetxt(path, np.column_stack([table[name] for name in post_front.COLUMNS]),
-               header=" ".join(post_front.COLUMNS), comments="")
+    columns = columns or post_front.COLUMNS
+    np.savetxt(path, np.column_stack([table[name] for name in columns]), header=" ".join(columns), comments="")
     counted = np.arange(periods - 32, periods) * PERIOD + SAMPLE_OPEN
     return counted
 
@@ -208,6 +215,55 @@ def test_post_front_prints_figures(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Aperture delay
+# ----------------------------------------------------------------------------
+
+def test_aperture_at_the_opening_edge(tmp_path):
+    write_record(tmp_path / "front.dat")
+    result = post_front.figures(tmp_path / "front.dat")
+    assert result["aperture_ps"] == pytest.approx(1e12 * (SAMPLE_OPEN - CLOCK_FALL), abs=2)
+
+
+@pytest.mark.parametrize("delay", [40e-12, -40e-12])
+def test_aperture_known(tmp_path, delay):
+    write_record(tmp_path / "front.dat", aperture=delay)
+    result = post_front.figures(tmp_path / "front.dat")
+    assert result["aperture_ps"] == pytest.approx(1e12 * delay, abs=2)
+    assert result["aperture_gain"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_aperture_scales_with_delay(tmp_path):
+    write_record(tmp_path / "single.dat", aperture=40e-12)
+    write_record(tmp_path / "double.dat", aperture=80e-12)
+    single = post_front.figures(tmp_path / "single.dat")["aperture_ps"]
+    double = post_front.figures(tmp_path / "double.dat")["aperture_ps"]
+    assert double == pytest.approx(2 * single, rel=0.05)
+
+
+@pytest.mark.parametrize("gain, held_offset", [(0.9, 0.0), (1.0, 0.005), (1.08, -0.004)])
+def test_gain_and_offset_leave_aperture(tmp_path, gain, held_offset):
+    write_record(tmp_path / "front.dat", aperture=40e-12, gain=gain, held_offset=held_offset)
+    result = post_front.figures(tmp_path / "front.dat")
+    assert result["aperture_ps"] == pytest.approx(40, abs=2)
+    assert result["aperture_gain"] == pytest.approx(gain, abs=1e-3)
+    assert result["aperture_offset_mv"] == pytest.approx(1e3 * held_offset, abs=0.05)
+
+
+def test_inverted_held_charge_fails(tmp_path):
+    write_record(tmp_path / "front.dat", aperture=40e-12, gain=-1.0)
+    with pytest.raises(adcmeas.MeasureError, match="positive gain"):
+        post_front.figures(tmp_path / "front.dat")
+
+
+def test_post_front_prints_aperture(tmp_path):
+    write_record(tmp_path / "front.dat", aperture=-40e-12)
+    run = run_post(tmp_path / "front.dat")
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["aperture_ps"]) == pytest.approx(-40, abs=2)
+
+
+# ----------------------------------------------------------------------------
 # Bad records
 # ----------------------------------------------------------------------------
 
@@ -222,6 +278,28 @@ def test_garbled_record_fails(name):
     run = run_post(CASES / name)
     assert run.returncode != 0
     assert run.stderr.startswith("error:")
+
+
+@pytest.mark.parametrize("missing", ["srcn", "clk"])
+def test_record_without_source_or_clock_fails(tmp_path, missing):
+    columns = [name for name in post_front.COLUMNS if name != missing]
+    write_record(tmp_path / "front.dat", columns=columns)
+    run = run_post(tmp_path / "front.dat")
+    assert run.returncode != 0
+    assert run.stderr.startswith("error:")
+    assert f"no column {missing}" in run.stderr
+
+
+def test_clock_that_never_falls_fails(tmp_path):
+    path = tmp_path / "front.dat"
+    write_record(path)
+    text = path.read_text().splitlines()
+    column = text[0].split().index("clk")
+    rows = [" ".join("1.2" if index == column else field for index, field in enumerate(line.split()))
+            for line in text[1:]]
+    path.write_text("\n".join([text[0]] + rows) + "\n")
+    with pytest.raises(adcmeas.MeasureError, match="falling edge"):
+        post_front.figures(path)
 
 
 def test_short_record_fails(tmp_path):
