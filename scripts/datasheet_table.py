@@ -11,7 +11,8 @@ import re
 import sys
 import tomllib
 
-COLUMNS = [("tt", "tt"), ("ss_cold", "slow-cold"), ("ff_hot", "fast-hot"), ("ss_cold temp=85", "slow-hot")]
+COLUMNS = [("tt", "tt"), ("ss_cold", "slow-cold"), ("ff_hot", "fast-hot"), ("ff_low_hot", "fast-low-hot"),
+           ("ss_cold temp=85", "slow-hot")]
 
 # where each bench's figures come from
 SOURCES = {
@@ -91,8 +92,9 @@ def limit_text(row):
         parts.append(f"at least {number(row['min'])}")
     if "max" in row:
         parts.append(f"at most {number(row['max'])}")
-    text = ", ".join(parts) or "recorded"
-    return text + (" (stretch)" if row.get("stretch") else "")
+    if not parts:
+        return "recorded"
+    return ", ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
 def cells(row, values):
@@ -149,7 +151,7 @@ def table(rows, values, run):
         "",
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 30 12 8 9 9 9 9 8 14",
+        "   :widths: 28 11 8 8 8 8 8 8 7 12",
         "",
         "   * - Characteristic",
         "     - Limit",

@@ -27,8 +27,9 @@ def entries(text, about):
     return block
 
 
-def build():
+def build(without=()):
     values = datasheet_table.read_values(CASES / "datasheet_values.csv")
+    values = {key: value for key, value in values.items() if key[0] not in without}
     rows = datasheet_table.read_rows(CASES / "datasheet_config.toml")
     rows += datasheet_table.goal_rows(CASES / "datasheet_config.toml", values)
     return datasheet_table.table(rows, values, "a known run")
@@ -36,15 +37,25 @@ def build():
 
 def test_corners_go_to_their_columns():
     row = entries(build(), "loop gain")
-    assert row == ["at least 50", "60.50", "63.25", "50.10", "", "", "dB", "extracted stage 1"]
+    assert row == ["at least 50", "60.50", "63.25", "50.10", "50.60", "", "", "dB", "extracted stage 1"]
 
 
 def test_slow_hot_goes_to_its_column():
-    assert entries(build(), "loop gain, slow-hot")[1:5] == ["", "", "", "51.30"]
+    assert entries(build(), "loop gain, slow-hot")[1:6] == ["", "", "", "", "51.30"]
+
+
+def test_recorded_row_without_bound():
+    row = entries(build(), "aperture delay")
+    assert row == ["recorded", "39.60", "20.70", "", "-17.60", "", "", "ps", "extracted stage 1"]
+
+
+def test_recorded_row_missing_from_the_run():
+    row = entries(build(without=("aperture",)), "aperture delay")
+    assert row[:2] == ["recorded", "not measured"]
 
 
 def test_mismatch_range_whatever_the_order():
-    assert entries(build(), "residue offset")[5] == "0.9 to 6.2"
+    assert entries(build(), "residue offset")[6] == "0.9 to 6.2"
 
 
 def test_goal_is_the_difference():

@@ -42,3 +42,10 @@ about  = "model SNDR"
 figure = "agreement_tt_db"
 value  = "abs(spec.agree_transistor_tt - spec.agree_model_tt)"
 max    = 3
+
+[[spec]]
+name    = "aperture"
+figure  = "front.aperture_ps"
+unit    = "ps"
+stretch = true
+about   = "aperture delay"
