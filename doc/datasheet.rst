@@ -128,6 +128,11 @@ and mobility is lowest.
      - 1.26 V
      - 85 C
      - bcs
+   * - fast-low-hot
+     - ff
+     - 1.14 V
+     - 85 C
+     - wcs
    * - slow-hot
      - ss
      - 1.14 V
@@ -156,6 +161,34 @@ stage-1 loop gain at fast-hot (50.15 dB against 50 dB) and the hold step at
 slow-cold (0.489 V against 0.5 V). The model's SNDR clears 46 dB by 2.4 to
 2.8 dB, and the model agrees with the transistors on the 32-sample SNDR within
 1.09 dB at every corner.
+
+4.3 Aperture delay
+------------------
+
+The aperture delay is the time from the falling edge of ``clk`` at the pin,
+at half of its high level, to the instant at which the source had the value
+that the first-stage MDAC holds. It is fitted with a free gain and offset
+from the MDAC's held charge at the end of each hold of the 32-sample record
+of ``front`` (Sampled values of the first stage, section 5). It has no
+limit, and the own row ``aperture_delay`` records it at every corner. That
+row was added after the CI run above, so the table does not hold it yet. The
+``front`` runs on commit 53e72ba with the extracted first stage gave the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Characteristic
+     - tt
+     - slow-cold
+     - fast-hot
+     - fast-low-hot
+   * - aperture delay (ps)
+     - 39.6
+     - 20.7
+     - 21.1
+     - -17.6
 
 5. Typical performance
 ======================
@@ -324,7 +357,7 @@ bounds the CPU time of its run from above. Every ngspice run uses one thread.
      - tt
      - 843
    * - ``front``
-     - stage 1 with stage 2: sampled values, residue offset
+     - stage 1 with stage 2: sampled values, residue offset, aperture delay
      - three corners and five samples
      - 247 to 325
    * - ``settle``
@@ -402,8 +435,8 @@ parameters of the CI run), a benchmark figure that no test times.
 9. Design review
 ================
 
-The plan was reviewed before design work and the first cut was reviewed
-after it landed. Each finding, its fix and the run that covers it are given
+The plan was reviewed before design work, the first cut after it landed, and
+the signed-off converter and the plan's later sections after that. Each finding, its fix and the run that covers it are given
 in ``doc/design_review.rst``. The findings are summarised below.
 
 .. list-table::
@@ -494,3 +527,27 @@ in ``doc/design_review.rst``. The findings are summarised below.
      - minor
      - leaves drawn as label grids
      - every leaf redrawn, netlists compared
+   * - DR-21
+     - serious
+     - loop gain under 50 dB at a legal corner crossing
+     - the fourth corner ``ff_low_hot``; ``loop`` at the crossings
+   * - DR-22
+     - serious
+     - CI over its CPU time on 2 cores
+     - CPU time printed by ``.ci/run``, against 3.5 hours
+   * - DR-23
+     - minor
+     - README opened without the block diagram
+     - the README opening
+   * - DR-24
+     - minor
+     - aperture delay fitted to quantized codes
+     - ``front.aperture_ps`` and its tests
+   * - DR-25
+     - serious
+     - counted window at the edge of start-up at slow-hot
+     - in-deck settled check; ``code`` at slow-hot on another input
+   * - DR-30
+     - serious
+     - no model-agreement pair at the fourth corner
+     - own pairs and goals at ``ff_low_hot`` and slow-hot

@@ -214,3 +214,108 @@ more nodes saved. Its findings are listed in the following table.
      - Every leaf is redrawn with wires in signal-flow order, the drawn
        cells (``ota1``, ``cmfb1``, ``bootstrap``, ``compnet``) first.
      - Netlists compared device by device before and after the redraw.
+
+5. Review of the signed-off converter
+=====================================
+
+The converter that first gave SIGNOFF PASS on both configurations was
+reviewed by rerunning its CI on a clean clone, by reading its netlists,
+layout, schematics, model and waveforms, and by running ``loop`` at points
+of the specification's ranges that the locked corners leave out. Its
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - The first-stage loop gain misses 50 dB at legal points of the
+       ranges, 45.22 dB at ff, 1.14 V, 85 C with wcs passives, while the
+       locked corners give 50.15 dB at worst. The crossings were run
+       without ``loop``.
+     - serious
+     - ``ff_low_hot`` (ff, 1.14 V, 85 C, wcs passives) is a fourth locked
+       corner of both configurations, so every row holds there. ``ota1``
+       is given the output headroom for its gain at the peak residue at
+       that corner.
+     - ``loop_gain`` and ``phase_margin`` at ``ff_low_hot`` in CI, and
+       ``loop_gain_slow_hot``; every block bench, ``loop`` included, at
+       the crossings (Block benches at the corner crossings).
+   * - DR-22
+     - CI took 281.5 CPU-minutes, about 140 minutes on 2 cores, past the
+       110 minutes of the plan and the 120-minute limit of one CI run.
+     - serious
+     - The simulation CPU time of a clean-clone CI run is recorded and
+       held to at most 3.5 hours by cheaper simulations. No row, corner,
+       sample or fault is dropped for it.
+     - The CPU time that ``.ci/run`` prints at its end, against the
+       3.5-hour aim; the run-time table of the README, section 3.
+   * - DR-23
+     - The README opened with a 20-row results table, and the block
+       diagram was only in the datasheet.
+     - minor
+     - The README gives the converter and its block diagram ahead of the
+       results.
+     - The README opening.
+   * - DR-24
+     - ``code.aperture_ps`` was fitted to 32 quantized codes and read 44 ps
+       at all four corners on the extracted core, because the codes did not
+       change. It was listed as a characteristic.
+     - minor
+     - ``front`` fits the MDAC's held charge against the source at the
+       falling edges of ``clk``, with free gain and offset, and prints
+       ``aperture_ps``. The own row ``aperture_delay`` records it at every
+       corner without a limit. The code fit is printed as
+       ``fit_delay_ps`` and is no characteristic.
+     - ``front.aperture_ps`` (Sampled values of the first stage,
+       section 5); ``tests/test_front.py`` (delays of +40 and -40 ps,
+       gain and offset errors, a doubled delay, an inverted charge, a
+       record without source or clock).
+   * - DR-25
+     - At slow-hot the first counted hold of ``code`` ends 25 ns after
+       start-up. On two inputs other than the code sine the settled check
+       refused the run, with the stage-1 output common mode 2.0 mV off at
+       the first hold and ``vcmx`` 1 mV off at 250 ns.
+     - serious
+     - The bias and common-mode loops start fast enough that the first
+       counted hold is settled with margin at every corner, on any input.
+       A counted window whose bias lines or output common modes move by
+       more than 1 mV gives no figure.
+     - The in-deck settled check (``benches/settled.inc``) of every
+       counted window at every corner; one ``code`` run at slow-hot on an
+       input other than the code sine (Amplifier reset, start-up and
+       common mode, section 3).
+
+6. Review of the plan beyond the specification
+==============================================
+
+The plan's later sections and the fourth corner were reviewed by reading
+and hand calculation, by a reviewer who had no part in them. The finding
+that bears on the present rows is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-30
+     - The fourth corner had no model-agreement pair, and ``ff_low_hot`` is
+       where ``ota1``'s gain sags most with the residue, so a model gain
+       fitted at one operating point is weakest there.
+     - serious
+     - Own agreement pairs compare ``code.sndr32_db`` with
+       ``model.sndr32_db`` within 3 dB at ``ff_low_hot`` and at slow-hot.
+     - ``sndr32_transistor_ff_low_hot`` against
+       ``sndr32_model_ff_low_hot`` and ``sndr32_transistor_slow_hot``
+       against ``sndr32_model_slow_hot``, with the goals
+       ``model_agreement_ff_low_hot_db`` and
+       ``model_agreement_slow_hot_db`` in ``signoff/adc.toml``.

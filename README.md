@@ -9,6 +9,20 @@ the MDAC's switches, on the MDAC's own bootstrapped gates and early-phase line,
 so that both sample the same instant. The first-stage core is drawn in Magic,
 and every converter bench simulates its extracted netlist.
 
+The signal path and the blocks that serve it are shown below.
+
+```
+inp,inn -50R-+-[stage 1: mdac1_core (drawn) + 2 strongarm + decode]-[stage 2]- ... -[stage 6]-[flash]
+             |    (comparator networks on the MDAC's bootstrapped gates)
+clk -[clockgen: ph1, ph2, early phases, reset phases, lat1, lat2, clkd]--> every stage
+ibias -[bias: cascoded mirrors, vcmx, replica CMFB references]--> every OTA and comparator
+15 raw digits -[adc_correct (SystemVerilog): alignment, redundant-digit addition]--> code[7:0]
+```
+
+Odd stages and the flash sample while `clk` is high and even stages while it
+is low. Six 1.5-bit stages and a 2-bit flash give the 15 raw digits, which
+`adc_correct` aligns and adds into an 8-bit code.
+
 The datasheet, `doc/datasheet.rst`, holds the description, pins, timing,
 every characteristic at every corner with its source and run, the
 typical-performance plots, the power by block, the verification and the
@@ -40,11 +54,11 @@ project's targets for margin and gate nothing.
 |---|---|---|---|---|---|---|
 | code test, largest error (LSB) | at most 2 | 1 | 0 / 1 | 0 / 1 | 1 / 1 | 1 / 1 |
 | code test, 32-sample SNDR (dB) | recorded | 48 | 50.48 / 50.36 | 51.70 / 50.10 | 47.68 / 50.11 | 50.16 / 50.11 |
-| code test, aperture delay (ps) | recorded | | 76 / 44 | 104 / 44 | 70 / 44 | - / 44 |
 | power (mW) | at most 13, tt | under 4 | 3.37 / 3.45 | 2.99 / 3.06 | 3.75 / 3.83 | 3.02 / 3.10 |
 | code test at 60 MS/s, largest error (LSB) | stretch, at most 2 | | - / 1 | | | |
 | sampled-value difference (mV) | at most 25 | 15 | 2.13 / 5.74 | 4.80 / 10.76 | 0.96 / 4.15 | |
 | the same, five mismatch samples at tt (mV) | at most 25 | | 2.41 to 2.83 / 5.48 to 6.26 | | | |
+| stage-1 aperture delay after the `clk` edge (ps) | recorded | | - / 39.6 | - / 20.7 | - / 21.1 | |
 | stage-1 residue offset, five mismatch samples at tt (mV) | own row, at most 7.8 | | 2.28 to 6.20 / 0.86 to 3.76 | | | |
 | stage-1 thresholds (mV) | recorded, nominal 125 | | 124.7 / 129.7 and -131.2 | 124.1 / 124.7 and -126.0 | 125.4 / 130.8 and -132.4 | |
 | first residue settling error (mV) | at most 3.906 | 2 at slow-hot | 0.009 / 0.046 | 0.046 / 0.175 | 0.002 / 0.040 | 0.081 / 0.290 |
@@ -56,6 +70,13 @@ project's targets for margin and gate nothing.
 | stages 2 and 6, phase margin (deg) | own row, at least 60 | | 78.9 / 78.9 | 87.9 / 87.9 | 69.9 / 69.9 | |
 | stages 2 and 6, common-mode phase margin (deg) | own row, at least 45 | | 79.1 / 79.1 | 79.6 / 79.6 | 79.2 / 79.2 | |
 | start-up from a 100 ns supply ramp (ns) | own row, at most 1000 | | - / 149 | - / 162 | - / 174 | 176 / 224 |
+
+The aperture delays are not from that CI run. They come from `front` runs
+with the deck of commit 53e72ba on the extracted core, which gave -17.6 ps at
+ff_low_hot too. Each is fitted to the first-stage MDAC's held charge against
+the source at the falling edges of `clk` (Sampled values of the first stage,
+section 5). The code test's own delay fit cannot resolve a few tens of
+picoseconds and is printed only as `fit_delay_ps`.
 
 Both configurations gave SIGNOFF PASS in that CI run, and `signoff/pending`
 is empty. Every locked transistor row and every own row is met at every
