@@ -969,25 +969,25 @@ set ota_lines {
 # the halves, because one 30 um device leaves its middle beyond the 20 um
 # latch-up distance.
 set ota_pmos {
-    mol1a p 4  1    11 -54.9 {outpn -58.0} {vdda -51.0}  {vbp -54.9}
-    mol1b p 4  1    11 -38.0 {outpn -41.0} {vdda -35.0}  {vbp -38.0}
+    mol1a p 4  1    8  -54.9 {outpn -58.0} {vdda -51.0}  {vbp -54.9}
+    mol1b p 4  1    8  -38.0 {outpn -41.0} {vdda -35.0}  {vbp -38.0}
     md   p 1   0.5  2  -28.4 {vcmtail -27.6} {vdda -28.5} {- -}
     mt2  p 1   0.5  6  -24.0 {tail -21.7} {vdda -25.0}   {- -}
     mq1  p 3   0.3  4  -15.4 {xpn -14.4} {dpdn -15.9}    {vsst -15.4}
     mq2  p 3   0.3  4   15.4 {xpn 16.4}  {dpdn 14.9}     {vsst 15.4}
     mt1  p 4   1    4   23.3 {tail 21.0} {vdda 24.3}     {vbp 23.3}
-    mol2a p 4  1    11  38.0 {outpn 41.0} {vdda 35.0}    {vbp 38.0}
-    mol2b p 4  1    11  54.9 {outpn 58.0} {vdda 51.0}    {vbp 54.9}
+    mol2a p 4  1    8   38.0 {outpn 41.0} {vdda 35.0}    {vbp 38.0}
+    mol2b p 4  1    8   54.9 {outpn 58.0} {vdda 51.0}    {vbp 54.9}
 }
 set ota_nmos {
     ml1  n 2    4    5  -33.0 {local -35.0} {vss -30.5}  {vbn -33.0}
-    mk1  n 2    0.5  5  -18.5 {xpn -20.0} {local -17.0}  {vbncas -18.5}
-    mo1  n 3    0.3  10 -11.0 {local -8.5} {vss -13.0}   {xbot -11.0}
-    moc1 n 3.67 0.5  6  -3.8  {outpn -1.8} {local -5.3}  {vbncas -3.8}
+    mk1  n 1    0.5  5  -18.5 {xpn -20.0} {local -17.0}  {vbncas -18.5}
+    mo1  n 3.6  0.3  10 -11.0 {local -8.5} {vss -13.0}   {xbot -11.0}
+    moc1 n 3.67 0.4  7  -3.8  {outpn -1.8} {local -5.3}  {vbncas -3.8}
     mr   n 1    0.13 1   0.0  {xpn -0.355} {xpn 0.355}   {- -}
-    moc2 n 3.67 0.5  6   3.8  {outpn 1.8} {local 5.3}    {vbncas 3.8}
-    mo2  n 3    0.3  10  11.0 {local 8.5} {vss 13.0}     {xbot 11.0}
-    mk2  n 2    0.5  5   18.5 {xpn 19.8} {local 17.2}    {vbncas 18.5}
+    moc2 n 3.67 0.4  7   3.8  {outpn 1.8} {local 5.3}    {vbncas 3.8}
+    mo2  n 3.6  0.3  10  11.0 {local 8.5} {vss 13.0}     {xbot 11.0}
+    mk2  n 1    0.5  5   18.5 {xpn 19.8} {local 17.2}    {vbncas 18.5}
     ml2  n 2    4    5   33.0 {local 35.0} {vss 30.5}    {vbn 33.0}
     mcc  n 2    0.5  2   47.0 {vcmtail 46.2} {local 47.1} {vbncas 47.0}
     mc   n 2    4    2   53.5 {local 50.5} {vss 53.6}    {- -}
