@@ -213,3 +213,90 @@ cascodes, which leave saturation because ``xp`` sits at the 0.37 V gate
 level of the second stage, and by the output cascode at the low end of the
 swing. A wider output cascode gave 1 dB more open-loop gain at fast-hot in
 an operating-point sweep of ``ota1`` (``ota_x.sp``) and is not applied.
+
+7. Output headroom at ff, 1.14 V, 85 C (DR-21)
+==============================================
+
+The fourth locked corner ``ff_low_hot`` (ff, 1.14 V, 85 C, wcs passives)
+leaves the first stage and the output stage the least headroom. Cause and
+fix are in ``failures_amplifiers.rst`` section 4. Commit 8723f26 changed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Device
+     - Size (was)
+     - Reason
+   * - MOL1, MOL2
+     - 64/1 um, 16 units (88/1, 22)
+     - 160 uA per side: more ro at the 0.3 V knee of the high output, and
+       MO, MOC at a lower density; 235 V/us into 0.68 pF
+   * - MO1, MO2
+     - 36/0.3 um (30/0.3)
+     - gm at the lower current, lower knee
+   * - MOC1, MOC2
+     - 25.69/0.4 um, 7 fingers (22/0.5, 6)
+     - lower knee at the 0.375 V low output of the peak residue
+   * - MK1, MK2
+     - 5/0.5 um (10/0.5)
+     - higher Vgs, so its source and the loads sit lower and MK keeps
+       drain voltage where ``xp`` is low
+   * - R5 of ``bias``
+     - 19 um (23 um)
+     - ``vbncas`` 40 mV lower, for MK and MOC
+   * - MAK, MAOC, MAO of ``bias``
+     - 5/0.5, 12.85/0.4, 18/0.3 um
+     - the replica follows the ``ota1`` densities at 80 uA
+
+The pair runs at 40 uA per side at tt (was 51 uA), since its loads now
+stand on 0.15 V. The ``ota1`` supply current at tt falls by about 0.16 mA
+(0.19 mW) in the operating point of ``ota1`` alone; the ``code`` run that
+measures power was not repeated.
+
+All loop and settle figures below are on the extracted core at commit
+8723f26 (before: ``README.md`` results, and 00cf64e at ff_low_hot); cells
+give gain (dB) / phase margin / common-mode phase margin (deg) /
+common-mode error (mV) of ``loop``, then settling error (mV) and hold
+step (V) of ``settle``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``loop`` before
+     - ``loop`` after
+     - ``settle`` after
+   * - tt
+     - 59.69 / 74.5 / 76.5 / 5.72
+     - 62.37 / 73.14 / 72.22 / 5.94
+     - 0.054, 0.471
+   * - ss_cold
+     - 63.37 / 76.8 / 75.5 / 7.16
+     - 65.52 / 74.98 / 74.43 / 6.70
+     - 0.154, 0.493
+   * - ff_hot
+     - 50.15 / 68.3 / 76.9 / 3.26
+     - 53.97 / 68.67 / 70.49 / 2.80
+     - 0.069, 0.466
+   * - ff_low_hot
+     - 45.22 / 76.64 / 77.46 / 4.30
+     - 48.18 / 76.50 / 74.32 / 4.53
+     - 0.199, 0.466
+   * - slow-hot
+     - 51.27 / 76.9 / 82.2 / 8.40
+     - 56.16 / 75.24 / 76.20 / 4.27
+     - 0.376, 0.477
+
+The 50 dB loop-gain row is met at tt, ss_cold, ff_hot and slow-hot, and
+missed at ff_low_hot by 1.82 dB; the 53 dB aim is missed at ff_low_hot
+(48.18 dB) and met elsewhere. Every other loop and settle row is met at
+the five corners.
+
+With the lower ``vbncas``, ``loop2`` at ff_low_hot gives 78.21 degrees and
+81.61 degrees of common-mode margin (53.9 dB of loop gain,
+``/tmp/runs/ota1/loop2_fflh_r19``). The replica loops of ``bias`` give
+73.26, 78.09, 64.02 and 71.57 degrees and 12.26, 12.13, 11.26 and 13.24 dB
+of gain margin at tt, ss_cold, ff_hot and ff_low_hot
+(``/tmp/runs/ota1/replica``). The ``mdac1`` sign-off run on 8723f26 gives
+SIGNOFF PASS, DRC clean and LVS matched.

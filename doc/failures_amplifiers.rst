@@ -178,3 +178,231 @@ previous one at tt. In the flip-around MDAC ``Cf`` sits on the input during
 sampling and never sees the short, so the accuracy figures come from the
 flip-around variant, and a bench built on the plain configuration will
 report this error.
+
+4. Output headroom at fast-hot and the low supply (DR-21)
+=========================================================
+
+4.1 Loop gain at the peak residue below 50 dB
+---------------------------------------------
+
+The review ran ``loop`` on the extracted ``mdac1_core`` at ff, 1.14 V,
+85 C, which the three older locked corners left out, and found 45.22 dB
+(wcs passives) against the 50 dB row; the locked corner ``ff_low_hot`` now
+holds this point. The baseline run on commit 00cf64e
+(``/tmp/runs/base_loop_fflh``, extracted) gave 45.22 dB, 76.64 degrees,
+77.46 degrees of common-mode margin and 4.30 mV of common-mode error there.
+
+**Cause.** Operating points of ``ota1`` alone, with the bias cell and an
+ideal common-mode servo (``ota_op_x.sp``, schematic, not kept), give the
+drain-source voltage and the intrinsic gain gm/gds of each device, at zero
+residue and, for the output stage, at the high (0.825 V) and low (0.375 V)
+output of the +0.45 V residue; the -0.45 V point is the same with the halves
+swapped. A device in saturation shows gm/gds of 15 or more here.
+
+.. list-table:: before, commit 00cf64e (Vds in V / gm/gds)
+   :header-rows: 1
+
+   * - corner
+     - xp (V)
+     - MQ
+     - MK
+     - ML
+     - MOC high / low
+     - MOL high / low
+     - stage 1, whole OTA at 0 and 0.45 V (dB)
+   * - tt
+     - 0.445
+     - 0.13 / 2
+     - 0.21 / 15
+     - 0.24 / 3
+     - 0.62 / 26, 0.19 / 8
+     - 0.38 / 51, 0.82 / 164
+     - 34.0; 74.2, 70.8
+   * - ss_cold
+     - 0.522
+     - 0.11 / 2
+     - 0.28 / 20
+     - 0.24 / 12
+     - 0.61 / 28, 0.18 / 12
+     - 0.32 / 43, 0.77 / 153
+     - 36.8; 77.6, 74.9
+   * - ff_hot
+     - 0.373
+     - 0.13 / 2
+     - 0.15 / 5
+     - 0.23 / 1
+     - 0.63 / 25, 0.21 / 7
+     - 0.43 / 61, 0.89 / 175
+     - 26.4; 64.9, 60.9
+   * - ff_low_hot
+     - 0.365
+     - 0.14 / 2
+     - 0.11 / 2
+     - 0.26 / 2
+     - 0.59 / 23, 0.17 / 4
+     - 0.32 / 27, 0.77 / 148
+     - 23.3; 61.8, 54.7
+   * - slow-hot
+     - 0.469
+     - 0.13 / 2
+     - 0.22 / 13
+     - 0.25 / 2
+     - 0.61 / 24, 0.19 / 5
+     - 0.32 / 27, 0.77 / 149
+     - 29.8; 67.8, 61.7
+
+The older sweep is confirmed: at fast-hot the load cascode MK leaves
+saturation (0.11 V, gm/gds 2 at ff_low_hot; 0.15 V, 5 at ff_hot), with
+the load ML, and the first stage falls from 34 dB at tt to 23 dB. Three
+facts of the stack set this. ``xp`` sits at the gate level of MO, which
+falls to 0.365 V at ff and 85 C, while ``yp`` stays near the 0.24 V that
+the ``vbncas`` resistor sets at every corner, so MK keeps only 0.11 V. ML
+is a copy of the long, high-overdrive ``vbn`` unit and needs 0.4 V to
+saturate at ff_low_hot (its gm/gds is 3.5 at 0.30 V and 17 at 0.40 V), so
+it runs as a resistor at every corner but ss_cold. The pair cascode MQ,
+whose gate is at vss, is in triode at every corner: it saturates only while
+``xp`` is below the PMOS threshold, and ``xp`` is an NMOS gate level above
+it. At the peak residue the output stage loses a further 7 dB at
+ff_low_hot: the output cascode MOC on the low side has 0.17 V (gm/gds 4),
+and the PMOS load MOL on the high side sits at its 0.3 V knee (gm/gds 27),
+which the ``vbp`` overdrive fixes and the 1.14 V supply leaves no room
+above. At 1.26 V the same MOL has 0.43 V, which is why the older corner
+ff_hot gave 5 dB more.
+
+**Fix.** ``vbncas`` is 40 mV lower (R5 of ``bias`` 19 um instead of
+23 um), which gives MK and MOC their drain voltage back where ``xp`` is low;
+ML, a resistor in every case, takes the lower ``yp``. MK is narrowed to
+5 um so that its source sits lower still at the same ``vbncas``. The output
+stage runs at 16 ``vbp`` units, 160 uA (was 22, 220 uA): the load keeps
+its knee but gains ro, and MO and MOC run at a lower density. MO is 36 um
+(was 30) to keep gm at the lower current, MOC has 7 fingers at 0.4 um
+(was 6 at 0.5 um) for a lower knee. The replica of ``bias`` follows (MAK,
+MAOC, MAO at the new densities). The operating points after the fix
+(``bias`` R5 19 um, commit 8723f26):
+
+.. list-table:: after, commit 8723f26 (Vds in V / gm/gds)
+   :header-rows: 1
+
+   * - corner
+     - xp (V)
+     - MQ
+     - MK
+     - ML
+     - MOC high / low
+     - MOL high / low
+     - stage 1, whole OTA at 0 and 0.45 V (dB)
+   * - tt
+     - 0.405
+     - 0.15 / 4
+     - 0.25 / 16
+     - 0.15 / 1
+     - 0.62 / 24, 0.19 / 12
+     - 0.38 / 51, 0.82 / 164
+     - 33.4; 74.8, 72.7
+   * - ss_cold
+     - 0.488
+     - 0.13 / 4
+     - 0.33 / 21
+     - 0.15 / 2
+     - 0.62 / 26, 0.19 / 15
+     - 0.32 / 43, 0.77 / 154
+     - 36.2; 78.3, 76.5
+   * - ff_hot
+     - 0.325
+     - 0.15 / 4
+     - 0.18 / 6
+     - 0.14 / 0
+     - 0.62 / 22, 0.20 / 9
+     - 0.44 / 61, 0.89 / 175
+     - 25.8; 66.4, 63.7
+   * - ff_low_hot
+     - 0.320
+     - 0.15 / 4
+     - 0.15 / 3
+     - 0.17 / 1
+     - 0.58 / 21, 0.16 / 6
+     - 0.32 / 27, 0.77 / 148
+     - 22.8; 62.6, 57.7
+   * - slow-hot
+     - 0.423
+     - 0.14 / 4
+     - 0.27 / 14
+     - 0.16 / 1
+     - 0.60 / 21, 0.18 / 8
+     - 0.32 / 27, 0.77 / 149
+     - 31.0; 70.5, 66.5
+
+The peak-residue gain of the OTA rises by 3.0 dB at ff_low_hot and by 2 to
+5 dB elsewhere; the loss from zero to the peak residue at ff_low_hot falls
+from 7.1 to 4.9 dB. The high-side MOL is unchanged and remains the limit.
+
+**Still missed.** The extracted ``loop`` at ff_low_hot gives 48.18 dB
+(below) against the 50 dB row. A ``vbncas`` 80 mV lower (R5 15 um) gave
+51.88 dB there on the schematic core, but the stage-1 output common mode
+then converged one clock period later after power-up: the benches' check
+that it moves less than 1 mV over the four periods from 174.5 ns refused
+the run at 85 C (``loop`` extracted: 1.12 mV at ff_low_hot, 1.05 mV at
+slow-hot; ``settle``: 4.83 mV at ff_hot). The output driver MO then had
+0.15 V at ff_hot, at its knee, and during start-up the output stage
+followed the still-settling ``vbncas``. R5 17 um still moved 1.96 mV
+(``loop``, ff_hot); 19 um moved 0.49 mV. The remaining 1.8 dB needs room
+for the high-side load, that is a ``vbp`` of lower overdrive for the
+output loads or a larger MOL for the same current, or a start-up of the
+bias lines that lets ``vbncas`` go lower; both lie outside this change.
+
+4.2 Figures before and after
+----------------------------
+
+All on the extracted ``mdac1_core``. Before: the CI run on cfa53b1 as given
+in ``README.md`` (its netlists are those of 00cf64e), and for ff_low_hot the
+run on 00cf64e named above. After: commit 8723f26; ``loop`` runs in
+``/tmp/runs/ota1/`` as named, ``settle`` at the four locked corners from
+``signoff run signoff/mdac1.toml`` and at slow-hot from ``signoff sim``.
+Each cell gives loop gain (dB) / phase margin (deg) / common-mode phase
+margin (deg) / common-mode error (mV), then settling error (mV) and hold
+step (V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``loop`` before
+     - ``loop`` after
+     - ``settle`` before
+     - ``settle`` after
+   * - tt
+     - 59.69 / 74.5 / 76.5 / 5.72
+     - 62.37 / 73.14 / 72.22 / 5.94 (``loop_tt``)
+     - 0.046, 0.469
+     - 0.054, 0.471
+   * - ss_cold
+     - 63.37 / 76.8 / 75.5 / 7.16
+     - 65.52 / 74.98 / 74.43 / 6.70 (``loop_ssc``)
+     - 0.175, 0.489
+     - 0.154, 0.493
+   * - ff_hot
+     - 50.15 / 68.3 / 76.9 / 3.26
+     - 53.97 / 68.67 / 70.49 / 2.80 (``r19_loop_ffh``)
+     - 0.040, 0.466
+     - 0.069, 0.466
+   * - ff_low_hot
+     - 45.22 / 76.64 / 77.46 / 4.30
+     - **48.18** / 76.50 / 74.32 / 4.53 (``r19_loop_fflh``)
+     - not run
+     - 0.199, 0.466
+   * - slow-hot
+     - 51.27 / 76.9 / 82.2 / 8.40
+     - 56.16 / 75.24 / 76.20 / 4.27 (``r19_loop_sh``)
+     - 0.290, 0.475
+     - 0.376, 0.477 (``settle_sh``)
+
+The ``r19_*`` runs were made on a copy of the working tree that differs from
+8723f26 only in a schematic comment. The design of 4.1 with R5 15 um gave,
+on the extracted core, 60.78 / 72.8 / 73.38 / 4.42 at tt and
+63.63 / 75.39 / 75.93 / 5.83 at ss_cold, and on the schematic core 51.88 /
+84.6 / 76.58 / 1.46 at ff_low_hot and 55.18 / 75.01 / 71.71 / 3.88 at
+ff_hot; its extracted runs at 85 C gave no figure for the reason given
+above. ``loop2`` at ff_low_hot (``ota2`` sees the lower ``vbncas``) and the
+replica loops of ``bias`` at the four locked corners stay met (section 7 of
+``amplifiers.rst``). The ``mdac1`` sign-off run gives DRC clean and LVS
+matched on the redrawn core.
