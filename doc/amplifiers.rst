@@ -251,8 +251,9 @@ fix are in ``failures_amplifiers.rst`` section 4. Commit 8723f26 changed:
 
 The pair runs at 40 uA per side at tt (was 51 uA), since its loads now
 stand on 0.15 V. The ``ota1`` supply current at tt falls by about 0.16 mA
-(0.19 mW) in the operating point of ``ota1`` alone; the ``code`` run that
-measures power was not repeated.
+(0.19 mW) in the operating point of ``ota1`` alone. The ``code`` run at tt
+on the extracted core (``/tmp/runs/ota1/code_tt``) gives 3.25 mW (was
+3.45 mW), 1 LSB of largest error and 50.36 dB of 32-sample SNDR.
 
 All loop and settle figures below are on the extracted core at commit
 8723f26 (before: ``README.md`` results, and 00cf64e at ff_low_hot); cells
@@ -300,3 +301,8 @@ With the lower ``vbncas``, ``loop2`` at ff_low_hot gives 78.21 degrees and
 of gain margin at tt, ss_cold, ff_hot and ff_low_hot
 (``/tmp/runs/ota1/replica``). The ``mdac1`` sign-off run on 8723f26 gives
 SIGNOFF PASS, DRC clean and LVS matched.
+
+``front`` at tt on the extracted core (``/tmp/runs/ota1/front_tt``) gives
+5.79 mV of sampled-value difference nominal and 5.85 to 7.45 mV over the
+five mismatch samples (was 5.48 to 6.26 mV), and 1.18 to 4.56 mV of
+stage-1 residue offset over them (was 0.86 to 3.76 mV, row at most 7.8 mV).
