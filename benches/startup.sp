@@ -37,11 +37,17 @@ vclk     clk_src 0  pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk     clk_src clk  50
 
 .option reltol=1e-3
+.option klu
 
+* Every corner settled by 224 ns in the CI run on commit cfa53b1, so the run
+* stops at 700 ns. The 250 ns before the last reading must be quiet.
 .control
 set num_threads=1
-tran 0.1n 1500n uic
-
+save vcmx vbn r1p r1n r2p r2n
+tran 0.1n 700n uic
+let final1 = 674n
+let final2 = 662n
+let quiet = 250n
 .endc
 .include startup_measure.inc
 

@@ -345,3 +345,34 @@ def test_startup_ignores_a_kick_between_hold_ends(tmp_path):
     assert "1480.2n" in text
     assert run_startup(tmp_path, "300n", "200n", "600n", "500n", text) == pytest.approx(599, abs=0.5)
 
+
+def run_startup_refused(tmp_path, text):
+    deck = tmp_path / "startup_known.sp"
+    deck.write_text(text.replace("../../benches/startup_measure.inc",
+                                 str(ROOT / "benches" / "startup_measure.inc")))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert not any(line.startswith("settle_ns") for line in run.stdout.splitlines())
+    return run.stdout
+
+
+def known(vcmx, vbn, cm1, cm2):
+    text = (CASES / "startup_known.sp").read_text()
+    for name, value in (("T_VCMX", vcmx), ("T_VBN", vbn), ("T_CM1", cm1), ("T_CM2", cm2)):
+        text = text.replace(f"'{name}+", f"'{value}+").replace(f" {name} ", f" {value} ")
+    return text
+
+
+def test_startup_refuses_a_late_step(tmp_path):
+    # 1299 ns lies inside the 250 ns that must be quiet before 1474 ns
+    output = run_startup_refused(tmp_path, known("300n", "200n", "1300n", "500n"))
+    assert "not settled" in output
+    # the same step on vbn, and on the stage-2 common mode
+    assert "not settled" in run_startup_refused(tmp_path, known("300n", "1300n", "500n", "500n"))
+    assert "not settled" in run_startup_refused(tmp_path, known("300n", "200n", "500n", "1300n"))
+
+
+def test_startup_refuses_a_run_shorter_than_its_readings(tmp_path):
+    text = known("300n", "200n", "500n", "500n").replace("tran 1n 1500n", "tran 1n 1000n")
+    assert "run ends before" in run_startup_refused(tmp_path, text)
+

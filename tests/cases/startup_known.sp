@@ -17,6 +17,9 @@ vr2n     r2n  0 pwl(0 0.70 T_CM2 0.70 'T_CM2+0.1n' 0.6 1500n 0.6)
 
 .control
 tran 1n 1500n
+let final1 = 1474n
+let final2 = 1462n
+let quiet = 250n
 .endc
 .include ../../benches/startup_measure.inc
 
