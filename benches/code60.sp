@@ -20,6 +20,7 @@
 * operating point exists: the run powers up from zero (uic). The record
 * starts at the first sampling edge after 230 ns.
 .option reltol=1e-3
+.option klu
 
 .control
 set num_threads=1

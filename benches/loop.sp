@@ -124,6 +124,10 @@ vfl13    fl13    0 0
 * zero residue
 .control
 set num_threads=1
+save vbn vbp vcmx vbref1 vbref2 r1p r1n r2p r2n ota1p ota1n
++    xmdac1.sump xmdac1.sumn xmdac1.xbooth.top hilatp hilatn lolatp lolatn hip hin lop lon
++    xstage2.xbootp.top xstage2.xbootn.top xstage2.xboots.top xstage2.xbootr.top
++    vprb1p#branch vprb1n#branch
 alter vsrcp dc = 0.6
 alter vsrcn dc = 0.6
 tran 0.1n 297.5n uic

@@ -152,6 +152,15 @@ vfl24    fl24   0 0
 
 .control
 set num_threads=1
+save vbn vbp vcmx vbref1 vbref2 r2p r2n r3p r3n r6p r6n ota2p ota2n ota6p ota6n
++    xstage2.sump xstage2.sumn xstage6.sump xstage6.sumn
++    xstage2.xbooth.top xstage2.hilatp xstage2.hilatn xstage2.lolatp xstage2.lolatn
++    xstage2.hip xstage2.hin xstage2.lop xstage2.lon
++    xstage6.xbooth.top xstage6.hilatp xstage6.hilatn xstage6.lolatp xstage6.lolatn
++    xstage6.hip xstage6.hin xstage6.lop xstage6.lon
++    xstage3.xbootp.top xstage3.xbootn.top xstage3.xboots.top xstage3.xbootr.top
++    xflash.xboostp.top xflash.xboostn.top
++    vprb2p#branch vprb2n#branch vprb6p#branch vprb6n#branch
 tran 0.1n 360n uic
 
 * the input is constant, so every period repeats: levels and stage outputs

@@ -39,6 +39,7 @@ rclk     clk_src clk  50
 * Every clocked state leaves bootstrap and summing nodes floating, so no
 * operating point exists: the run powers up from zero (uic).
 .option reltol=1e-3
+.option klu
 
 .control
 set num_threads=1
