@@ -123,7 +123,20 @@ C {lab_pin.sym} 2420 -100 0 0 {name=l34 sig_type=std_logic lab=vcmx}
 N 2420 -170 2420 -100 {lab=}
 N 2420 -100 2420 -30 {lab=}
 N 2420 30 2420 200 {lab=}
-T {divider unit 4.4 kohm: 33 mV droop at 10 uA} 2440 -580 0 0 0.2 0.2 {}
+T {two 4.4 kohm units per step: 1.65 kohm source, 17 mV droop at 10 uA} 2440 -580 0 0 0.2 0.2 {}
+T {second unit halves the vcmx start-up time} 2590 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2570 -600 0 0 {name=R1B w=1u l=16.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2570 -630 0 0 {name=l202 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2570 -570 0 0 {name=l203 sig_type=std_logic lab=r1}
+C {sg13g2_pr/rppd.sym} 2570 -400 0 0 {name=R2B w=1u l=16.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2570 -430 0 0 {name=l204 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 2570 -370 0 0 {name=l205 sig_type=std_logic lab=r2}
+C {sg13g2_pr/rppd.sym} 2570 -200 0 0 {name=R3B w=1u l=16.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2570 -230 0 0 {name=l206 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 2570 -170 0 0 {name=l207 sig_type=std_logic lab=vcmx}
+C {sg13g2_pr/rppd.sym} 2570 0 0 0 {name=R4B w=1u l=16.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2570 -30 0 0 {name=l208 sig_type=std_logic lab=vcmx}
+C {lab_pin.sym} 2570 30 0 0 {name=l209 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2720 -50 0 0 {name=CX model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 N 2720 -300 2720 -80 {lab=}
 N 2720 -20 2720 200 {lab=}
