@@ -147,8 +147,10 @@ vfl24    fl24   0 0
 + v(r6p)=0.6 v(r6n)=0.6 v(xstage6.cmfb)=0.6
 
 * Every clocked state leaves bootstrap and summing nodes floating, so the
-* transient powers up from zero (uic).
-.option reltol=1e-3
+* transient powers up from zero (uic). At reltol=1e-3 integration error put
+* a 1 mV dip on the stage-2 and stage-6 common modes at one hold, and the
+* settled check refused the run whenever it fell on a read instant.
+.option reltol=1e-4
 
 .control
 set num_threads=1
