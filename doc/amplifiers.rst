@@ -99,13 +99,38 @@ and 0.081 mV, in the order of the table.
 ===========
 
 Every bench powers up from zero. The bias branches run at 40 to 80 uA and
-the CMFB refresh capacitors are four times the sense capacitors. With
-stages 1 and 2 the bias lines are within 1 mV of their final values 100 to
-125 ns after the supply step, and in the whole converter at slow-hot all
-levels are within 1 mV by 212 ns, ``vcmx`` being the last. Each counted window starts only after ``benches/settled.inc``
-has found every bias line and stage output common mode within 1 mV of its
-value a whole number of periods later. The ``startup`` bench gives 176 ns at
-slow-hot against the 1000 ns allowed.
+the CMFB refresh capacitors are four times the sense capacitors. Every step
+of the ``vcmx`` divider holds two 4.4 kohm units in parallel, so the 2 pF
+decoupling sees 1.65 kohm, half the source resistance of one unit. Each
+counted window starts only after ``benches/settled.inc`` has found every
+bias line and stage output common mode within 1 mV of its value a whole
+number of periods later.
+
+The ``startup`` figures with one and with two divider units are listed in
+the following table, on the extracted first stage. The figures with one
+unit at tt and slow-hot come from the 1500 ns bench on commit 00cf64e, the
+others from the 700 ns bench on the same netlists. Every figure with two
+units comes from commit a13dbad.
+
+===================================  ===========  ===========
+Corner                               One unit     Two units
+                                     (ns)         (ns)
+===================================  ===========  ===========
+tt, 1.2 V, 27 C                      149          149
+ss, 1.14 V, -40 C                    162          162
+ff, 1.26 V, 85 C                     174          174
+ff, 1.14 V, 85 C                     162          162
+ss, 1.14 V, 85 C (slow-hot)          224          199
+===================================  ===========  ===========
+
+In the whole converter at slow-hot (``code`` with the bias lines written
+out, extracted first stage, commit a13dbad), every bias line is within
+0.6 mV of its value 32 periods later from 187.5 ns on, against 237.5 ns
+with one divider unit. The stage-1 output common mode is the last to
+settle. Its error falls by a factor of about 0.27 per period (2.56 mV at
+224.5 ns, 0.70 mV at 249.5 ns and 0.17 mV at 274.5 ns), a rate set by the
+refresh of ``cmfb1`` and not by the bias, so the first counted hold of
+``code`` passes the settled check with 0.3 mV of margin at slow-hot.
 
 4. Common mode
 ==============

@@ -191,3 +191,44 @@ stage-2 array with 100 fF units moved the fast-hot phase margin by only
 1.6 deg. The kept fault draws both ``ota2`` nulling resistors 1.4 um long
 instead of 14 um, which leaves every DC level in place, and the CI run on
 commit 9c3d415 caught it at 54.01 deg of stage-2 phase margin at fast-hot.
+
+2.14 Start-up at the edge of the counted window
+-----------------------------------------------
+
+At slow-hot the first counted hold of ``code`` ends at 249.5 ns, 25 ns
+after ``startup`` found every level within 10 mV (224 ns, CI run on commit
+cfa53b1). On the code sine the settled check passed with 0.77 mV, while on
+two other inputs it refused the run with the stage-1 output common mode
+2.0 mV low at that hold. A ``code`` run at slow-hot with the bias lines
+written out (extracted first stage, commit 00cf64e) showed ``vcmx`` still
+1.8 mV from its value 32 periods later at 212.5 ns, and the stage-1 output
+common mode falling by a factor of about 0.27 per period to 0.66 mV at
+249.5 ns. At tt the same check passed with 0.996 mV, on the stage-3 and
+stage-5 common modes.
+
+Every step of the ``vcmx`` divider now has a second unit in parallel. On
+commit a13dbad ``vcmx`` is within 0.6 mV by 187.5 ns at slow-hot, the
+settled check passes with 0.27 mV at tt and 0.70 mV at slow-hot. The
+final ``vcmx`` and ``vbn`` of ``startup`` moved by less than 0.2 mV at every
+corner, and in ``code`` every bias output moved by less than 1 mV at tt and
+slow-hot (``vcmx`` by -0.75 mV at tt). The stage-1 common-mode tail
+is unchanged, because it is set by the refresh of ``cmfb1``, so the margin
+at slow-hot stays near 0.3 mV.
+
+A ``code`` run at slow-hot on a 6.25 MHz sine (5 cycles in 32 samples) at
+0.125 V peak each side, -6 dBFS, from a scratch copy of the deck on commit
+a13dbad, passed its settled check with 0.76 mV (stage-1 common mode) and
+gave 1 LSB of largest error and 44.60 dB of 32-sample SNDR (signal bin 5),
+on the extracted first stage.
+
+2.15 Integration error on a read instant
+----------------------------------------
+
+With the second divider units, ``loop2`` at tt refused its run: the stage-2
+common mode moved 1.003 mV between 237 ns and 337 ns, and stage 6 moved
+0.996 mV. With the bias lines written out, every bias line and the stage-2
+CMFB node were flat to 0.03 mV over that time, while both stage common
+modes dipped by about 1 mV at one hold and recovered in two periods. The
+same dip fell at 262 ns with one divider unit, between the read instants.
+``loop2`` now runs at ``reltol=1e-4``, where the check passes with
+0.009 mV, at 349 s of CPU time against 194 s.

@@ -135,6 +135,49 @@ The model converts a 65536-sample record in 0.05 to 0.09 s of CPU time (five
 repeats with the tt parameters of that CI run). This is a benchmark figure,
 and no test times it.
 
+### 3.1 CPU time per run
+
+The CPU time of one run of each bench at tt is listed in the following
+table, before the changes for run cost (commit 00cf64e) and after them
+(commit a13dbad and later). Each figure is the user and system time that
+`/usr/bin/time` gave for one `signoff sim signoff/adc.toml BENCH --corner tt
+--at temp=27 -j 1`, which makes exactly one ngspice run (`--samples 0` for
+`front` and `model`), on the extracted first stage. Setting up a run costs
+about 2 s of that time. The runs shared the machine with up to eleven
+others, and two runs of the same deck and netlist differed by up to 15%, so
+a difference smaller than that is not a saving.
+
+| bench | before (s) | after (s) | change |
+|---|---|---|---|
+| `code` | 1078 | 843 | KLU, second `vcmx` divider units |
+| `code`, slow-hot | 1138 | 877 | the same |
+| `front` | 386 | 327 | none, the deck is unchanged |
+| `settle` | 130 | 106 to 118 | KLU |
+| `loop` | 257 | 256 to 263 | save list, no measurable saving |
+| `loop2` | 198 | 349 | save list, and `reltol=1e-4` against integration error |
+| `startup` | 455 | 179 to 270 | 700 ns instead of 1500 ns, save list, KLU |
+| `startup`, slow-hot | 462 | 174 to 199 | the same |
+| `model` | 176 | 184 | none, its block decks already use KLU and save lists |
+| `replica` | 4 | 5 | none |
+
+The slow-hot `code` runs also wrote the bias lines, which the CI deck does
+not. A CI run at four corners makes six `code` runs (four corners,
+slow-hot and `code60`), nine of `front` (four corners and five mismatch
+samples), nine of `settle` (five in `signoff/adc.toml` and four in
+`signoff/mdac1.toml`), five of `loop` and of `startup`, eight of `loop2`
+(four corners and the planted fault) and about fifteen of `model` (five corners, five samples and the
+planted fault), besides about 400 s for the build, the layout checks, the
+flow and the tests. With the tt figures above for every corner, this sums
+to about 322 CPU-minutes before and 288 after, against the 210
+CPU-minutes aimed for, so the aim is missed by about 78 CPU-minutes.
+`code`, `front` and `model` take 62% of the sum. `.ci/run` prints the CPU
+time of all its children as its last line.
+
+A `code` run at tt with a largest time step of 0.2 ns instead of 0.1 ns
+took 753 s against 843 s and printed the same figures to 0.1 uW of power.
+Its settled check moved from 0.27 mV to 0.15 mV, more than a tenth of its
+0.73 mV margin to the 1 mV limit, so the 0.1 ns step is kept.
+
 ## 4. Use
 
 The sign-off tool `signoff` must be installed; it is the project's sign-off.
