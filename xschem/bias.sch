@@ -124,7 +124,7 @@ N 2420 -170 2420 -100 {lab=}
 N 2420 -100 2420 -30 {lab=}
 N 2420 30 2420 200 {lab=}
 T {two 4.4 kohm units per step: 1.65 kohm source, 17 mV droop at 10 uA} 2440 -580 0 0 0.2 0.2 {}
-T {second unit halves the vcmx start-up time} 2590 -660 0 0 0.2 0.2 {}
+T {second unit halves the vcmx time constant with CX} 2590 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2570 -600 0 0 {name=R1B w=1u l=16.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2570 -630 0 0 {name=l202 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2570 -570 0 0 {name=l203 sig_type=std_logic lab=r1}
