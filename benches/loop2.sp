@@ -147,11 +147,22 @@ vfl24    fl24   0 0
 + v(r6p)=0.6 v(r6n)=0.6 v(xstage6.cmfb)=0.6
 
 * Every clocked state leaves bootstrap and summing nodes floating, so the
-* transient powers up from zero (uic).
-.option reltol=1e-3
+* transient powers up from zero (uic). At reltol=1e-3 integration error put
+* a 1 mV dip on the stage-2 and stage-6 common modes at one hold, and the
+* settled check refused the run whenever it fell on a read instant.
+.option reltol=1e-4
 
 .control
 set num_threads=1
+save vbn vbp vcmx vbref1 vbref2 r2p r2n r3p r3n r6p r6n ota2p ota2n ota6p ota6n
++    xstage2.sump xstage2.sumn xstage6.sump xstage6.sumn
++    xstage2.xbooth.top xstage2.hilatp xstage2.hilatn xstage2.lolatp xstage2.lolatn
++    xstage2.hip xstage2.hin xstage2.lop xstage2.lon
++    xstage6.xbooth.top xstage6.hilatp xstage6.hilatn xstage6.lolatp xstage6.lolatn
++    xstage6.hip xstage6.hin xstage6.lop xstage6.lon
++    xstage3.xbootp.top xstage3.xbootn.top xstage3.xboots.top xstage3.xbootr.top
++    xflash.xboostp.top xflash.xboostn.top
++    vprb2p#branch vprb2n#branch vprb6p#branch vprb6n#branch
 tran 0.1n 360n uic
 
 * the input is constant, so every period repeats: levels and stage outputs
