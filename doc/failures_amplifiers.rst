@@ -406,3 +406,37 @@ above. ``loop2`` at ff_low_hot (``ota2`` sees the lower ``vbncas``) and the
 replica loops of ``bias`` at the four locked corners stay met (section 7 of
 ``amplifiers.rst``). The ``mdac1`` sign-off run gives DRC clean and LVS
 matched on the redrawn core.
+
+4.3 Attempts on the loop gain at ff_low_hot
+-------------------------------------------
+
+The ``loop_gain`` row stays unmet at ff_low_hot. The attempts so far are
+listed in the following table, all on the extracted ``mdac1_core`` with the
+``loop`` bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Attempt
+     - Change
+     - Result at ff_low_hot
+   * - 1
+     - The output stage and cascodes of 4.1, ``vbncas`` 40 mV lower (R5
+       19 um), commit 8723f26
+     - 48.18 dB, every other ``loop`` and ``settle`` figure met at the four
+       locked corners and slow-hot
+   * - 2
+     - As 1 with R5 15 um, on the merged tree that also carries the second
+       ``vcmx`` divider units (``bias`` start-up)
+     - No figure. The settled check refused the run at every 85 C point,
+       with the stage-1 output common mode moving 1.16 mV (``loop``,
+       ff_low_hot), 1.08 mV (``loop``, slow-hot), 4.20 mV (``loop``,
+       ff_hot) and 4.81 mV (``settle``, ff_hot) over the counted span.
+       ss_cold gave 63.62 dB.
+
+Attempt 2 shows that the faster ``vcmx`` does not help, because the
+stage-1 common mode is paced by the ``cmfb1`` refresh once ``vbncas`` is
+low. A third attempt has to take the high-side output load off its knee
+(a gate line of lower overdrive for the output loads) or speed up the
+``cmfb1`` refresh, and both change the drawn core.
