@@ -240,9 +240,11 @@ findings are listed in the following table.
        without ``loop``.
      - serious
      - ``ff_low_hot`` (ff, 1.14 V, 85 C, wcs passives) is a fourth locked
-       corner of both configurations, so every row holds there. ``ota1``
-       is given the output headroom for its gain at the peak residue at
-       that corner.
+       corner of both configurations, so every row runs there. ``ota1``
+       has a lower output-stage density and ``vbncas`` 40 mV lower, which
+       raise the loop gain there from 45.22 to 48.18 dB (failure notes of
+       the amplifiers, section 4). The row is still missed at that corner
+       and stands in ``signoff/pending``.
      - ``loop_gain`` and ``phase_margin`` at ``ff_low_hot`` in CI, and
        ``loop_gain_slow_hot``; every block bench, ``loop`` included, at
        the crossings (Block benches at the corner crossings).
@@ -250,9 +252,10 @@ findings are listed in the following table.
      - CI took 281.5 CPU-minutes, about 140 minutes on 2 cores, past the
        110 minutes of the plan and the 120-minute limit of one CI run.
      - serious
-     - The simulation CPU time of a clean-clone CI run is recorded and
-       held to at most 3.5 hours by cheaper simulations. No row, corner,
-       sample or fault is dropped for it.
+     - The simulation CPU time of a clean-clone CI run is printed at its
+       end. KLU, save lists and a shorter ``startup`` run make the benches
+       cheaper, with no row, corner, sample or fault dropped. The sum is
+       still above 3.5 hours and stands in ``signoff/pending``.
      - The CPU time that ``.ci/run`` prints at its end, against the
        3.5-hour aim; the run-time table of the README, section 3.
    * - DR-23
@@ -282,10 +285,12 @@ findings are listed in the following table.
        refused the run, with the stage-1 output common mode 2.0 mV off at
        the first hold and ``vcmx`` 1 mV off at 250 ns.
      - serious
-     - The bias and common-mode loops start fast enough that the first
-       counted hold is settled with margin at every corner, on any input.
-       A counted window whose bias lines or output common modes move by
-       more than 1 mV gives no figure.
+     - The ``vcmx`` divider has half its former source resistance, so the
+       bias lines are within 0.6 mV from 187.5 ns at slow-hot. A counted
+       window whose bias lines or output common modes move by more than
+       1 mV gives no figure. The stage-1 output common mode, paced by the
+       ``cmfb1`` refresh, is still 0.70 mV off at the first counted hold at
+       slow-hot, which stands in ``signoff/pending``.
      - The in-deck settled check (``benches/settled.inc``) of every
        counted window at every corner; one ``code`` run at slow-hot on an
        input other than the code sine (Amplifier reset, start-up and
