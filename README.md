@@ -151,6 +151,7 @@ a difference smaller than that is not a saving.
 |---|---|---|---|
 | `code` | 1078 | 843 | KLU, second `vcmx` divider units |
 | `code`, slow-hot | 1138 | 877 | the same |
+| `code60` | not run | 996 | the same |
 | `front` | 386 | 327 | none, the deck is unchanged |
 | `settle` | 130 | 106 to 118 | KLU |
 | `loop` | 257 | 256 to 263 | save list, no measurable saving |
@@ -167,9 +168,10 @@ samples), nine of `settle` (five in `signoff/adc.toml` and four in
 `signoff/mdac1.toml`), five of `loop` and of `startup`, eight of `loop2`
 (four corners and the planted fault) and about fifteen of `model` (five corners, five samples and the
 planted fault), besides about 400 s for the build, the layout checks, the
-flow and the tests. With the tt figures above for every corner, this sums
-to about 322 CPU-minutes before and 288 after, against the 210
-CPU-minutes aimed for, so the aim is missed by about 78 CPU-minutes.
+flow and the tests. With the tt figures above for every corner (that of `code` for `code60`
+before the change), this sums
+to about 322 CPU-minutes before and 290 after, against the 210
+CPU-minutes aimed for, so the aim is missed by about 80 CPU-minutes.
 `code`, `front` and `model` take 62% of the sum. `.ci/run` prints the CPU
 time of all its children as its last line.
 
