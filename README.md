@@ -166,11 +166,11 @@ not. A CI run at four corners makes six `code` runs (four corners,
 slow-hot and `code60`), nine of `front` (four corners and five mismatch
 samples), nine of `settle` (five in `signoff/adc.toml` and four in
 `signoff/mdac1.toml`), five of `loop` and of `startup`, eight of `loop2`
-(four corners and the planted fault) and about fifteen of `model` (five corners, five samples and the
-planted fault), besides about 400 s for the build, the layout checks, the
-flow and the tests. With the tt figures above for every corner (that of `code` for `code60`
-before the change), this sums
-to about 322 CPU-minutes before and 290 after, against the 210
+(four corners and the planted fault) and about fifteen of `model` (five
+corners, five samples and the planted fault), besides about 400 s for the
+build, the layout checks, the flow and the tests. With the tt figures above
+for every corner, and that of `code` for `code60` before the change, this
+sums to about 322 CPU-minutes before and 290 after, against the 210
 CPU-minutes aimed for, so the aim is missed by about 80 CPU-minutes.
 `code`, `front` and `model` take 62% of the sum. `.ci/run` prints the CPU
 time of all its children as its last line.
