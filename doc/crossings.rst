@@ -8,61 +8,67 @@ Block benches at the corner crossings
 =====================================
 
 The locked corners take process, supply, temperature and passives together.
-The specification's ranges also allow the crossings below, and the shortest
-bench of each block was run once at each of them, outside CI. The runs used
-a throw-away configuration that includes ``signoff/adc.toml`` and adds these
-corners, on a scratch merge of the amplifier, reset-phase and bias rework
-(commit e613389). Figures are schematic, except those of start-up
-(section 3).
+The specification's ranges also allow the crossings below, and every block
+bench (``loop``, ``loop2``, ``settle``, ``front``, ``startup`` and
+``replica``) was run once at each of them, outside CI, with the extracted
+``mdac1_core`` and every other block from its schematic. The runs used a
+throw-away configuration that includes ``signoff/adc.toml`` and adds these
+corners, on commit 4efd9a2, whose circuits are those of the CI run named in
+the README. Each ran as one ``signoff sim`` of the six benches with
+``--samples 0`` and the crossing's temperature set by ``--at``, so the rows
+pinned to 85 C ran at the crossing's own temperature and no mismatch sample
+ran.
 
 1. Crossings
 ============
 
-The three crossings are defined as follows.
+The four crossings are defined as follows.
 
-=============  =======  ======  =====  =========================  =====
-name           process  supply  temp   res, cap, hbt              vddd
-=============  =======  ======  =====  =========================  =====
-ff_low_hot     ff       1.14 V  85 C   bcs                        1.14
-ss_cold_bcs    ss       1.14 V  -40 C  bcs                        1.14
-ff_hot_wcs     ff       1.26 V  85 C   wcs                        1.26
-=============  =======  ======  =====  =========================  =====
-
-Slow and cold is a locked corner (ss_cold) and is not repeated here. The
-``settle`` bench also ran each crossing at 85 C through its slow-hot row,
-which adds ss_cold_bcs at 85 C.
+===============  =======  ======  =====  =============  =====
+name             process  supply  temp   res, cap, hbt  vddd
+===============  =======  ======  =====  =============  =====
+ff_high_hot_wcs  ff       1.26 V  85 C   wcs            1.26
+ss_cold_bcs      ss       1.14 V  -40 C  bcs            1.14
+tt_low_hot       tt       1.14 V  85 C   typical        1.14
+ss_high_hot_wcs  ss       1.26 V  85 C   wcs            1.26
+===============  =======  ======  =====  =============  =====
 
 2. Results
 ==========
 
-The figures of each bench against its row are listed below.
+The figures of each bench against its row are listed below. A row marked
+"no" is missed or gave no figure.
 
-=========================================  ===========  ===========  ===========  =====
-figure (limit)                             ff_low_hot   ss_cold_bcs  ff_hot_wcs   met
-=========================================  ===========  ===========  ===========  =====
-settle error (at most 3.906 mV)            0.0018       0.0048       0.0559       yes
-settle error, 85 C (at most 3.906 mV)                   0.0059                    yes
-hold step (V)                              0.477        0.473        0.484
-loop2 phase margin (at least 60 deg)       70.5         78.6         78.1         yes
-loop2 cm phase margin (at least 45 deg)    80.2         78.2         79.6         yes
-loop2 gain (dB)                            53.2         63.4         55.0
-loop2 cm error (mV)                        4.99         15.05        5.04
-front difference (at most 25 mV)           0.96         3.92         1.04         yes
-front hi threshold (mV)                    125.24       124.62       124.04
-startup settle (at most 1000 ns)           174          162          162          yes
-startup settle, 85 C (at most 1000 ns)                  199                       yes
-=========================================  ===========  ===========  ===========  =====
+=============================================  ===============  ===========  ==========  ===============
+figure (limit)                                 ff_high_hot_wcs  ss_cold_bcs  tt_low_hot  ss_high_hot_wcs
+=============================================  ===============  ===========  ==========  ===============
+loop gain at the peak residue (at least 50 dB)  50.99            63.21        no figure   59.83
+loop phase margin (at least 60 deg)             76.61            65.09        no figure   76.44
+loop cm phase margin (at least 45 deg)          73.01            71.26        no figure   74.73
+loop cm error (at most 10 mV)                   4.47             8.02         no figure   2.96
+settle error (at most 3.906 mV)                 0.1324           0.0561       0.1179      0.2065
+hold step (at most 0.5 V)                       0.466            0.483        0.465       0.467
+loop2 phase margin (at least 60 deg)            77.62            76.35        73.38       78.61
+loop2 cm phase margin (at least 45 deg)         80.84            79.81        81.71       81.58
+loop2 gain (dB)                                 55.8             60.62        53.92       58.19
+loop2 cm error (mV)                             5.43             18.56        4.37        10.62
+front difference (at most 25 mV)                4.03             10.43        6.61        6.8
+front aperture delay (ps)                       -11.1            66.5         29          46.9
+startup settle (at most 1000 ns)                162              124          174         174
+replica phase margin (at least 45 deg)          66.83            70.97        73.03       75.75
+replica gain margin (at least 6 dB)             13.12            11.58        12.69       13.59
+=============================================  ===============  ===========  ==========  ===============
 
-The settle, loop2 and front runs passed the shared settled check before
-their figures were taken.
+The ``loop`` run at tt_low_hot gave no figure, because its settled check
+refused the run: the stage-1 output common mode moved 1.28 mV over the
+counted span against the 1 mV allowed. Every other run passed its settled
+check before its figures were taken. The case stands in
+``signoff/pending``. It is the slow stage-1 common-mode start-up of the
+amplifier failure notes (section 4.3) at 85 C and the low supply, where
+the typical process gives less drive than ff.
 
-3. Start-up
-===========
+The loop gain at ff_high_hot_wcs clears its row by 0.99 dB, and the
+``loop2`` common-mode error at ss_cold_bcs (18.56 mV) is the largest of
+any run. No row gates ``loop2.cm_error_mv``.
 
-The first ``startup`` runs at the crossings, on the schematic with the
-measurement of that time, gave 1489 ns at all three. That was the
-measurement's fault and not a late start-up (integration note 2.12). The
-bench was run again at the three crossings with the fixed measurement, on
-commit c471d1e with the extracted first stage, and those are the figures in
-the table. At ss_cold_bcs the run at 85 C gave 199 ns. Only the printed
-figures and end values of these runs were read, not their waveforms.
+Only the printed figures of these runs were read, not their waveforms.
