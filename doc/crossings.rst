@@ -36,12 +36,12 @@ ss_high_hot_wcs  ss       1.26 V  85 C   wcs            1.26
 2. Results
 ==========
 
-The figures of each bench against its row are listed below. A row marked
-"no" is missed or gave no figure.
+The figures of each bench against its row are listed below. Every figure
+meets its row, and "no figure" marks a run that gave none.
 
-=============================================  ===============  ===========  ==========  ===============
-figure (limit)                                 ff_high_hot_wcs  ss_cold_bcs  tt_low_hot  ss_high_hot_wcs
-=============================================  ===============  ===========  ==========  ===============
+==============================================  ===============  ===========  ==========  ===============
+figure (limit)                                  ff_high_hot_wcs  ss_cold_bcs  tt_low_hot  ss_high_hot_wcs
+==============================================  ===============  ===========  ==========  ===============
 loop gain at the peak residue (at least 50 dB)  50.99            63.21        no figure   59.83
 loop phase margin (at least 60 deg)             76.61            65.09        no figure   76.44
 loop cm phase margin (at least 45 deg)          73.01            71.26        no figure   74.73
@@ -57,7 +57,7 @@ front aperture delay (ps)                       -11.1            66.5         29
 startup settle (at most 1000 ns)                162              124          174         174
 replica phase margin (at least 45 deg)          66.83            70.97        73.03       75.75
 replica gain margin (at least 6 dB)             13.12            11.58        12.69       13.59
-=============================================  ===============  ===========  ==========  ===============
+==============================================  ===============  ===========  ==========  ===============
 
 The ``loop`` run at tt_low_hot gave no figure, because its settled check
 refused the run: the stage-1 output common mode moved 1.28 mV over the
