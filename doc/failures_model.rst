@@ -87,3 +87,18 @@ starts with gmin stepping, converges. The deck now sets it. A
 ``signoff sim`` of ``model`` at tt with five samples then gave every sample
 a figure (48.42 to 48.62 dB), and the nominal run's noise and figures did
 not change.
+
+6. Integration error in the transfer run
+========================================
+
+In the CI run of ``.ci/run`` on commit cf28279, the transfer run of
+mismatch sample 5 at tt was refused by its settled check, because the
+stage-2 output common mode moved 1.22 mV between the readings at 187 and
+287 ns. The waveform of that deck, rerun alone, showed the stage-2 common
+mode at the ends of its holds flat within 0.03 mV from 187 to 212 ns, then
+rising by 1.2 mV over the next two periods with the input and the bias lines
+constant. The same deck at ``reltol=1e-4`` (the configuration's value)
+held it within 0.08 mV and passed the check with 0.076 mV, so the drift was
+integration error at the deck's own ``reltol=1e-3``, like the ``loop2`` dip
+of the integration notes (section 2.15). The transfer deck no longer sets
+its own ``reltol``. One run of it took about 295 s against 139 s before.

@@ -31,8 +31,9 @@ vclk     clk_src 0  pwl(@clock@)
 rclk     clk_src clk  50
 
 * Clocked states leave bootstrap and summing nodes floating, so there is no
-* operating point and the run is a power-up from zero (uic).
-.option reltol=1e-3
+* operating point and the run is a power-up from zero (uic). The run keeps
+* the configuration's reltol=1e-4, because 1e-3 left a 1.2 mV stage-2
+* common-mode drift over the settled span on one mismatch sample.
 .option klu
 
 .control

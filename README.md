@@ -30,67 +30,56 @@ design review.
 
 ## 1. Results
 
-Extracted figures come from the `signoff run signoff/adc.toml` of one run of
-`.ci/run` on a clean clone of commit cfa53b1, with `mdac1_core` taken from its
-extracted layout (capacitance only) and every other block from its schematic.
-Schematic figures of `settle`, `loop` and the nominal `front` come from one
-`signoff sim --schematic` run of those benches on commit 9c3d415, whose
-netlists are those of cfa53b1 (the leaves redrawn since then netlist the same
-devices on the same nets). The other schematic figures are older single-bench
-runs, made before the output short was widened and the latch clock delayed
-(`code` on commit e613389, the `front` mismatch samples on commit 59260e6, and
-`startup` at slow-hot as given in `doc/amplifiers.rst`). `loop2` holds no
-drawn cell, so its figures are those of the CI run in both places. The
-typical corner is tt, 1.2 V, 27 C. Slow-cold is ss, 1.14 V, -40 C with wcs
-passives, fast-hot is ff, 1.26 V, 85 C with bcs passives, and slow-hot is ss,
-1.14 V, 85 C with wcs passives.
+Every figure in this section comes from the `signoff run` of one run of
+`.ci/run` on a clean clone of commit cf28279, with `mdac1_core` taken from
+its extracted layout (capacitance only) and every other block from its
+schematic, unless a sentence names another run. The typical corner is tt,
+1.2 V, 27 C. Slow-cold is ss, 1.14 V, -40 C and slow-hot ss, 1.14 V, 85 C,
+both with wcs passives. Fast-hot is ff, 1.26 V, 85 C with bcs passives, and
+fast-low-hot ff, 1.14 V, 85 C with wcs passives.
 
 The transistor rows of the specification and the project's own rows are
-listed in the following table. Each cell gives the schematic figure, then the
-extracted figure; a dash marks a run that was not made. The aims are the
-project's targets for margin and gate nothing.
+listed in the following table. A blank cell is a corner at which the row
+does not run. The aims are the project's targets for margin and gate
+nothing.
 
-| figure | limit | aim | tt | slow-cold | fast-hot | slow-hot |
-|---|---|---|---|---|---|---|
-| code test, largest error (LSB) | at most 2 | 1 | 0 / 1 | 0 / 1 | 1 / 1 | 1 / 1 |
-| code test, 32-sample SNDR (dB) | recorded | 48 | 50.48 / 50.36 | 51.70 / 50.10 | 47.68 / 50.11 | 50.16 / 50.11 |
-| power (mW) | at most 13, tt | under 4 | 3.37 / 3.45 | 2.99 / 3.06 | 3.75 / 3.83 | 3.02 / 3.10 |
-| code test at 60 MS/s, largest error (LSB) | stretch, at most 2 | | - / 1 | | | |
-| sampled-value difference (mV) | at most 25 | 15 | 2.13 / 5.74 | 4.80 / 10.76 | 0.96 / 4.15 | |
-| the same, five mismatch samples at tt (mV) | at most 25 | | 2.41 to 2.83 / 5.48 to 6.26 | | | |
-| stage-1 aperture delay after the `clk` edge (ps) | recorded | | - / 39.6 | - / 20.7 | - / 21.1 | |
-| stage-1 residue offset, five mismatch samples at tt (mV) | own row, at most 7.8 | | 2.28 to 6.20 / 0.86 to 3.76 | | | |
-| stage-1 thresholds (mV) | recorded, nominal 125 | | 124.7 / 129.7 and -131.2 | 124.1 / 124.7 and -126.0 | 125.4 / 130.8 and -132.4 | |
-| first residue settling error (mV) | at most 3.906 | 2 at slow-hot | 0.009 / 0.046 | 0.046 / 0.175 | 0.002 / 0.040 | 0.081 / 0.290 |
-| hold step at the start of hold (V) | own row, at most 0.5 | | 0.459 / 0.469 | 0.459 / 0.489 | 0.455 / 0.466 | 0.454 / 0.475 |
-| stage-1 loop gain at the worse residue point (dB) | at least 50 | 53 | 60.05 / 59.69 | 63.61 / 63.37 | 50.55 / 50.15 | 51.73 / 51.27 |
-| stage-1 phase margin (deg) | at least 60 | | 84.1 / 74.5 | 85.2 / 76.8 | 75.7 / 68.3 | 87.9 / 76.9 |
-| stage-1 common-mode phase margin (deg) | own row, at least 45 | | 77.4 / 76.5 | 77.8 / 75.5 | 76.5 / 76.9 | 83.4 / 82.2 |
-| stage-1 output common mode against `vcm` (mV) | own row, at most 10 | | 0.69 / 5.72 | 0.28 / 7.16 | 2.98 / 3.26 | 2.66 / 8.40 |
-| stages 2 and 6, phase margin (deg) | own row, at least 60 | | 78.9 / 78.9 | 87.9 / 87.9 | 69.9 / 69.9 | |
-| stages 2 and 6, common-mode phase margin (deg) | own row, at least 45 | | 79.1 / 79.1 | 79.6 / 79.6 | 79.2 / 79.2 | |
-| start-up from a 100 ns supply ramp (ns) | own row, at most 1000 | | - / 149 | - / 162 | - / 174 | 176 / 224 |
+| figure | limit | aim | tt | slow-cold | fast-hot | fast-low-hot | slow-hot |
+|---|---|---|---|---|---|---|---|
+| code test, largest error (LSB) | at most 2 | 1 | 1 | 1 | 1 | 1 | 1 |
+| code test, 32-sample SNDR (dB) | recorded | 48 | 50.36 | 50.10 | 50.10 | 48.09 | 50.11 |
+| power (mW) | at most 13, tt | under 4 | 3.33 | | | | |
+| code test at 60 MS/s, largest error (LSB) | stretch, at most 2 | | 1 | | | | |
+| sampled-value difference (mV) | at most 25 | 15 | 5.75 | 10.77 | 4.17 | 4.87 | |
+| the same, five mismatch samples at tt (mV) | at most 25 | | 5.20 to 7.22 | | | | |
+| stage-1 aperture delay after the `clk` edge (ps) | recorded | | 40.7 | 21.3 | 22.3 | -16.4 | |
+| stage-1 residue offset, five mismatch samples at tt (mV) | own row, at most 7.8 | | 1.04 to 4.19 | | | | |
+| first residue settling error (mV) | at most 3.906 | 2 at slow-hot | 0.031 | 0.125 | 0.037 | 0.179 | 0.344 |
+| hold step at the start of hold (V) | own row, at most 0.5 | | 0.471 | 0.493 | 0.466 | 0.466 | |
+| stage-1 loop gain at the worse residue point (dB) | at least 50 | 53 | 62.35 | 65.50 | 53.96 | **48.16** | 56.13 |
+| stage-1 phase margin (deg) | at least 60 | | 73.15 | 75.00 | 68.68 | 76.52 | 75.26 |
+| stage-1 common-mode phase margin (deg) | own row, at least 45 | | 72.19 | 74.43 | 70.43 | 74.30 | |
+| stage-1 output common mode against `vcm` (mV) | own row, at most 10 | | 5.98 | 6.77 | 2.80 | 4.56 | |
+| stages 2 and 6, phase margin (deg) | own row, at least 60 | | 77.04 | 86.96 | 66.82 | 78.21 | |
+| stages 2 and 6, common-mode phase margin (deg) | own row, at least 45 | | 80.34 | 80.82 | 80.38 | 81.47 | |
+| start-up from a 100 ns supply ramp (ns) | own row, at most 1000 | | 149 | 137 | 187 | 174 | 174 |
 
-The aperture delays are not from that CI run. They come from `front` runs
-with the deck of commit 53e72ba on the extracted core, which gave -17.6 ps at
-ff_low_hot too. Each is fitted to the first-stage MDAC's held charge against
-the source at the falling edges of `clk` (Sampled values of the first stage,
-section 5). The code test's own delay fit cannot resolve a few tens of
-picoseconds and is printed only as `fit_delay_ps`.
+One locked row is missed. The stage-1 loop gain at fast-low-hot is
+48.16 dB against 50 dB, up from 45.22 dB with the earlier `ota1`, and
+stands in `signoff/pending` with its two recorded attempts (amplifier
+failure notes, section 4). Every other transistor row and own row is met
+at every corner where it runs. The aperture delay is fitted to the
+first-stage MDAC's held charge against the source at the falling edges of
+`clk` (Sampled values of the first stage, section 5). The code test's own
+delay fit cannot resolve a few tens of picoseconds and is printed only as
+`fit_delay_ps`.
 
-Both configurations gave SIGNOFF PASS in that CI run, and `signoff/pending`
-is empty. Every locked transistor row and every own row is met at every
-corner on the extracted core. Two aims are missed. The loop gain at the peak residue is
-50.15 dB at fast-hot against the 53 dB aimed for, and an `ota1` sweep on the
-schematic showed the first-stage load cascodes leaving saturation there. The
-schematic's 47.68 dB of 32-sample SNDR at fast-hot (the older run) is below
-the 48 dB aim, while the extracted core gives 50.11 dB.
-
-The code test over ten fixed mismatch seeds at tt, on the extracted core,
-gives 1 LSB of largest error on every seed and 48.93 to 50.36 dB of 32-sample
-SNDR (`doc/mismatch.rst`). The block benches were also run at the corner
-crossings that the specification's ranges allow, and met every row there
-(`doc/crossings.rst`).
+The code test over ten fixed mismatch seeds at tt (`doc/mismatch.rst`) and
+the schematic figures of the earlier datasheets were made with the earlier
+`ota1` and were not repeated. The block benches were run once more at four
+crossings of the specification's ranges (`doc/crossings.rst`). There every
+figure meets its row, except that `loop` at tt, 1.14 V, 85 C gave no figure
+because its settled check refused the run, which is listed in
+`signoff/pending`.
 
 The rows of the model, the logic, the flow and the replica loops are listed
 in the following table, from the same CI run. The model takes its parameters
@@ -99,19 +88,25 @@ schematic leaves (`doc/model.rst`), the logic rows come from RTL simulation
 in Icarus (`doc/logic.rst`) and the flow rows from the routed `adc_correct`
 (`doc/flow.rst`).
 
-| figure | limit | source | tt | slow-cold | fast-hot | slow-hot |
-|---|---|---|---|---|---|---|
-| SNDR, 4096 samples at 18.74 MHz, -0.5 dBFS, with noise (dB) | at least 46 | model | 48.67 | 48.81 | 48.64 | 48.69 |
-| the same, five mismatch samples at tt (dB) | at least 46 | model | 48.42 to 48.62 | | | |
-| SFDR of that record (dB) | stretch, at least 55 | model | 70.72 | 67.77 | 66.44 | |
-| 32-sample SNDR of the code record, noise off (dB) | recorded | model | 50.65 | 51.19 | 50.10 | |
-| model against transistors, 32-sample SNDR (dB) | goal, at most 3 | model, extracted | 0.29 | 1.09 | 0.01 | |
-| replica loops, phase margin (deg) | own row, at least 45 | schematic | 71.55 | 76.69 | 63.35 | |
-| replica loops, gain margin (dB) | own row, at least 6 | schematic | 11.99 | 12.53 | 10.71 | |
-| correction logic, failures / vectors | at most 0 / at least 1000 | RTL | 0 / 35343 | | | |
-| correction logic, unknown outputs after reset | own row, 0 | RTL | 0 | | | |
-| routed logic, setup / hold slack at slow and fast, 5% derate (ns) | at least 0 | flow | 7.423 / 0.212 | | | |
-| routed logic, DRC and antenna violations | 0 | flow | 0 | | | |
+| figure | limit | source | tt | slow-cold | fast-hot | fast-low-hot | slow-hot |
+|---|---|---|---|---|---|---|---|
+| SNDR, 4096 samples at 18.74 MHz, -0.5 dBFS, with noise (dB) | at least 46 | model | 48.75 | 48.90 | 48.68 | 48.70 | 48.72 |
+| the same, five mismatch samples at tt (dB) | at least 46 | model | see below | | | | |
+| SFDR of that record (dB) | stretch, at least 55 | model | 70.64 | 67.73 | 67.12 | 65.36 | |
+| 32-sample SNDR of the code record, noise off (dB) | recorded | model | 50.65 | 51.19 | 50.10 | 47.77 | 50.21 |
+| model against transistors, 32-sample SNDR (dB) | goal, at most 3 | model, extracted | 0.29 | 1.09 | 0.00 | 0.32 | 0.10 |
+| replica loops, phase margin (deg) | own row, at least 45 | schematic | 73.25 | 78.08 | 64.03 | 71.57 | |
+| replica loops, gain margin (dB) | own row, at least 6 | schematic | 12.26 | 12.13 | 11.26 | 13.24 | |
+| correction logic, failures / vectors | at most 0 / at least 1000 | RTL | 0 / 35343 | | | | |
+| correction logic, unknown outputs after reset | own row, 0 | RTL | 0 | | | | |
+| routed logic, setup / hold slack at slow and fast, 5% derate (ns) | at least 0 | flow | 7.423 / 0.212 | | | | |
+| routed logic, DRC and antenna violations | 0 | flow | 0 | | | | |
+
+In that CI run the model's block run of mismatch sample 5 was refused by
+its settled check. The stage-2 output common mode drifted 1.2 mV over the
+settled span at `reltol=1e-3`, and a rerun of the same deck at `reltol=1e-4`
+held it within 0.08 mV, so the transfer deck of the model now runs at
+1e-4 (model failure notes). MODEL_FIX_SENTENCE
 
 The drawn core alone is checked by `signoff/mdac1.toml`: DRC in the PDK's
 KLayout deck, LVS, extraction of capacitance only and the residue settling
@@ -125,36 +120,27 @@ project, one slip a designer could make. Every one was caught in that CI run.
 
 | fault | slip | caught by |
 |---|---|---|
-| `ota2_nulling_resistor` | both nulling resistors of `ota2` drawn 1.4 um long instead of 14 um | `phase_margin_stage2`, 54 deg at fast-hot against at least 60 |
-| `flash_threshold_wiring` | the +Vref/2 network of the flash given the Cb switch gates of the middle network | `sndr` of the model, 43.15 to 43.21 dB against at least 46 |
+| `ota2_nulling_resistor` | both nulling resistors of `ota2` drawn 1.4 um long instead of 14 um | `phase_margin_stage2`, 51.66 deg at fast-hot against at least 60 |
+| `flash_threshold_wiring` | the +Vref/2 network of the flash given the Cb switch gates of the middle network | `sndr` of the model, 43.12 to 43.25 dB against at least 46 |
 | `logic_stage3_alignment` | stage 3 of `adc_correct` given one delay register instead of two | `logic_failures`, 20608 failures against at most 0 |
 | `dummy_on_sump` | bottom plates of the two array dummies of `mdac1_core` tied to the `sump` line instead of `vss` | LVS of `mdac1_core` |
 
 ## 3. Run times
 
 Each bench run is one ngspice run on one thread, except the flow, which uses
-two. The times below are the wall times of the runs of that CI run, with up
-to ten runs sharing eight cores, so they bound the CPU time from above. The
-spec check of the converter took 1515 s and its fault check 358 s. The whole
-`.ci/run` took 2027 s, 3.8 minutes over the 30 minutes aimed for.
-
-| bench | seconds per run |
-|---|---|
-| `code` (1140 ns, whole converter and logic) | 775 to 880 |
-| `code60` | 843 |
-| `front` | 247 to 325 |
-| `settle` | 85 to 121 |
-| `loop` | 166 to 232 |
-| `loop2` | 149 to 160 |
-| `startup` | 352 to 371 |
-| `replica` | 1 to 2 |
-| `model` (block runs and a 4096-sample record) | 127 to 152 |
-| `logic` (Icarus) | 1 |
-| `flow` (stock OpenROAD flow) | 50 |
+two. The run of `.ci/run` on a clean clone of commit cf28279 took 3095 s of
+wall time on this 8-core machine. The spec check of the converter took
+2095 s and its fault check 796 s. The CPU time of every child that
+`.ci/run` printed at its end was 312.6 minutes, against the aim of
+3.5 hours (210 minutes), so the aim is missed and stands in
+`signoff/pending`. On a 2-core machine that CPU time would need about
+160 minutes, past the 120 minutes of one CI run. The model's transfer deck
+has run at `reltol=1e-4` since then (section 1), which took 295 s against
+139 s for one run of that deck, so the next CI run will take more.
 
 The model converts a 65536-sample record in 0.05 to 0.09 s of CPU time (five
-repeats with the tt parameters of that CI run). This is a benchmark figure,
-and no test times it.
+repeats with the tt parameters of an earlier CI run). This is a benchmark
+figure, and no test times it.
 
 ### 3.1 CPU time per run
 
