@@ -91,7 +91,7 @@ in Icarus (`doc/logic.rst`) and the flow rows from the routed `adc_correct`
 | figure | limit | source | tt | slow-cold | fast-hot | fast-low-hot | slow-hot |
 |---|---|---|---|---|---|---|---|
 | SNDR, 4096 samples at 18.74 MHz, -0.5 dBFS, with noise (dB) | at least 46 | model | 48.75 | 48.90 | 48.68 | 48.70 | 48.72 |
-| the same, five mismatch samples at tt (dB) | at least 46 | model | see below | | | | |
+| the same, five mismatch samples at tt (dB) | at least 46 | model | 48.43 to 48.58, see below | | | | |
 | SFDR of that record (dB) | stretch, at least 55 | model | 70.64 | 67.73 | 67.12 | 65.36 | |
 | 32-sample SNDR of the code record, noise off (dB) | recorded | model | 50.65 | 51.19 | 50.10 | 47.77 | 50.21 |
 | model against transistors, 32-sample SNDR (dB) | goal, at most 3 | model, extracted | 0.29 | 1.09 | 0.00 | 0.32 | 0.10 |
@@ -106,7 +106,13 @@ In that CI run the model's block run of mismatch sample 5 was refused by
 its settled check. The stage-2 output common mode drifted 1.2 mV over the
 settled span at `reltol=1e-3`, and a rerun of the same deck at `reltol=1e-4`
 held it within 0.08 mV, so the transfer deck of the model now runs at
-1e-4 (model failure notes). MODEL_FIX_SENTENCE
+1e-4 (model failure notes, section 6). One `signoff sim` of `model` at the
+five corner points and the five samples on commit 4745d4f then gave every
+run a figure: SNDR with noise 48.43 to 48.58 dB over the five samples at tt
+and 48.68 to 48.88 dB at the corners (48.72 dB at slow-hot), and
+32-sample SNDR of 50.65, 50.82, 50.10, 47.77 and 50.21 dB at tt,
+slow-cold, fast-hot, fast-low-hot and slow-hot, within 0.72 dB of the
+transistors. Its ten runs took 3619 s of CPU, about 362 s each.
 
 The drawn core alone is checked by `signoff/mdac1.toml`: DRC in the PDK's
 KLayout deck, LVS, extraction of capacitance only and the residue settling
