@@ -141,8 +141,10 @@ wall time on this 8-core machine. The spec check of the converter took
 3.5 hours (210 minutes), so the aim is missed and stands in
 `signoff/pending`. On a 2-core machine that CPU time would need about
 160 minutes, past the 120 minutes of one CI run. The model's transfer deck
-has run at `reltol=1e-4` since then (section 1), which took 295 s against
-139 s for one run of that deck, so the next CI run will take more.
+has run at `reltol=1e-4` since then (section 1). A second clean-clone run of
+`.ci/run`, on commit 15e2fa8, took 2823 s of wall time and printed
+303.6 CPU-minutes, with `signoff/adc.toml` ending in SIGNOFF OPEN (the
+pending loop-gain row) and `signoff/mdac1.toml` in SIGNOFF PASS.
 
 The model converts a 65536-sample record in 0.05 to 0.09 s of CPU time (five
 repeats with the tt parameters of an earlier CI run). This is a benchmark
