@@ -242,7 +242,7 @@ findings are listed in the following table.
      - ``ff_low_hot`` (ff, 1.14 V, 85 C, wcs passives) is a fourth locked
        corner of both configurations, so every row runs there. ``ota1``
        has a lower output-stage density and ``vbncas`` 40 mV lower, which
-       raise the loop gain there from 45.22 to 48.18 dB (failure notes of
+       raise the loop gain there from 45.22 to 48.16 dB in CI (failure notes of
        the amplifiers, section 4). The row is still missed at that corner
        and stands in ``signoff/pending``.
      - ``loop_gain`` and ``phase_margin`` at ``ff_low_hot`` in CI, and
