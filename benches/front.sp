@@ -26,7 +26,12 @@ vclk     clk_src 0  pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk     clk_src clk  50
 
 * Clocked states leave bootstrap and summing nodes floating, so there is no
-* operating point and the run is a power-up from zero (uic).
+* operating point and the run is a power-up from zero (uic). The record
+* starts at a rising clock edge, and every read instant and the end of the
+* run follow from it. It can be moved by whole clock periods once the
+* start-up allows.
+.param record_start = 250n
+.csparam record_start = {record_start}
 .option reltol=1e-3
 .option klu
 
@@ -39,8 +44,10 @@ save ph1 ph1e ph2 lat1 d0 d1 r1p r1n r2p r2n vbn vbp vcmx vbref1 vbref2 vrefp vr
 +    xmdac1.xcnh1.platep xmdac1.xcnh1.platen xmdac1.xcnh2.platep xmdac1.xcnh2.platen
 +    xmdac1.xcnl1.platep xmdac1.xcnl1.platen xmdac1.xcnl2.platep xmdac1.xcnl2.platen
 
-* The record is the 32 samples taken from 250 ns on; only that window is kept.
-tran 0.1n 1052n 230n uic
+* The record is the 32 samples taken from its start; only that window is kept.
+let run_stop = record_start + 802n
+let keep_from = record_start - 20n
+tran 0.1n $&run_stop $&keep_from uic
 
 * The record repeats after 32 samples, so each level is read as it starts
 * and 32 periods later, and each stage output at the end of a hold.
@@ -53,13 +60,13 @@ let settle4 = v(vbref1)
 let settle5 = v(vbref2)
 let settle6 = (v(r1p) + v(r1n))/2
 let settle7 = (v(r2p) + v(r2n))/2
-let settle1_at = 250n
-let settle2_at = 250n
-let settle3_at = 250n
-let settle4_at = 250n
-let settle5_at = 250n
-let settle6_at = 249.5n
-let settle7_at = 237n
+let settle1_at = record_start
+let settle2_at = record_start
+let settle3_at = record_start
+let settle4_at = record_start
+let settle5_at = record_start
+let settle6_at = record_start - 0.5n
+let settle7_at = record_start - 13n
 .endc
 .include settled.inc
 

@@ -18,8 +18,8 @@ AMPLITUDE_DBFS = -0.5
 AMPLITUDE = 0.472          # differential peak of the code sine, -0.5 dBFS of the 0.5 V reference
 NOISE_SEED = 20261223
 
-# Code bench: falling edges of clk_src from the first one after 230 ns, and
-# the sine of its sources with their 10 degree phase at t = 0
+# Code bench: falling edges of clk_src from its record start, and the sine of
+# its sources with their 10 degree phase at t = 0
 CODE_FIRST_EDGE = 237.55e-9
 CODE_RECORD = 32
 CODE_BIN = 15

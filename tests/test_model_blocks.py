@@ -98,6 +98,19 @@ def test_transfer_plan_matches_the_code_clock():
         [12.45e-9 + blocks.STRETCH] * len(stretched))
 
 
+def test_transfer_checks_follow_the_warmup(tmp_path, monkeypatch):
+    environment = blocks.Environment(tmp_path / "h", tmp_path / "n", tmp_path, 27.0)
+    for periods, level in ((11, "187.5000n"), (7, "87.5000n")):
+        monkeypatch.setattr(blocks, "WARMUP_PERIODS", periods)
+        plan = blocks.transfer_plan()
+        deck = blocks.transfer_deck(environment, plan, 1.2)
+        assert f"let settle1_at = {level}" in deck
+        first = plan.falls[plan.first]
+        assert f"let settle6_at = {(first - 113e-9) * 1e9:.4f}n" in deck
+        assert f"let settle7_at = {(first - 100.5e-9) * 1e9:.4f}n" in deck
+        assert f"tran 0.1n {plan.stop * 1e9:.4f}n {(first - 137.5e-9) * 1e9:.4f}n uic" in deck
+
+
 def test_known_transfer_gives_its_stages(known_transfer):
     plan, (hold1, hold2), _ = known_transfer
     ramp = bench.RAMP_INDEX
@@ -281,11 +294,14 @@ def test_code_record_matches_the_code_bench():
     code = (ROOT / "benches" / "code.sp").read_text()
     sources = (ROOT / "benches" / "converter.inc").read_text()
     assert ".param amp  = 0.236" in code and ".param fin  = 18.75meg" in code and ".param tclk = 25n" in code
-    assert "let counted = time ge 230n" in code
+    assert "let counted = time ge record_start - 7.5n" in code
     assert "sin(0.6 {amp}  {fin} 0 0 10)" in sources
     assert "pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})" in sources
-    # the first falling edge after 230 ns is the middle of the fall that starts at 237.5 ns
-    assert bench.CODE_FIRST_EDGE == pytest.approx(237.55e-9)
+    # the first sampling edge is the middle of the fall that starts at the record start
+    start = [line.split("=")[1].strip() for line in code.splitlines() if line.startswith(".param record_start")]
+    assert len(start) == 1 and start[0].endswith("n")
+    assert bench.CODE_FIRST_EDGE == pytest.approx(float(start[0][:-1]) * 1e-9 + 0.05e-9)
+    assert (bench.CODE_FIRST_EDGE - 12.55e-9) / 25e-9 == pytest.approx(round((bench.CODE_FIRST_EDGE - 12.55e-9) / 25e-9))
     assert bench.AMPLITUDE == pytest.approx(2 * 0.236)
     assert bench.CODE_PHASE == pytest.approx(math.radians(10))
 
