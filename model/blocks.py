@@ -140,6 +140,7 @@ TRANSFER_SAMPLES = (
     Sample(0.46, stretched=True), Sample(-0.46, stretched=True),
 )
 
+# start-up periods before the first sample, which the settled checks follow
 WARMUP_PERIODS = 11
 RAMP_SLOPE = 2 * np.pi * 18.75e6 * 0.472    # V/s, the code sine's peak slope
 RAMP_HALF = 2e-9
@@ -213,11 +214,18 @@ def pwl(points):
 
 def transfer_deck(environment, plan, high):
     ns = 1e-9
+
+    # settled checks over the last four start-up periods
+    first = plan.falls[plan.first]
+
+    def before(offset):
+        return f"{(first - offset) / ns:.4f}n"
+
     return fill("transfer.sp", {
         "header": environment.header, "netlist": environment.netlist, "root": ROOT,
         "source_p": pwl(plan.source(+1)), "source_n": pwl(plan.source(-1)), "clock": pwl(plan.clock(high)),
-        "stop": f"{plan.stop / ns:.4f}n", "from": "150n",
-        "level_at": "187.5n", "stage1_at": "174.5n", "stage2_at": "187n",
+        "stop": f"{plan.stop / ns:.4f}n", "from": before(137.5 * ns),
+        "level_at": before(100 * ns), "stage1_at": before(113 * ns), "stage2_at": before(100.5 * ns),
     })
 
 
