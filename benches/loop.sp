@@ -13,26 +13,19 @@ xmdac1   inp inn r1p r1n ota1p ota1n hilatp hilatn lolatp lolatn
 +        pa_u pa_d pb_u pb_d na_u na_d nb_u nb_d ph1 ph1_b ph1e ph2 ph2_b ph1r ph1r_b
 +        vrefp vrefn vcm vcmx vbref1 vbn vbncas vbp vbpcas vdda 0 mdac1_core
 
-* Twelve clock periods from power-up, then the clock stays low, so stage 1
-* holds and stage 2 samples; the state is taken 10 ns into that hold. The
-* clock starts low, because the AC operating point takes the source's value
-* at time zero. The input is set for each operating point below.
+* A number of clock periods from power-up, then the clock stays low, so
+* stage 1 holds and stage 2 samples; the state is taken 10 ns into that
+* hold, and the settled checks read the four periods before it. The count
+* can be changed once the start-up allows. The clock starts low, because
+* the AC operating point takes the source's value at time zero. The input
+* is set for each operating point below.
+.param periods = 12
+.csparam periods = {periods}
 vsrcp    srcp    0  0.6
 vsrcn    srcn    0  0.6
 rinp     srcp    inp  50
 rinn     srcn    inn  50
-vclk     clk_src 0  pwl(0 0 0.1n {vddd} 12.45n {vddd} 12.55n 0
-+        25n 0 25.1n {vddd} 37.45n {vddd} 37.55n 0
-+        50n 0 50.1n {vddd} 62.45n {vddd} 62.55n 0
-+        75n 0 75.1n {vddd} 87.45n {vddd} 87.55n 0
-+        100n 0 100.1n {vddd} 112.45n {vddd} 112.55n 0
-+        125n 0 125.1n {vddd} 137.45n {vddd} 137.55n 0
-+        150n 0 150.1n {vddd} 162.45n {vddd} 162.55n 0
-+        175n 0 175.1n {vddd} 187.45n {vddd} 187.55n 0
-+        200n 0 200.1n {vddd} 212.45n {vddd} 212.55n 0
-+        225n 0 225.1n {vddd} 237.45n {vddd} 237.55n 0
-+        250n 0 250.1n {vddd} 262.45n {vddd} 262.55n 0
-+        275n 0 275.1n {vddd} 287.45n {vddd} 287.55n 0)
+vclk     clk_src 0  pulse(0 {vddd} 0 0.1n 0.1n 12.35n 25n {periods})
 rclk     clk_src clk  50
 
 * probes between the amplifier outputs and the residue nodes
@@ -106,6 +99,7 @@ vfl13    fl13    0 0
 * Every clocked state leaves bootstrap and summing nodes floating, so the
 * transient powers up from zero (uic).
 .option reltol=1e-3
+.option klu
 
 
 * ----------------------------------------------------------------------------
@@ -130,7 +124,9 @@ save vbn vbp vcmx vbref1 vbref2 r1p r1n r2p r2n ota1p ota1n
 +    vprb1p#branch vprb1n#branch
 alter vsrcp dc = 0.6
 alter vsrcn dc = 0.6
-tran 0.1n 297.5n uic
+let hold_start = periods*25n - 12.5n
+let run_stop = hold_start + 10n
+tran 0.1n $&run_stop uic
 
 * the input is constant, so every period repeats: levels and stage outputs
 * are read four periods apart
@@ -141,22 +137,23 @@ let settle2 = v(vbp)
 let settle3 = v(vcmx)
 let settle4 = v(vbref1)
 let settle5 = v(vbref2)
-let settle1_at = 187.5n
-let settle2_at = 187.5n
-let settle3_at = 187.5n
-let settle4_at = 187.5n
-let settle5_at = 187.5n
+let settle1_at = hold_start - 100n
+let settle2_at = hold_start - 100n
+let settle3_at = hold_start - 100n
+let settle4_at = hold_start - 100n
+let settle5_at = hold_start - 100n
 let settle6 = (v(r1p) + v(r1n))/2
-let settle6_at = 174.5n
+let settle6_at = hold_start - 113n
 let settle7 = (v(r2p) + v(r2n))/2
-let settle7_at = 187n
+let settle7_at = hold_start - 100.5n
 .endc
 .include settled.inc
 
 .control
 * stage-1 output common mode at the end of the last full hold
 let common = -1e30
-meas tran common find settle6 at=274.5n
+let hold_end = hold_start - 13n
+meas tran common find settle6 at=$&hold_end
 if common < -1e29
   echo "loop: no stage-1 output common mode"
   quit 1
@@ -188,7 +185,7 @@ let residue = v(r1p)[last] - v(r1n)[last]
 set num_threads=1
 alter vsrcp dc = 0.8375
 alter vsrcn dc = 0.3625
-tran 0.1n 297.5n uic
+tran 0.1n $&run_stop uic
 
 * the input is constant, so every period repeats: levels and stage outputs
 * are read four periods apart
@@ -199,22 +196,23 @@ let settle2 = v(vbp)
 let settle3 = v(vcmx)
 let settle4 = v(vbref1)
 let settle5 = v(vbref2)
-let settle1_at = 187.5n
-let settle2_at = 187.5n
-let settle3_at = 187.5n
-let settle4_at = 187.5n
-let settle5_at = 187.5n
+let settle1_at = hold_start - 100n
+let settle2_at = hold_start - 100n
+let settle3_at = hold_start - 100n
+let settle4_at = hold_start - 100n
+let settle5_at = hold_start - 100n
 let settle6 = (v(r1p) + v(r1n))/2
-let settle6_at = 174.5n
+let settle6_at = hold_start - 113n
 let settle7 = (v(r2p) + v(r2n))/2
-let settle7_at = 187n
+let settle7_at = hold_start - 100.5n
 .endc
 .include settled.inc
 
 .control
 * stage-1 output common mode at the end of the last full hold
 let common = -1e30
-meas tran common find settle6 at=274.5n
+let hold_end = hold_start - 13n
+meas tran common find settle6 at=$&hold_end
 if common < -1e29
   echo "loop: no stage-1 output common mode"
   quit 1

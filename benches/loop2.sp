@@ -14,26 +14,17 @@ xbias    ibias vbn vbncas vbp vbpcas vcmx vbref1 vbref2 vdda 0 bias
 xcref    vrefp vrefn cap_cmim w=57.7u l=57.7u m=1
 xcvcm    vcm   0     cap_cmim w=36.46u l=36.46u m=1
 
-* Fourteen clock periods from power-up, then the clock stays high: stages 2
-* and 6 hold, stage 3 and the flash sample; the state is taken 10 ns into
-* that hold.
-* The clock starts high, because the AC operating point takes the source's
-* value at time zero.
-vclk     clk_src 0  pwl(0 {vddd} 12.45n {vddd} 12.55n 0
-+        25n 0 25.1n {vddd} 37.45n {vddd} 37.55n 0
-+        50n 0 50.1n {vddd} 62.45n {vddd} 62.55n 0
-+        75n 0 75.1n {vddd} 87.45n {vddd} 87.55n 0
-+        100n 0 100.1n {vddd} 112.45n {vddd} 112.55n 0
-+        125n 0 125.1n {vddd} 137.45n {vddd} 137.55n 0
-+        150n 0 150.1n {vddd} 162.45n {vddd} 162.55n 0
-+        175n 0 175.1n {vddd} 187.45n {vddd} 187.55n 0
-+        200n 0 200.1n {vddd} 212.45n {vddd} 212.55n 0
-+        225n 0 225.1n {vddd} 237.45n {vddd} 237.55n 0
-+        250n 0 250.1n {vddd} 262.45n {vddd} 262.55n 0
-+        275n 0 275.1n {vddd} 287.45n {vddd} 287.55n 0
-+        300n 0 300.1n {vddd} 312.45n {vddd} 312.55n 0
-+        325n 0 325.1n {vddd} 337.45n {vddd} 337.55n 0
-+        350n 0 350.1n {vddd})
+* A number of clock periods from power-up, then the clock stays high:
+* stages 2 and 6 hold, stage 3 and the flash sample; the state is taken
+* 10 ns into that hold, and the settled checks read the four periods before
+* it. The count can be changed once the start-up allows. The clock starts
+* high, because the AC operating point takes the source's value at time
+* zero.
+* With thirteen periods the settled checks moved at most 0.05 mV at the
+* four corners (reltol=1e-4), and with twelve 0.40 mV at fast-hot.
+.param periods = 13
+.csparam periods = {periods}
+vclk     clk_src 0  pulse({vddd} 0 12.45n 0.1n 0.1n 12.45n 25n {periods})
 rclk     clk_src clk  50
 vsrcp    srcp    0  0.6
 vsrcn    srcn    0  0.6
@@ -149,8 +140,11 @@ vfl24    fl24   0 0
 * Every clocked state leaves bootstrap and summing nodes floating, so the
 * transient powers up from zero (uic). At reltol=1e-3 integration error put
 * a 1 mV dip on the stage-2 and stage-6 common modes at one hold, and the
-* settled check refused the run whenever it fell on a read instant.
-.option reltol=1e-4
+* settled check refused the run whenever it fell on a read instant. At
+* 3e-4 they stayed within 0.13 mV of a 1e-4 run at every read instant from
+* 112 ns on (tt), at two thirds of its transient time.
+.option reltol=3e-4
+.option klu
 
 .control
 set num_threads=1
@@ -163,7 +157,9 @@ save vbn vbp vcmx vbref1 vbref2 r2p r2n r3p r3n r6p r6n ota2p ota2n ota6p ota6n
 +    xstage3.xbootp.top xstage3.xbootn.top xstage3.xboots.top xstage3.xbootr.top
 +    xflash.xboostp.top xflash.xboostn.top
 +    vprb2p#branch vprb2n#branch vprb6p#branch vprb6n#branch
-tran 0.1n 360n uic
+let hold_start = periods*25n
+let run_stop = hold_start + 10n
+tran 0.1n $&run_stop uic
 
 * the input is constant, so every period repeats: levels and stage outputs
 * are read four periods apart
@@ -174,24 +170,25 @@ let settle2 = v(vbp)
 let settle3 = v(vcmx)
 let settle4 = v(vbref1)
 let settle5 = v(vbref2)
-let settle1_at = 250n
-let settle2_at = 250n
-let settle3_at = 250n
-let settle4_at = 250n
-let settle5_at = 250n
+let settle1_at = hold_start - 100n
+let settle2_at = hold_start - 100n
+let settle3_at = hold_start - 100n
+let settle4_at = hold_start - 100n
+let settle5_at = hold_start - 100n
 let settle6 = (v(r2p) + v(r2n))/2
-let settle6_at = 237n
+let settle6_at = hold_start - 113n
 let settle7 = (v(r3p) + v(r3n))/2
-let settle7_at = 249.5n
+let settle7_at = hold_start - 100.5n
 let settle8 = (v(r6p) + v(r6n))/2
-let settle8_at = 237n
+let settle8_at = hold_start - 113n
 .endc
 .include settled.inc
 
 .control
 * stage output common modes at the end of the last full hold
+let hold_end = hold_start - 13n
 let common = -1e30
-meas tran common find settle6 at=337n
+meas tran common find settle6 at=$&hold_end
 if common < -1e29
   echo "loop2: no stage-2 output common mode"
   quit 1
@@ -199,7 +196,7 @@ end
 let common_mv = (common - 0.6)*1e3
 echo "stage2 $&common_mv" > common.dat
 let common = -1e30
-meas tran common find settle8 at=337n
+meas tran common find settle8 at=$&hold_end
 if common < -1e29
   echo "loop2: no stage-6 output common mode"
   quit 1
