@@ -39,14 +39,15 @@ rclk     clk_src clk  50
 .option reltol=1e-3
 .option klu
 
-* Every corner settled by 224 ns in the CI run on commit cfa53b1, so the run
-* stops at 700 ns. The 250 ns before the last reading must be quiet.
+* Every corner settled by 187 ns in the CI run on commit cf28279, so the run
+* stops at 600 ns, which leaves a settling time of up to 324 ns readable.
+* The 250 ns before the last reading must be quiet.
 .control
 set num_threads=1
 save vcmx vbn r1p r1n r2p r2n
-tran 0.1n 700n uic
-let final1 = 674n
-let final2 = 662n
+tran 0.1n 600n uic
+let final1 = 574n
+let final2 = 562n
 let quiet = 250n
 .endc
 .include startup_measure.inc

@@ -31,10 +31,13 @@ vclk     clk_src 0  pwl(@clock@)
 rclk     clk_src clk  50
 
 * Clocked states leave bootstrap and summing nodes floating, so there is no
-* operating point and the run is a power-up from zero (uic). The run keeps
-* the configuration's reltol=1e-4, because 1e-3 left a 1.2 mV stage-2
-* common-mode drift over the settled span on one mismatch sample.
+* operating point and the run is a power-up from zero (uic). reltol=1e-3
+* left a 1.2 mV stage-2 common-mode drift over the settled span on one
+* mismatch sample. On that sample 3e-4 kept both stage common modes within
+* 0.03 mV of a run at the configuration's 1e-4, with a quarter fewer
+* iterations.
 .option klu
+.option reltol=3e-4
 
 .control
 set num_threads=1
