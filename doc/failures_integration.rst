@@ -232,3 +232,12 @@ modes dipped by about 1 mV at one hold and recovered in two periods. The
 same dip fell at 262 ns with one divider unit, between the read instants.
 ``loop2`` now runs at ``reltol=1e-4``, where the check passes with
 0.009 mV, at 349 s of CPU time against 194 s.
+
+``loop2`` was later set to ``reltol=3e-4`` with KLU (commit 8fac1d2, tt).
+Against a run at ``1e-4`` with KLU, the stage-2, stage-3 and stage-6 common
+modes stayed within 0.13 mV at every read instant from 112 ns on, where
+``1e-3`` wandered by up to 0.42 mV and ``1e-3`` with ``trtol=2`` by up to
+0.21 mV. The transient needed 32251 iterations against 46455 at ``1e-4``,
+and ``trtol=1`` at ``1e-3`` needed 38797 and more CPU time than ``1e-4``.
+Loop gain and both phase margins did not move, and the check passed with
+0.118 mV against 0.035 mV for the committed ``1e-4`` deck.

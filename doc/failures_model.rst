@@ -102,3 +102,13 @@ held it within 0.08 mV and passed the check with 0.076 mV, so the drift was
 integration error at the deck's own ``reltol=1e-3``, like the ``loop2`` dip
 of the integration notes (section 2.15). The transfer deck no longer sets
 its own ``reltol``. One run of it took about 295 s against 139 s before.
+
+The deck was then set to ``reltol=3e-4``. Sample 5 at tt, rerun alone from
+the sample's header (commit 8fac1d2), was refused at ``1e-3`` with the same
+1.22 mV, and at ``3e-4`` passed with 0.098 mV against 0.076 mV at ``1e-4``.
+At every read instant from 99.5 ns on, both stage common modes stayed within
+0.03 mV of the ``1e-4`` run, with 47064 transient iterations against 64172.
+At slow-hot, where the check sits closest to its limit, the check moved from
+0.820 mV to 0.811 mV, and the stage-2 common mode moved by about 0.1 mV
+alike at every read instant. The saving is listed with the run times of the
+benches (README, section 3.1).

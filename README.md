@@ -105,8 +105,9 @@ in Icarus (`doc/logic.rst`) and the flow rows from the routed `adc_correct`
 In that CI run the model's block run of mismatch sample 5 was refused by
 its settled check. The stage-2 output common mode drifted 1.2 mV over the
 settled span at `reltol=1e-3`, and a rerun of the same deck at `reltol=1e-4`
-held it within 0.08 mV, so the transfer deck of the model now runs at
-1e-4 (model failure notes, section 6). One `signoff sim` of `model` at the
+held it within 0.08 mV, so the transfer deck of the model was set to
+1e-4 (model failure notes, section 6), and later to 3e-4 (section 3.1).
+One `signoff sim` of `model` at the
 five corner points and the five samples on commit 4745d4f then gave every
 run a figure: SNDR with noise 48.43 to 48.58 dB over the five samples at tt
 and 48.68 to 48.88 dB at the corners (48.72 dB at slow-hot), and
@@ -141,7 +142,7 @@ wall time on this 8-core machine. The spec check of the converter took
 3.5 hours (210 minutes), so the aim is missed and stands in
 `signoff/pending`. On a 2-core machine that CPU time would need about
 160 minutes, past the 120 minutes of one CI run. The model's transfer deck
-has run at `reltol=1e-4` since then (section 1). A second clean-clone run of
+was set to `reltol=1e-4` after that run (section 1). A second clean-clone run of
 `.ci/run`, on commit 15e2fa8, took 2823 s of wall time and printed
 303.6 CPU-minutes, with `signoff/adc.toml` ending in SIGNOFF OPEN (the
 pending loop-gain row) and `signoff/mdac1.toml` in SIGNOFF PASS.
@@ -153,47 +154,88 @@ figure, and no test times it.
 ### 3.1 CPU time per run
 
 The CPU time of one run of each bench at tt is listed in the following
-table, before the changes for run cost (commit 00cf64e) and after them
-(commit a13dbad and later). Each figure is the user and system time that
-`/usr/bin/time` gave for one `signoff sim signoff/adc.toml BENCH --corner tt
---at temp=27 -j 1`, which makes exactly one ngspice run (`--samples 0` for
-`front` and `model`), on the extracted first stage. Setting up a run costs
-about 2 s of that time. The runs shared the machine with up to eleven
-others, and two runs of the same deck and netlist differed by up to 15%, so
-a difference smaller than that is not a saving.
+table, before the latest changes for run cost (commit 8fac1d2) and after
+them. Each figure is the user and system time that `/usr/bin/time` gave for
+one `signoff sim signoff/adc.toml BENCH --corner tt --at temp=27 -j 1`,
+which makes exactly one ngspice run (`--samples 0` for `front` and `model`),
+on the extracted first stage. The runs shared the machine with up to eleven
+others, and one deck run twice with the same computation took 252 s and
+307 s (`front`), so the count of transient iterations that ngspice's
+`rusage` prints is given where a run wrote it. That count does not depend
+on the load.
 
-| bench | before (s) | after (s) | change |
-|---|---|---|---|
-| `code` | 1078 | 843 | KLU, second `vcmx` divider units |
-| `code`, slow-hot | 1138 | 877 | the same |
-| `code60` | not run | 996 | the same |
-| `front` | 386 | 327 | none, the deck is unchanged |
-| `settle` | 130 | 106 to 118 | KLU |
-| `loop` | 257 | 256 to 263 | save list, no measurable saving |
-| `loop2` | 198 | 349 | save list, and `reltol=1e-4` against integration error |
-| `startup` | 455 | 179 to 270 | 700 ns instead of 1500 ns, save list, KLU |
-| `startup`, slow-hot | 462 | 174 to 199 | the same |
-| `model` | 176 | 184 | none, its block decks already use KLU and save lists |
-| `replica` | 4 | 5 | none |
+| bench | runs in CI | before (s) | after (s) | transient iterations | change |
+|---|---|---|---|---|---|
+| `code` | 5 | 831 | 863 | 68860, unchanged | record start as one parameter |
+| `code60` | 1 | not run | 829 | not written | the same |
+| `front` | 9 | 252 | 307 | not written | the same |
+| `settle` | 9 | 129 | not run | not written | none |
+| `loop` | 5 | 181 | 166 | not written | KLU, warm-up as one period count |
+| `loop2` | 8 | 310 | 330 | 46455 to 32251 | `reltol=3e-4`, KLU, 13 periods instead of 14 |
+| `startup` | 5 | 202 | 149 | not written | 600 ns instead of 700 ns |
+| `model` | 14 | 275 | 219 | 64276 to 47064 | transfer deck at `reltol=3e-4` |
+| `model`, slow-hot | | 250 | 182 | 63800 to 45893 | the same |
 
-The slow-hot `code` runs also wrote the bias lines, which the CI deck does
-not. A CI run at four corners makes six `code` runs (four corners,
-slow-hot and `code60`), nine of `front` (four corners and five mismatch
-samples), nine of `settle` (five in `signoff/adc.toml` and four in
-`signoff/mdac1.toml`), five of `loop` and of `startup`, eight of `loop2`
-(four corners and the planted fault) and about fifteen of `model` (five
-corners, five samples and the planted fault), besides about 400 s for the
-build, the layout checks, the flow and the tests. With the tt figures above
-for every corner, and that of `code` for `code60` before the change, this
-sums to about 322 CPU-minutes before and 290 after, against the 210
-CPU-minutes aimed for, so the aim is missed by about 80 CPU-minutes.
-`code`, `front` and `model` take 62% of the sum. `.ci/run` prints the CPU
-time of all its children as its last line.
+The `loop2` iterations were counted on 14 periods with KLU at both
+settings, and that pair took 353 s and 205 s. The 330 s of the committed
+deck came from a run on a more loaded machine. The `model` iterations at tt
+were counted on mismatch sample 5 rerun alone. In `loop2` the eight
+operating points of the loop probes took 13 s to 74 s of a run, with
+gmin-stepping iteration counts that changed from one setting to the next.
+
+Every printed figure of `code`, `code60`, `front` and `startup` and the
+loop gains and phase margins of `loop` and `loop2` came out unchanged. The
+figures that moved are listed in the following table. Each loosened
+`reltol` moved every figure by less than a tenth of its margin, and the
+planted `ota2_nulling_resistor` fault at fast-hot with the new `loop2` still
+gave 51.66 deg against at least 60.
+
+| bench, corner | figure | before | after | margin to the limit |
+|---|---|---|---|---|
+| `loop`, tt | settled check, zero residue (mV) | 0.889 | 0.877 | 0.111 |
+| `loop2`, tt | settled check (mV) | 0.035 | 0.043 | 0.965 |
+| `loop2`, tt | `cm_error_mv` | 4.83 | 4.81 | none on `loop2` |
+| `model`, tt | `sndr_db` | 48.73 | 48.74 | 2.73 |
+| `model`, tt | `sfdr_db` | 70.59 | 70.83 | 15.59 |
+| `model`, tt | settled check (mV) | 0.073 | 0.070 | 0.927 |
+| `model`, slow-hot | `sfdr_db` | 66.56 | 66.64 | 11.56 |
+| `model`, slow-hot | settled check (mV) | 0.820 | 0.811 | 0.180 |
+
+The `loop` check moved with KLU alone, which loosens no tolerance. Its
+0.11 mV margin at tt is the cmfb1-paced start-up of `signoff/pending`.
+
+With the tt times above for every corner, the after time of `code` for
+`code60`, 220 s for `loop2` (the 310 s of the old deck with its transient,
+about 250 s, cut by the iteration ratio and by one period) and about
+7 minutes for the build, the layout checks, the flow and the tests, a CI
+run sums to about 285 CPU-minutes before and 254 after. Scaled to the
+303.6 CPU-minutes of the last CI run, that is about 271 CPU-minutes, so the
+210-minute aim is missed by about 60 minutes, and the 190-minute target by
+about 80. `code` and `code60` then take 83 minutes of the sum, `model` 51,
+`front` 38 and `loop2` 29.
+
+The start of the counted window is one value in each deck: `record_start`
+in `code`, `code60` and `front`, `periods` in `loop` and `loop2` and
+`WARMUP_PERIODS` in the model's block runs. At tt the `code` check would
+pass one period earlier with 0.30 mV, but at slow-hot it passes with 0.70 mV
+at the present start, and the transfer run with 0.82 mV, so no start was
+moved except that of `loop2`. If the stage common modes and `vcmx` settled
+within 100 ns, the decks could take the starts in the following table. At
+tt `vcmx` still moves 1.2 mV over the `code` span read from 162.5 ns.
+
+| deck | value now | run now (ns) | value then | run then (ns) |
+|---|---|---|---|---|
+| `code` | `record_start = 237.5n` | 1140 | `112.5n` | 1015 |
+| `code60` | `record_start = 241.667n` | 845 | `108.333n` | 711.7 |
+| `front` | `record_start = 250n` | 1052 | `125n` | 927 |
+| `loop` | `periods = 12` | 297.5 | 10 | 247.5 |
+| `loop2` | `periods = 13` | 335 | 9 | 235 |
+| model transfer | `WARMUP_PERIODS = 11` | 592.6 | 9 | 542.6 |
 
 A `code` run at tt with a largest time step of 0.2 ns instead of 0.1 ns
-took 753 s against 843 s and printed the same figures to 0.1 uW of power.
-Its settled check moved from 0.27 mV to 0.15 mV, more than a tenth of its
-0.73 mV margin to the 1 mV limit, so the 0.1 ns step is kept.
+took 753 s against 843 s (commit a13dbad) and printed the same figures to
+0.1 uW of power. Its settled check moved from 0.27 mV to 0.15 mV, more than
+a tenth of its 0.73 mV margin to the 1 mV limit, so the 0.1 ns step is kept.
 
 ## 4. Use
 
