@@ -204,6 +204,14 @@ gave 51.66 deg against at least 60.
 The `loop` check moved with KLU alone, which loosens no tolerance. Its
 0.11 mV margin at tt is the cmfb1-paced start-up of `signoff/pending`.
 
+The committed `loop2` and `model` were also run once at slow-cold, fast-hot
+and fast-low-hot (commit 725d57d). `loop2` gave phase margins of 86.96,
+66.83 and 78.21 deg and common-mode phase margins of 80.82, 80.38 and
+81.47 deg, with settled checks of 0.020 to 0.145 mV. `model` gave SNDR of
+48.89, 48.69 and 48.68 dB and 32-sample SNDR of 51.19, 50.10 and 47.77 dB,
+with settled checks of 0.149 to 0.232 mV. Each is within 0.02 dB or 0.01 deg
+of the CI run on commit cf28279 in section 1.
+
 With the tt times above for every corner, the after time of `code` for
 `code60`, 220 s for `loop2` (the 310 s of the old deck with its transient,
 about 250 s, cut by the iteration ratio and by one period) and about
