@@ -197,7 +197,7 @@ C {lab_pin.sym} 720 1360 0 0 {name=l54 sig_type=std_logic lab=tail1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1540 0 0 {name=MAQ l=0.3u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 1540 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1540 0 0 {name=l56 sig_type=std_logic lab=dp1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1720 0 0 {name=MAK l=0.5u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1720 0 0 {name=MAK l=0.15u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1720 0 1 {name=l57 sig_type=std_logic lab=vbncas}
 C {lab_pin.sym} 720 1720 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1900 0 0 {name=MAL l=4u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -56,7 +56,7 @@ N 220 -570 220 -500 {lab=}
 C {lab_pin.sym} 480 -500 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=MP1 l=0.4u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -280 0 0 {name=MQ1 l=0.3u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MK1 l=0.5u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MK1 l=0.15u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=ML1 l=4u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 -430 120 -500 {lab=}
 N 120 -370 120 -310 {lab=dp}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 120 -190 0 1 {name=l23 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 120 10 0 1 {name=l24 sig_type=std_logic lab=yp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 1 {name=MP2 l=0.4u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -280 0 1 {name=MQ2 l=0.3u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 1 {name=MK2 l=0.5u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 1 {name=MK2 l=0.15u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 40 0 1 {name=ML2 l=4u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 480 -430 480 -500 {lab=}
 N 480 -370 480 -310 {lab=dn}
@@ -158,7 +158,7 @@ T {cm tail: 3x the diode, 38 uA at tt} -60 -680 0 0 0.2 0.2 {}
 T {fixed tail: 4 vbp units, 40 uA} 240 -660 0 0 0.2 0.2 {}
 T {pair: 10 um2 for offset, 40 uA each at tt: the loads stand on 0.12 V under MK and carry less (DR-21)} 140 -440 0 0 0.2 0.2 {}
 T {pair cascode, gate at vss: keeps stage-1 swings off the inputs} 140 -330 0 0 0.2 0.2 {}
-T {load cascode: 5 fingers of 1 um (was 2 um), so its Vgs rises and yp falls: MK keeps its Vds at ff 1.14 V 85 C (DR-21)} 140 -60 0 0 0.2 0.2 {}
+T {load cascode: L 0.15 um (was 0.5) for its higher threshold, so it stays saturated under the low xp of ff 1.14 V 85 C; 10 um keeps the pair current (DR-21)} 140 -60 0 0 0.2 0.2 {}
 T {load: 5 vbn units, long L for low gm} 140 110 0 0 0.2 0.2 {}
 T {short xp to xn while sampling: 1 kohm at the boosted gate} 160 -80 0 0 0.2 0.2 {}
 T {second stage: 160 uA, short L for a high Rz pole; 36 um (was 30) for gm at the lower current and a lower knee (DR-21)} 940 110 0 0 0.2 0.2 {}
