@@ -870,7 +870,7 @@ proc cmfb1_cell {} {
     global cmfb1_ports cmfb1_ca cmfb1_cs
     set ca [mim $cmfb1_ca]
     set cs [mim $cmfb1_cs]
-    set sw [mos n 0.3 0.13 1]
+    set sw [mos n 0.6 0.13 1]
 
     new_cell cmfb1
     set row 8.0

@@ -16,11 +16,11 @@ C {ipin.sym} -600 40 0 0 {name=p6 lab=phs}
 C {ipin.sym} -600 80 0 0 {name=p7 lab=phh}
 C {iopin.sym} -600 120 0 0 {name=p8 lab=vdda}
 C {iopin.sym} -600 160 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 -440 2 0 {name=MS5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -320 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -440 2 0 {name=MS5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -320 0 0 {name=MS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 500 -290 0 0 {name=CS1 model=cap_cmim w=12.6u l=12.6u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -140 0 0 {name=MS3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -140 0 0 {name=MS7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -140 0 0 {name=MS3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -140 0 0 {name=MS7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1100 -250 0 0 {name=CA1 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 N -200 -500 120 -500 {lab=outp}
 N 120 -500 1100 -500 {lab=outp}
@@ -51,11 +51,11 @@ C {lab_pin.sym} 680 -140 0 0 {name=l10 sig_type=std_logic lab=phh}
 C {lab_pin.sym} 720 -140 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 -140 0 0 {name=l12 sig_type=std_logic lab=phs}
 C {lab_pin.sym} 920 -140 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 440 0 0 {name=MS6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 320 2 0 {name=MS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 440 0 0 {name=MS6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 320 2 0 {name=MS2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 500 290 2 0 {name=CS2 model=cap_cmim w=12.6u l=12.6u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 140 2 0 {name=MS4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 140 2 0 {name=MS8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 140 2 0 {name=MS4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 140 2 0 {name=MS8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1100 250 2 0 {name=CA2 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 N -200 500 120 500 {lab=outn}
 N 120 500 1100 500 {lab=outn}
@@ -90,7 +90,7 @@ N 920 0 1100 0 {lab=cmfb}
 N 1100 0 1270 0 {lab=cmfb}
 N 1270 0 1400 0 {lab=cmfb}
 C {lab_pin.sym} 1400 0 0 1 {name=l27 sig_type=std_logic lab=cmfb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 100 0 0 {name=MDUM l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 100 0 0 {name=MDUM l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1270 70 1270 0 {lab=}
 N 1270 130 1330 130 {lab=}
 N 1330 130 1330 0 {lab=}
@@ -100,5 +100,5 @@ T {sense caps on the outputs, refresh caps charged to vcm - vbref in hold and} -
 T {shared with them while the stage samples} -200 -590 0 0 0.2 0.2 {}
 T {sense 60 fF, small against the load} 1140 -300 0 0 0.2 0.2 {}
 T {refresh 240 fF, four sense caps: the error falls to a fifth each period} 540 -330 0 0 0.2 0.2 {}
-T {switches: minimum size, little charge} 140 -470 0 0 0.2 0.2 {}
+T {switches 0.6 um: at 0.3 um the refresh and the sharing were left incomplete each phase at 85 C} 140 -470 0 0 0.2 0.2 {}
 T {dummy as wide as MS7: takes back the charge MS7, MS8 leave on cmfb} 1300 180 0 0 0.2 0.2 {}
