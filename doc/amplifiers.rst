@@ -127,10 +127,13 @@ In the whole converter at slow-hot (``code`` with the bias lines written
 out, extracted first stage, commit a13dbad), every bias line is within
 0.6 mV of its value 32 periods later from 187.5 ns on, against 237.5 ns
 with one divider unit. The stage-1 output common mode is the last to
-settle. Its error falls by a factor of about 0.27 per period (2.56 mV at
+settle. Its error fell by a factor of about 0.27 per period (2.56 mV at
 224.5 ns, 0.70 mV at 249.5 ns and 0.17 mV at 274.5 ns), a rate set by the
-refresh of ``cmfb1`` and not by the bias, so the first counted hold of
-``code`` passes the settled check with 0.3 mV of margin at slow-hot.
+0.3 um switches of ``cmfb1`` and not by the bias. With 0.6 um switches
+(commit e190e84, amplifier failure notes, section 2.9) the stage-1 output
+common mode moves 0.39 mV between the first counted hold of ``code`` at
+slow-hot and its check 800 ns later (``code``, extracted, against the
+1 mV check), and 0.09 mV at ff_low_hot.
 
 4. Common mode
 ==============
@@ -264,14 +267,16 @@ fix are in ``failures_amplifiers.rst`` section 4. Commit 8723f26 changed:
      - 25.69/0.4 um, 7 fingers (22/0.5, 6)
      - lower knee at the 0.375 V low output of the peak residue
    * - MK1, MK2
-     - 5/0.5 um (10/0.5)
-     - higher Vgs, so its source and the loads sit lower and MK keeps
-       drain voltage where ``xp`` is low
+     - 5/0.5 um (10/0.5), then 10/0.15 um in commit 23b0583
+     - 5/0.5 um: higher Vgs, so its source and the loads sit lower. The
+       narrowing left MK in triode at ff_low_hot, and the 0.15 um device
+       saturates there through its higher threshold (failure notes,
+       section 4.4)
    * - R5 of ``bias``
      - 19 um (23 um)
      - ``vbncas`` 40 mV lower, for MK and MOC
    * - MAK, MAOC, MAO of ``bias``
-     - 5/0.5, 12.85/0.4, 18/0.3 um
+     - 10/0.15, 12.85/0.4, 18/0.3 um
      - the replica follows the ``ota1`` densities at 80 uA
 
 The pair runs at 40 uA per side at tt (was 51 uA), since its loads now
@@ -317,7 +322,9 @@ step (V) of ``settle``.
 The 50 dB loop-gain row is met at tt, ss_cold, ff_hot and slow-hot, and
 missed at ff_low_hot by 1.82 dB; the 53 dB aim is missed at ff_low_hot
 (48.18 dB) and met elsewhere. Every other loop and settle row is met at
-the five corners.
+the five corners. With the short MK of commit 23b0583 the row is met at
+ff_low_hot with 51.71 dB on the extracted core (commit e190e84), and the
+figures of every corner are in section 4.4 of the failure notes.
 
 With the lower ``vbncas``, ``loop2`` at ff_low_hot gives 78.21 degrees and
 81.61 degrees of common-mode margin (53.9 dB of loop gain,

@@ -140,6 +140,140 @@ slow-hot its common-mode loop rang for the whole sample phase and the
 output common mode of stages 1 and 2 drifted by 80 to 130 mV over 100 ns
 (``long_n.sp``). It was dropped for the replica reference.
 
+2.9 Common-mode start-up paced by the CMFB switches
+---------------------------------------------------
+
+At 85 C the stage-1 output common mode lost only about three quarters of
+its error each clock period. The first counted hold of ``code`` at
+slow-hot was 0.70 mV off against the 1 mV settled check, and ``loop`` at
+tt, 1.14 V, 85 C was refused at 1.28 mV (crossings note). Transients of the
+``loop`` deck at its zero-residue point, at slow-hot on the extracted core
+of commit 8fac1d2 with the ``cmfb1`` devices edited in the extracted
+netlist (``cm_x.sp``, not kept), give the error of the output common mode
+at the end of each hold against its level at 274.5 ns. The variants are
+listed in the following table (mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - 99.5 ns
+     - 124.5 ns
+     - 149.5 ns
+     - 174.5 ns
+     - 199.5 ns
+   * - as drawn (Cs 240 fF, Ca 60 fF, 0.3 um switches)
+     - 38.49
+     - 11.71
+     - 3.19
+     - 0.79
+     - 0.18
+   * - Cs doubled
+     - 40.76
+     - 19.84
+     - 7.75
+     - 2.78
+     - 0.96
+   * - Cs tripled
+     - 38.23
+     - 28.60
+     - 15.05
+     - 7.07
+     - 3.10
+   * - Ca halved
+     - 42.89
+     - 10.07
+     - 2.93
+     - 0.82
+     - 0.23
+   * - ``vbref`` from an ideal copy of ``vbref1``
+     - 43.86
+     - 13.45
+     - 3.80
+     - 0.99
+     - 0.25
+   * - switches 0.6 um
+     - 25.10
+     - 5.11
+     - 0.71
+     - -0.02
+     - -0.05
+   * - switches 0.6 um, Cs doubled
+     - 4.45
+     - 1.44
+     - -0.03
+     - -0.16
+     - -0.07
+
+**Cause.** The rate is not the charge sharing of Ca against Cs, which
+would give a fifth per period, nor the replica reference, since halving
+Ca or feeding ``vbref`` from an ideal copy left it unchanged. Larger
+refresh capacitors made it slower: with Cs tripled the refresh capacitors
+were still 9 mV from ``vcm - vbref1`` at the end of the hold. The 0.3 um
+switches, although their gates are boosted, leave the refresh and the
+sharing short of their end within a 12.5 ns phase at 85 C.
+
+**Fix.** All nine switches of ``cmfb1`` are 0.6 um, the dummy included, so
+that it still matches MS7 and MS8. Cs is kept. Doubling it as well
+gave no better figure at 174.5 ns and doubles the load on ``vbref1``. In
+the same transient the settled output common mode moved from 597.17 to
+598.54 mV, towards ``vcm``.
+
+**Figures.** The settled checks of the benches on commit e190e84
+(extracted core, runs ``/tmp/runs/core/v_*``) give the move of the stage-1
+output common mode over the counted span in the following table (mV,
+against the 1 mV check). Before is commit 8fac1d2 where it was run, and
+for ``code`` at slow-hot the run on a13dbad of the start-up section of the
+amplifier note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - before
+     - after
+   * - ``loop``, tt (zero and +0.45 V residue)
+     - not run
+     - 0.08, 0.09
+   * - ``loop``, ss_cold
+     - not run
+     - 0.16, 0.13
+   * - ``loop``, ff_hot
+     - not run
+     - 0.30, 0.30
+   * - ``loop``, ff_low_hot
+     - 0.25, 0.11
+     - 0.21, 0.25
+   * - ``loop``, slow-hot
+     - not run
+     - 0.03, 0.19
+   * - ``loop``, tt, 1.14 V, 85 C
+     - refused, 1.28
+     - 0.01, 0.22
+   * - ``code``, slow-hot
+     - 0.70
+     - 0.39
+   * - ``code``, ff_low_hot
+     - not run
+     - 0.09
+   * - ``settle``, slow-hot
+     - 0.44
+     - 0.49
+   * - ``settle``, ff_hot, ff_low_hot
+     - not run
+     - 0.44, 0.36
+
+The refresh no longer sets the pace. In the zero-residue transient at
+ff_hot the stage-1 common mode now overshoots to -0.62 mV at 149.5 ns and
+returns with ``vbn``, ``vbncas`` and ``vbref1``, which are still 0.14 to
+0.20 mV from their levels there (0.44 mV at 174.5 ns before, monotonic).
+In ``settle`` the hold-end common mode alternates by about 2 mV with the
+sign of the full-scale residue, and ``vcmx`` and ``vbref1`` ripple with
+it (0.56 mV on ``vcmx`` at slow-hot), so its figure follows those lines
+and did not change. The 0.3 mV aim is met in ``loop`` at every corner but
+ff_hot, where it is reached, and missed in ``code`` at slow-hot and in
+``settle`` at 85 C, where the bias lines set the remainder.
+
 3. Simulator traps
 ==================
 
@@ -410,9 +544,8 @@ matched on the redrawn core.
 4.3 Attempts on the loop gain at ff_low_hot
 -------------------------------------------
 
-The ``loop_gain`` row stays unmet at ff_low_hot. The attempts so far are
-listed in the following table, all on the extracted ``mdac1_core`` with the
-``loop`` bench.
+The attempts are listed in the following table, all on the extracted
+``mdac1_core`` with the ``loop`` bench.
 
 .. list-table::
    :header-rows: 1
@@ -434,9 +567,132 @@ listed in the following table, all on the extracted ``mdac1_core`` with the
        ff_low_hot), 1.08 mV (``loop``, slow-hot), 4.20 mV (``loop``,
        ff_hot) and 4.81 mV (``settle``, ff_hot) over the counted span.
        ss_cold gave 63.62 dB.
+   * - 3
+     - MK 10 um by 0.15 um (was 5 um by 0.5 um), replica MAK alike, R5
+       kept at 19 um, commit 23b0583. The ``cmfb1`` switches of 2.9
+       follow in commit e190e84.
+     - 51.70 dB on 23b0583 and 51.71 dB on e190e84, with the settled
+       check passed. The 50 dB row is met at every corner.
 
-Attempt 2 shows that the faster ``vcmx`` does not help, because the
-stage-1 common mode is paced by the ``cmfb1`` refresh once ``vbncas`` is
-low. A third attempt has to take the high-side output load off its knee
-(a gate line of lower overdrive for the output loads) or speed up the
-``cmfb1`` refresh, and both change the drawn core.
+Attempt 2 showed that a lower ``vbncas`` trades the loop gain against the
+common-mode start-up. Attempt 3 leaves ``vbncas`` where attempt 1 put it
+and moves the saturation edge of MK instead.
+
+4.4 Attempt 3: a short load cascode
+-----------------------------------
+
+**Cause.** The operating points of 4.1 show that MK leaves saturation at
+ff_low_hot whatever its width. MK saturates only while ``vbncas`` stays
+below ``xp`` plus its own threshold, because its overdrive appears on both
+sides of that condition. ``xp`` is the 0.32 V gate level of MO, and MK at
+0.5 um has a threshold of 0.22 V with its source at 0.17 V, so
+``vbncas`` (0.59 V) stands 50 mV too high. The conductance at ``xp`` is
+then 35 uS, of which 32 uS comes down through MK and ML and 3 uS through
+the pair and MQ, so the first stage gives 23 dB. At 0.15 um the
+threshold of MK is 0.36 V at the same bias (the threshold rises as the
+channel shortens, process specification section 2.1). It is 10 um wide so
+that the pair current and the ``cmfb`` level stay where they were: 5 um at
+0.15 um gave 37 uA and ``cmfb`` at 0.43 V at ff_low_hot, against 43 uA and
+0.49 V. Other means were weighed on the same operating points at
+ff_low_hot. A 0.3 um MOC gave 0.2 dB, R5 at 17 um 0.4 dB (but 0.7 dB less
+at slow-hot), and output loads twice as wide on a gate line 75 mV
+closer to ``vdda`` 0.9 dB. None was applied.
+
+Operating points of ``ota1`` with the bias cell and an ideal common-mode
+servo (``ota_op_x.sp``, schematic, not kept), before (commit 8fac1d2) and
+after (commit e190e84), are listed in the following table. MK is given as
+Vds (V) / gm/gds, the gains in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MK before
+     - MK after
+     - stage 1 before / after
+     - OTA at 0.45 V before / after
+   * - tt
+     - 0.25 / 16
+     - 0.26 / 11
+     - 33.4 / 30.0
+     - 72.7 / 69.3
+   * - ss_cold
+     - 0.33 / 21
+     - 0.36 / 16
+     - 36.6 / 33.3
+     - 77.0 / 73.7
+   * - ff_hot
+     - 0.18 / 6
+     - 0.18 / 8
+     - 25.6 / 26.5
+     - 63.5 / 64.4
+   * - ff_low_hot
+     - 0.15 / 3
+     - 0.14 / 6
+     - 23.0 / 26.8
+     - 57.9 / 61.8
+   * - slow-hot
+     - 0.26 / 14
+     - 0.27 / 10
+     - 31.5 / 28.7
+     - 66.9 / 64.1
+
+The short MK has a lower intrinsic gain, so the corners where it was
+already saturated lose about 3 dB. The loop gain is now spread between
+51.7 and 62.8 dB instead of 48.2 to 65.5 dB.
+
+**Figures.** All on the extracted core, ``signoff sim`` with ``-j 1``.
+Before: the README results (CI run on cf28279) and, at ff_low_hot, the
+run on 8fac1d2 in ``/tmp/runs/core/base_loop_fflh``. After: commit
+e190e84, runs ``/tmp/runs/core/v_*``. Each ``loop`` cell gives loop
+gain (dB) / phase margin / common-mode phase margin (deg) / common-mode
+error (mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``loop`` before
+     - ``loop`` after
+     - ``settle`` error (mV) and hold step (V), before / after
+   * - tt
+     - 62.35 / 73.15 / 72.19 / 5.98
+     - 59.39 / 73.41 / 71.63 / 6.47
+     - not run
+   * - ss_cold
+     - 65.50 / 75.00 / 74.43 / 6.77
+     - 62.79 / 75.86 / 72.97 / 4.97
+     - not run
+   * - ff_hot
+     - 53.96 / 68.68 / 70.43 / 2.80
+     - 54.83 / 68.19 / 72.21 / 2.54
+     - 0.037, 0.466 / 0.026, 0.466
+   * - ff_low_hot
+     - 48.16 / 76.52 / 74.30 / 4.56
+     - **51.71** / 75.94 / 75.73 / 3.25
+     - 0.179, 0.466 / 0.160, 0.466
+   * - slow-hot
+     - 56.13 / 75.26 / - / -
+     - 53.79 / 75.04 / 77.25 / 2.38
+     - 0.344, - / 0.368, 0.477
+   * - tt, 1.14 V, 85 C
+     - no figure (settled check, 1.28 mV)
+     - 52.51 / 71.52 / 75.40 / 1.75
+     - not run
+
+The other benches on e190e84, all extracted, are given below with the
+README figure of the CI run on cf28279 in parentheses. ``code`` gives
+1 LSB of largest error and 48.15 dB of 32-sample SNDR at ff_low_hot
+(1 LSB, 48.09 dB) and 1 LSB and 49.88 dB at slow-hot (1 LSB, 50.11 dB).
+``front`` at tt gives 5.75 mV of sampled-value difference (5.75 mV) and
+40.7 ps of aperture delay (40.7 ps). ``startup`` at slow-hot gives
+174 ns (174 ns). The replica loops of ``bias`` give 73.09 degrees and
+12.62 dB of gain margin at tt (73.25, 12.26) and 71.57 degrees and
+13.09 dB at ff_low_hot (71.57, 13.24). ``make layout`` and the ``drc``
+and ``lvs`` checks of ``signoff/mdac1.toml`` give no DRC violation and
+a matched LVS, with the core size unchanged.
+
+The 50 dB row is met at every corner. The 53 dB aim is missed at
+ff_low_hot by 1.29 dB and met at the other corners. The high-side output
+load at its 0.3 V knee is again the limit, and a gate line of lower
+overdrive for the output loads remains the next step.
