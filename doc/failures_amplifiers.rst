@@ -208,8 +208,8 @@ listed in the following table (mV).
 **Cause.** The rate is not the charge sharing of Ca against Cs, which
 would give a fifth per period, nor the replica reference, since halving
 Ca or feeding ``vbref`` from an ideal copy left it unchanged. Larger
-refresh capacitors made it slower: with Cs tripled the refresh capacitors
-were still 9 mV from ``vcm - vbref1`` at the end of the hold. The 0.3 um
+refresh capacitors made it slower, and with Cs tripled they were still
+9 mV from ``vcm - vbref1`` at the end of the hold. The 0.3 um
 switches, although their gates are boosted, leave the refresh and the
 sharing short of their end within a 12.5 ns phase at 85 C.
 
@@ -271,7 +271,7 @@ In ``settle`` the hold-end common mode alternates by about 2 mV with the
 sign of the full-scale residue, and ``vcmx`` and ``vbref1`` ripple with
 it (0.56 mV on ``vcmx`` at slow-hot), so its figure follows those lines
 and did not change. The 0.3 mV aim is met in ``loop`` at every corner but
-ff_hot, where it is reached, and missed in ``code`` at slow-hot and in
+ff_hot, where the move is 0.30 mV, and missed in ``code`` at slow-hot and in
 ``settle`` at 85 C, where the bias lines set the remainder.
 
 3. Simulator traps
