@@ -644,7 +644,9 @@ already saturated lose about 3 dB. The loop gain is now spread between
 **Figures.** All on the extracted core, ``signoff sim`` with ``-j 1``.
 Before: the README results (CI run on cf28279) and, at ff_low_hot, the
 run on 8fac1d2 in ``/tmp/runs/core/base_loop_fflh``. After: commit
-e190e84, runs ``/tmp/runs/core/v_*``. Each ``loop`` cell gives loop
+e190e84, runs ``/tmp/runs/core/v_*``. The two crossings come from the
+crossings note (commit 4efd9a2) and from ``signoff sim`` with the same
+throw-away configuration. Each ``loop`` cell gives loop
 gain (dB) / phase margin / common-mode phase margin (deg) / common-mode
 error (mV).
 
@@ -678,6 +680,10 @@ error (mV).
    * - tt, 1.14 V, 85 C
      - no figure (settled check, 1.28 mV)
      - 52.51 / 71.52 / 75.40 / 1.75
+     - not run
+   * - ff, 1.26 V, 85 C, wcs
+     - 50.99 / 76.61 / 73.01 / 4.47
+     - 54.97 / 76.02 / 74.28 / 3.25
      - not run
 
 The other benches on e190e84, all extracted, are given below with the
