@@ -691,7 +691,12 @@ README figure of the CI run on cf28279 in parentheses. ``code`` gives
 1 LSB of largest error and 48.15 dB of 32-sample SNDR at ff_low_hot
 (1 LSB, 48.09 dB) and 1 LSB and 49.88 dB at slow-hot (1 LSB, 50.11 dB).
 ``front`` at tt gives 5.75 mV of sampled-value difference (5.75 mV) and
-40.7 ps of aperture delay (40.7 ps). ``startup`` at slow-hot gives
+40.7 ps of aperture delay (40.7 ps). Over the five mismatch samples it
+gives 5.96 to 7.29 mV of sampled-value difference (5.20 to 7.22 mV) and
+1.53 to 6.93 mV of stage-1 residue offset (1.04 to 4.19 mV), against the
+7.8 mV row. The offset margin shrank to 0.87 mV. The short MK has 1.5 um2
+of gate against 2.5 um2, and a wider MK (20 um gave the same loop gain on
+the operating points) would regain part of it. ``startup`` at slow-hot gives
 174 ns (174 ns). The replica loops of ``bias`` give 73.09 degrees and
 12.62 dB of gain margin at tt (73.25, 12.26) and 71.57 degrees and
 13.09 dB at ff_low_hot (71.57, 13.24). ``make layout`` and the ``drc``
