@@ -306,8 +306,8 @@ C {lab_pin.sym} 720 3310 0 0 {name=l101 sig_type=std_logic lab=y2}
 N 720 3250 720 3310 {lab=}
 N 720 3310 720 3370 {lab=}
 N 720 3430 720 3600 {lab=}
-C {sg13g2_pr/rppd.sym} 1220 2970 0 0 {name=RBZ w=0.5u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1220 3140 0 0 {name=CBC model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1220 2970 0 0 {name=RBZ w=0.5u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1220 3140 0 0 {name=CBC model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 N 1220 2800 1220 2940 {lab=}
 C {lab_pin.sym} 1220 3055 0 0 {name=l102 sig_type=std_logic lab=z2}
 N 1220 3000 1220 3055 {lab=}
@@ -315,8 +315,8 @@ N 1220 3055 1220 3110 {lab=}
 N 1220 3170 1220 3300 {lab=}
 C {lab_pin.sym} 1220 2800 0 0 {name=l103 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1220 3300 0 0 {name=l104 sig_type=std_logic lab=vbref2}
-T {3.1 kohm, near 1/gm of MBO} 1240 2960 0 0 0.2 0.2 {}
-T {Miller 250 fF: 63 deg, 13 dB gain margin with or without the refresh load} 1240 3150 0 0 0.2 0.2 {}
+T {4.7 kohm (was 3.1): the zero moves in to hold the loaded margin at the smaller Miller capacitor} 1240 2960 0 0 0.2 0.2 {}
+T {Miller 150 fF (was 250): the loop crosses at 19 MHz at ss 1.14 V 85 C instead of 11 MHz, so vbref2 settles before the stage common modes are read; 55 deg, 10 dB gain margin at worst} 1240 3150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2780 0 0 {name=MBOL l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 2780 0 1 {name=l105 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1920 2780 0 0 {name=l106 sig_type=std_logic lab=vdda}
