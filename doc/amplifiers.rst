@@ -132,6 +132,16 @@ settle. Its error falls by a factor of about 0.27 per period (2.56 mV at
 refresh of ``cmfb1`` and not by the bias, so the first counted hold of
 ``code`` passes the settled check with 0.3 mV of margin at slow-hot.
 
+The output common mode of stages 2 to 6 follows ``vbref2`` one to one, one
+refresh later, so the ``ota2`` replica loop sets their start-up. Its Miller
+capacitor is 150 fF, which makes the loop cross at 18.9 MHz at slow-hot.
+With it the stage-2 common mode of the model's transfer deck moves 0.39 mV
+over the settled span at slow-hot (0.82 mV with 250 fF), and that of
+``loop2`` 0.02 mV (``model`` and ``loop2``, commit c9c04bf, extracted first
+stage). What remains in the transfer deck is stage 1's own common-mode
+error, which reaches the stage-2 output with a gain of about -0.24 (amplifier
+failure notes, section 5).
+
 4. Common mode
 ==============
 

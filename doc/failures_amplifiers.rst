@@ -440,3 +440,97 @@ stage-1 common mode is paced by the ``cmfb1`` refresh once ``vbncas`` is
 low. A third attempt has to take the high-side output load off its knee
 (a gate line of lower overdrive for the output loads) or speed up the
 ``cmfb1`` refresh, and both change the drawn core.
+
+5. Later-stage common mode at start-up
+======================================
+
+5.1 Cause
+---------
+
+The transfer deck of the model reads the stage-2 output common mode at
+187 ns and 287 ns, and at slow-hot (ss, 1.14 V, 85 C) it moved 0.82 mV of
+the 1 mV allowed (``model``, commit 8fac1d2, extracted first stage). In
+``loop2`` the same common mode reached its final value only at 237 ns, and
+at ``reltol=1e-3`` integration error was enough to push it past the check.
+
+The ``cmfb2`` refresh is not the pace setter. With ideal sources in place of
+the bias cell, at the cell's own operating point, the stage-2 common mode of
+a ``loop2`` copy (``loop2_x.sp``, slow-hot) was within 0.1 mV of its final
+value from 137 ns on, and doubling the refresh capacitors left the real
+start-up as it was. The stage outputs follow ``vbref2`` one to one, since
+each hold charges the refresh capacitors to ``vcm`` minus ``vbref2``, and
+``vbref2`` was the slowest bias line. Its replica loop closes through the
+4 um long control device and crossed at only 11.2 MHz at slow-hot
+(``replica``), so ``vbref2`` settled with a time constant of 11.6 ns in the
+bias cell alone and of 15 to 20 ns with the refresh capacitors of three
+stages switching on it. In ``loop2_x.sp`` it was still 21 mV high at 87 ns
+and 0.38 mV low at 162 ns, and each error reached the outputs one refresh
+later.
+
+A second, smaller path is the input common mode. It reaches the summing
+nodes in hold, and the ``cmfb`` level that ``ota2`` needs depends on it.
+A 10 mV step of the stage-2 input common mode moved the settled stage-2
+output common mode by -2.38 mV, a gain of -0.24, and stage 3 followed its
+own input with a gain of -0.33 (``loop2_x.sp``, slow-hot). In the transfer deck the
+stage-2 common mode therefore carries about a quarter of the stage-1
+common-mode error, with the sign reversed.
+
+5.2 Fix
+-------
+
+The Miller capacitor of the ``ota2`` replica was reduced from 250 fF to
+150 fF (``CBC``, 10 um square), and its nulling resistor raised from 3.1 to
+4.7 kohm (``RBZ``, 9 um) to hold the loaded phase margin. The loop now
+crosses at 18.9 MHz at slow-hot. The DC levels of the bias cell do not
+change. A refresh capacitor twice as large on top of this took the transfer
+figure from 0.39 mV to 0.31 mV but moved the settled stage-2 common mode by
+-0.27 mV, so it was not kept.
+
+The figures before (commit 8fac1d2) and after (commit c9c04bf) are listed
+in the following table, at slow-hot on the extracted first stage unless a
+row names another corner. The ``replica`` rows are schematic runs of the
+bias cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Before
+     - After
+   * - ``model``, transfer deck, stage-2 common-mode move over the span (mV)
+     - 0.820
+     - 0.386
+   * - ``model``, transfer deck, largest move of the settled check (mV)
+     - 0.820, stage 2
+     - 0.625, stage 1
+   * - ``loop2``, largest move of the settled check (mV)
+     - 0.082
+     - 0.020
+   * - ``loop2``, stage-2 and stage-6 common mode against ``vcm`` (mV)
+     - -13.97, -13.52
+     - -13.71, -13.26
+   * - ``replica``, ``vbref2`` loop crossing with refresh load (MHz)
+     - 11.2
+     - 18.9
+   * - ``replica``, worst phase margin of the four locked corners (deg)
+     - 64.03, ff_hot
+     - 55.0, ff_hot, ``vbref2`` loop with refresh load
+   * - ``replica``, worst gain margin of the four locked corners (dB)
+     - 11.26
+     - 10.1
+
+At tt the stage-2 move of the transfer deck fell from 0.063 mV to 0.010 mV,
+and at tt, 85 C from 0.381 mV to 0.249 mV. The ``loop2`` settled check
+moved at most 0.038 mV at tt, ss_cold, ff_hot and ff_low_hot. Its phase
+margins, the SNDR of the model at tt and slow-hot, ``startup`` (149 ns at
+tt, 174 ns at slow-hot), ``settle`` at tt (0.030 mV, 0.471 V) and ``code``
+at slow-hot (1 LSB, 50.11 dB) are those of the results table of the
+README to the printed digit. The ``code`` run at slow-hot passed its
+settled check with a largest move of 0.236 mV, on the stage-3 common mode.
+
+Stage 2 of the transfer deck is now paced by stage 1 through the input
+path of 5.1. Its error at 187 ns is -0.39 mV, of which about -0.15 mV is a
+quarter of the stage-1 error at 174.5 ns and the rest the refresh of that
+error from earlier periods. The transfer figure falls further only when the
+stage-1 common mode settles faster.

@@ -316,7 +316,7 @@ N 1220 3170 1220 3300 {lab=}
 C {lab_pin.sym} 1220 2800 0 0 {name=l103 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1220 3300 0 0 {name=l104 sig_type=std_logic lab=vbref2}
 T {4.7 kohm (was 3.1): the zero moves in to hold the loaded margin at the smaller Miller capacitor} 1240 2960 0 0 0.2 0.2 {}
-T {Miller 150 fF (was 250): the loop crosses at 19 MHz at ss 1.14 V 85 C instead of 11 MHz, so vbref2 settles before the stage common modes are read; 55 deg, 10 dB gain margin at worst} 1240 3150 0 0 0.2 0.2 {}
+T {Miller 150 fF (was 250): crosses at 19 MHz at slow-hot instead of 11, so vbref2 settles before the stages use it; 55 deg, 10 dB at worst} 1240 3150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2780 0 0 {name=MBOL l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 2780 0 1 {name=l105 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1920 2780 0 0 {name=l106 sig_type=std_logic lab=vdda}
