@@ -526,8 +526,15 @@ moved at most 0.038 mV at tt, ss_cold, ff_hot and ff_low_hot. Its phase
 margins, the SNDR of the model at tt and slow-hot, ``startup`` (149 ns at
 tt, 174 ns at slow-hot), ``settle`` at tt (0.030 mV, 0.471 V) and ``code``
 at slow-hot (1 LSB, 50.11 dB) are those of the results table of the
-README to the printed digit. The ``code`` run at slow-hot passed its
-settled check with a largest move of 0.236 mV, on the stage-3 common mode.
+README to the printed digit. In the ``code`` run at slow-hot the moves of
+the stage-2 to stage-6 common modes over the settled span went from 0.078,
+0.216, 0.074, 0.163 and 0.093 mV to 0.042, 0.236, 0.018, 0.196 and
+0.006 mV. Stages 3 and 5 are read one and two periods after stage 1 has
+passed its error on, so they follow ``cmfb1`` rather than ``vbref2``.
+
+The later-stage common mode against ``vcm`` in ``loop2`` rose by 0.26 mV
+at tt (-4.83 to -4.57 mV) and at slow-hot, because the faster replica
+recovers more of the refresh kick on ``vbref2`` before the end of each hold.
 
 Stage 2 of the transfer deck is now paced by stage 1 through the input
 path of 5.1. Its error at 187 ns is -0.39 mV, of which about -0.15 mV is a
