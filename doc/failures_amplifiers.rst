@@ -529,8 +529,9 @@ at slow-hot (1 LSB, 50.11 dB) are those of the results table of the
 README to the printed digit. In the ``code`` run at slow-hot the moves of
 the stage-2 to stage-6 common modes over the settled span went from 0.078,
 0.216, 0.074, 0.163 and 0.093 mV to 0.042, 0.236, 0.018, 0.196 and
-0.006 mV. Stages 3 and 5 are read one and two periods after stage 1 has
-passed its error on, so they follow ``cmfb1`` rather than ``vbref2``.
+0.006 mV. Stages 3 and 5 are read at 249.5 ns, where their inputs still
+carry the stage-1 error of one and two periods earlier through the input
+path of 5.1, which this change does not touch.
 
 The later-stage common mode against ``vcm`` in ``loop2`` rose by 0.26 mV
 at tt (-4.83 to -4.57 mV) and at slow-hot, because the faster replica
