@@ -20,9 +20,9 @@ xcvcm    vcm   0     cap_cmim w=36.46u l=36.46u m=1
 * it. The count can be changed once the start-up allows. The clock starts
 * high, because the AC operating point takes the source's value at time
 * zero.
-* With thirteen periods the settled checks moved at most 0.05 mV at the
-* four corners (reltol=1e-4), and with twelve 0.40 mV at fast-hot.
-.param periods = 13
+* On commit 74e7802 the settled checks moved at most 0.15 mV at the four
+* corners with twelve periods, and 1.06 mV at fast-hot with eleven.
+.param periods = 12
 .csparam periods = {periods}
 vclk     clk_src 0  pulse({vddd} 0 12.45n 0.1n 0.1n 12.45n 25n {periods})
 rclk     clk_src clk  50
@@ -159,7 +159,9 @@ save vbn vbp vcmx vbref1 vbref2 r2p r2n r3p r3n r6p r6n ota2p ota2n ota6p ota6n
 +    vprb2p#branch vprb2n#branch vprb6p#branch vprb6n#branch
 let hold_start = periods*25n
 let run_stop = hold_start + 10n
-tran 0.1n $&run_stop uic
+* A 0.2 ns largest step cut the CPU time by a tenth at tt and moved the
+* common-mode error by 0.07 mV and the settled check by 0.09 mV.
+tran 0.1n $&run_stop 0 0.2n uic
 
 * the input is constant, so every period repeats: levels and stage outputs
 * are read four periods apart

@@ -40,14 +40,14 @@ rclk     clk_src clk  50
 .option klu
 
 * Every corner settled by 187 ns in the CI run on commit cf28279, so the run
-* stops at 600 ns, which leaves a settling time of up to 324 ns readable.
+* stops at 500 ns, which leaves a settling time of up to 224 ns readable.
 * The 250 ns before the last reading must be quiet.
 .control
 set num_threads=1
 save vcmx vbn r1p r1n r2p r2n
-tran 0.1n 600n uic
-let final1 = 574n
-let final2 = 562n
+tran 0.1n 500n uic
+let final1 = 474n
+let final2 = 462n
 let quiet = 250n
 .endc
 .include startup_measure.inc
