@@ -37,7 +37,10 @@ save clk_src srcp srcn valid code7 code6 code5 code4 code3 code2 code1 code0
 set xtrtol=7
 * the last code is read 36 periods after the first sampling edge
 let run_stop = record_start + 902.5n
-tran 0.1n $&run_stop uic
+* A 0.15 ns largest step cut the CPU time by a tenth at tt and slow-hot,
+* printed the same figures and moved the settled check by 0.01 mV. At
+* 0.2 ns that check moved by 0.1 mV at tt, over a tenth of its margin.
+tran 0.1n $&run_stop 0 0.15n uic
 
 * The coherent record repeats after 32 samples, so every level is read at
 * the first sampling edge and 32 periods later, and every stage output at
