@@ -108,7 +108,7 @@ def test_transfer_checks_follow_the_warmup(tmp_path, monkeypatch):
         first = plan.falls[plan.first]
         assert f"let settle6_at = {(first - 113e-9) * 1e9:.4f}n" in deck
         assert f"let settle7_at = {(first - 100.5e-9) * 1e9:.4f}n" in deck
-        assert f"tran 0.1n {plan.stop * 1e9:.4f}n {(first - 137.5e-9) * 1e9:.4f}n uic" in deck
+        assert f"tran 0.1n {plan.stop * 1e9:.4f}n {(first - 137.5e-9) * 1e9:.4f}n 0.2n uic" in deck
 
 
 def test_known_transfer_gives_its_stages(known_transfer):
