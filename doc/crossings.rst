@@ -62,13 +62,37 @@ replica gain margin (at least 6 dB)             13.12            11.58        12
 The ``loop`` run at tt_low_hot gave no figure, because its settled check
 refused the run: the stage-1 output common mode moved 1.28 mV over the
 counted span against the 1 mV allowed. Every other run passed its settled
-check before its figures were taken. The case stands in
-``signoff/pending``. It is the slow stage-1 common-mode start-up of the
-amplifier failure notes (section 4.3) at 85 C and the low supply, where
-the typical process gives less drive than ff.
+check before its figures were taken. It was the slow stage-1 common-mode
+start-up of the amplifier failure notes (section 2.9) at 85 C and the low
+supply, and section 3 gives the run after its fix.
 
 The loop gain at ff_high_hot_wcs clears its row by 0.99 dB, and the
 ``loop2`` common-mode error at ss_cold_bcs (18.56 mV) is the largest of
 any run. No row gates ``loop2.cm_error_mv``.
 
 Only the printed figures of these runs were read, not their waveforms.
+
+3. Stage-1 loop after the short load cascode
+============================================
+
+The short load cascode of ``ota1`` and the wider ``cmfb1`` switches
+(amplifier failure notes, sections 2.9 and 4.4) change the stage-1 loop, so
+``loop`` was run again at two crossings, on the extracted core with the same
+throw-away configuration. The other benches were not run again at the
+crossings. The figures are listed in the following table.
+
+===============================================  ===============  ==========
+figure (limit)                                   ff_high_hot_wcs  tt_low_hot
+===============================================  ===============  ==========
+commit                                           e190e84          74e7802
+loop gain at the peak residue (at least 50 dB)   54.97            52.50
+loop phase margin (at least 60 deg)              76.02            71.52
+loop cm phase margin (at least 45 deg)           74.28            75.40
+loop cm error (at most 10 mV)                    3.25             1.84
+largest move in the settled check (mV)           not read         0.22
+===============================================  ===============  ==========
+
+Commit 74e7802 also holds the faster ``vbref2`` replica (amplifier failure
+notes, section 5), which sets the common mode of stage 2, the load of
+``loop``.
+

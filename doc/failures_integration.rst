@@ -221,6 +221,14 @@ a13dbad, passed its settled check with 0.76 mV (stage-1 common mode) and
 gave 1 LSB of largest error and 44.60 dB of 32-sample SNDR (signal bin 5),
 on the extracted first stage.
 
+With the wider ``cmfb1`` switches and the faster ``vbref2`` replica
+(amplifier failure notes, sections 2.9 and 5) the same input was run again
+at slow-hot on commit 74e7802, from a scratch copy of the deck and of the
+configuration (``--bin 5``), on the extracted first stage. The settled check
+passed with 0.27 mV (stage-1 common mode), and the run gave 1 LSB of
+largest error and 44.60 dB of 32-sample SNDR. On the code sine at slow-hot
+the same commit passed with 0.27 mV, against 0.70 mV before.
+
 2.15 Integration error on a read instant
 ----------------------------------------
 
