@@ -241,10 +241,10 @@ findings are listed in the following table.
      - serious
      - ``ff_low_hot`` (ff, 1.14 V, 85 C, wcs passives) is a fourth locked
        corner of both configurations, so every row runs there. ``ota1``
-       has a lower output-stage density and ``vbncas`` 40 mV lower, which
-       raise the loop gain there from 45.22 to 48.16 dB in CI (failure notes of
-       the amplifiers, section 4). The row is still missed at that corner
-       and stands in ``signoff/pending``.
+       has a lower output-stage density, ``vbncas`` 40 mV lower and a load
+       cascode at 0.15 um that stays saturated there, which raise the loop
+       gain from 45.22 to 51.71 dB in CI (failure notes of the amplifiers,
+       section 4, three attempts).
      - ``loop_gain`` and ``phase_margin`` at ``ff_low_hot`` in CI, and
        ``loop_gain_slow_hot``; every block bench, ``loop`` included, at
        the crossings (Block benches at the corner crossings).
@@ -253,9 +253,12 @@ findings are listed in the following table.
        110 minutes of the plan and the 120-minute limit of one CI run.
      - serious
      - The simulation CPU time of a clean-clone CI run is printed at its
-       end. KLU, save lists and a shorter ``startup`` run make the benches
-       cheaper, with no row, corner, sample or fault dropped. The sum is
-       still above 3.5 hours and stands in ``signoff/pending``.
+       end. KLU, save lists, shorter ``startup`` and ``loop2`` runs,
+       ``reltol=3e-4`` and larger largest steps where no printed figure
+       moved by more than a tenth of its margin make the benches cheaper,
+       with no row, corner, sample or fault dropped. The sum is still
+       296.7 CPU-minutes after three rounds and stands in
+       ``signoff/pending``.
      - The CPU time that ``.ci/run`` prints at its end, against the
        3.5-hour aim; the run-time table of the README, section 3.
    * - DR-23
@@ -288,9 +291,11 @@ findings are listed in the following table.
      - The ``vcmx`` divider has half its former source resistance, so the
        bias lines are within 0.6 mV from 187.5 ns at slow-hot. A counted
        window whose bias lines or output common modes move by more than
-       1 mV gives no figure. The stage-1 output common mode, paced by the
-       ``cmfb1`` refresh, is still 0.70 mV off at the first counted hold at
-       slow-hot, which stands in ``signoff/pending``.
+       1 mV gives no figure. The ``cmfb1`` switches are twice as wide and
+       the ``vbref2`` replica loop is faster (failure notes of the
+       amplifiers, sections 2.9 and 5), so the stage-1 output common mode
+       moves 0.27 mV over the ``code`` check at slow-hot, against 0.70 mV
+       before, and no check moved more than 0.57 mV in CI.
      - The in-deck settled check (``benches/settled.inc``) of every
        counted window at every corner; one ``code`` run at slow-hot on an
        input other than the code sine (Amplifier reset, start-up and

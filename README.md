@@ -31,7 +31,7 @@ design review.
 ## 1. Results
 
 Every figure in this section comes from the `signoff run` of one run of
-`.ci/run` on a clean clone of commit cf28279, with `mdac1_core` taken from
+`.ci/run` on a clean clone of commit cf9777c, with `mdac1_core` taken from
 its extracted layout (capacitance only) and every other block from its
 schematic, unless a sentence names another run. The typical corner is tt,
 1.2 V, 27 C. Slow-cold is ss, 1.14 V, -40 C and slow-hot ss, 1.14 V, 85 C,
@@ -46,40 +46,55 @@ nothing.
 | figure | limit | aim | tt | slow-cold | fast-hot | fast-low-hot | slow-hot |
 |---|---|---|---|---|---|---|---|
 | code test, largest error (LSB) | at most 2 | 1 | 1 | 1 | 1 | 1 | 1 |
-| code test, 32-sample SNDR (dB) | recorded | 48 | 50.36 | 50.10 | 50.10 | 48.09 | 50.11 |
-| power (mW) | at most 13, tt | under 4 | 3.33 | | | | |
+| code test, 32-sample SNDR (dB) | recorded | 48 | 50.21 | 50.21 | 50.10 | 48.15 | 49.88 |
+| power (mW) | at most 13, tt | under 4 | 3.32 | | | | |
 | code test at 60 MS/s, largest error (LSB) | stretch, at most 2 | | 1 | | | | |
-| sampled-value difference (mV) | at most 25 | 15 | 5.75 | 10.77 | 4.17 | 4.87 | |
-| the same, five mismatch samples at tt (mV) | at most 25 | | 5.20 to 7.22 | | | | |
-| stage-1 aperture delay after the `clk` edge (ps) | recorded | | 40.7 | 21.3 | 22.3 | -16.4 | |
-| stage-1 residue offset, five mismatch samples at tt (mV) | own row, at most 7.8 | | 1.04 to 4.19 | | | | |
-| first residue settling error (mV) | at most 3.906 | 2 at slow-hot | 0.031 | 0.125 | 0.037 | 0.179 | 0.344 |
+| sampled-value difference (mV) | at most 25 | 15 | 5.76 | 10.77 | 4.18 | 4.87 | |
+| the same, five mismatch samples at tt (mV) | at most 25 | | 5.96 to 7.29 | | | | |
+| stage-1 aperture delay after the `clk` edge (ps) | recorded | | 40.8 | 22.5 | 22.0 | -16.5 | |
+| stage-1 residue offset, five mismatch samples at tt (mV) | own row, at most 7.8 | | 1.53 to 6.94 | | | | |
+| first residue settling error (mV) | at most 3.906 | 2 at slow-hot | 0.019 | 0.102 | 0.026 | 0.160 | 0.368 |
 | hold step at the start of hold (V) | own row, at most 0.5 | | 0.471 | 0.493 | 0.466 | 0.466 | |
-| stage-1 loop gain at the worse residue point (dB) | at least 50 | 53 | 62.35 | 65.50 | 53.96 | **48.16** | 56.13 |
-| stage-1 phase margin (deg) | at least 60 | | 73.15 | 75.00 | 68.68 | 76.52 | 75.26 |
-| stage-1 common-mode phase margin (deg) | own row, at least 45 | | 72.19 | 74.43 | 70.43 | 74.30 | |
-| stage-1 output common mode against `vcm` (mV) | own row, at most 10 | | 5.98 | 6.77 | 2.80 | 4.56 | |
-| stages 2 and 6, phase margin (deg) | own row, at least 60 | | 77.04 | 86.96 | 66.82 | 78.21 | |
-| stages 2 and 6, common-mode phase margin (deg) | own row, at least 45 | | 80.34 | 80.82 | 80.38 | 81.47 | |
-| start-up from a 100 ns supply ramp (ns) | own row, at most 1000 | | 149 | 137 | 187 | 174 | 174 |
+| stage-1 loop gain at the worse residue point (dB) | at least 50 | 53 | 59.39 | 62.79 | 54.83 | 51.71 | 53.79 |
+| stage-1 phase margin (deg) | at least 60 | | 73.41 | 75.86 | 68.19 | 75.94 | 75.04 |
+| stage-1 common-mode phase margin (deg) | own row, at least 45 | | 71.64 | 72.97 | 72.23 | 75.73 | |
+| stage-1 output common mode against `vcm` (mV) | own row, at most 10 | | 6.49 | 4.98 | 2.56 | 3.25 | |
+| stages 2 and 6, phase margin (deg) | own row, at least 60 | | 77.03 | 86.96 | 66.82 | 78.21 | |
+| stages 2 and 6, common-mode phase margin (deg) | own row, at least 45 | | 80.35 | 80.85 | 80.40 | 81.49 | |
+| start-up from a 100 ns supply ramp (ns) | own row, at most 1000 | | 149 | 149 | 162 | 162 | 174 |
 
-One locked row is missed. The stage-1 loop gain at fast-low-hot is
-48.16 dB against 50 dB, up from 45.22 dB with the earlier `ota1`, and
-stands in `signoff/pending` with its two recorded attempts (amplifier
-failure notes, section 4). Every other transistor row and own row is met
-at every corner where it runs. The aperture delay is fitted to the
+Every transistor row and own row is met at every corner where it runs.
+The stage-1 loop gain at fast-low-hot is 51.71 dB against 50 dB, up from
+48.16 dB, with the load cascode of `ota1` at 0.15 um so that it stays
+saturated there (amplifier failure notes, section 4.4, the third recorded
+attempt). The 53 dB aim is still missed at that corner. The short cascode
+also raised the spread of the stage-1 residue offset over the five mismatch
+samples to 6.94 mV against 7.8 mV. The aperture delay is fitted to the
 first-stage MDAC's held charge against the source at the falling edges of
 `clk` (Sampled values of the first stage, section 5). The code test's own
 delay fit cannot resolve a few tens of picoseconds and is printed only as
-`fit_delay_ps`.
+`fit_delay_ps`. At fast-low-hot the code test reads 48.15 dB where the
+other corners read about 50 dB. Its codes differ by one LSB from those at
+tt on 16 of the 32 samples, each against the sign of the input slope, as a
+sampling instant 57 ps earlier than at tt gives (codes of this CI run, read
+with the functions of `scripts/post_code.py`).
+
+Every counted window starts only once its settled check has passed. In
+this CI run the largest move over a check's span was 0.57 mV, in `settle`
+at slow-hot, against the 1 mV allowed, and 0.27 mV in `code` at slow-hot,
+where it was 0.70 mV before the wider `cmfb1` switches and the faster
+`vbref2` replica (amplifier failure notes, sections 2.9 and 5). A `code`
+run at slow-hot on a 6.25 MHz sine at -6 dBFS passed its check with
+0.27 mV (integration failure notes, section 2.14).
 
 The code test over ten fixed mismatch seeds at tt (`doc/mismatch.rst`) and
-the schematic figures of the earlier datasheets were made with the earlier
-`ota1` and were not repeated. The block benches were run once more at four
-crossings of the specification's ranges (`doc/crossings.rst`). There every
-figure meets its row, except that `loop` at tt, 1.14 V, 85 C gave no figure
-because its settled check refused the run, which is listed in
-`signoff/pending`.
+the schematic figures of the earlier datasheets were made with an earlier
+`ota1` and were not repeated. The block benches were run once at four
+crossings of the specification's ranges (`doc/crossings.rst`) with the
+earlier `ota1`, where every figure met its row except that `loop` at tt,
+1.14 V, 85 C gave no figure. With the present `ota1` only `loop` was run
+again there, at two crossings, and gave 52.50 dB at tt, 1.14 V, 85 C and
+54.97 dB at ff, 1.26 V, 85 C with wcs passives.
 
 The rows of the model, the logic, the flow and the replica loops are listed
 in the following table, from the same CI run. The model takes its parameters
@@ -90,30 +105,21 @@ in Icarus (`doc/logic.rst`) and the flow rows from the routed `adc_correct`
 
 | figure | limit | source | tt | slow-cold | fast-hot | fast-low-hot | slow-hot |
 |---|---|---|---|---|---|---|---|
-| SNDR, 4096 samples at 18.74 MHz, -0.5 dBFS, with noise (dB) | at least 46 | model | 48.75 | 48.90 | 48.68 | 48.70 | 48.72 |
-| the same, five mismatch samples at tt (dB) | at least 46 | model | 48.43 to 48.58, see below | | | | |
-| SFDR of that record (dB) | stretch, at least 55 | model | 70.64 | 67.73 | 67.12 | 65.36 | |
+| SNDR, 4096 samples at 18.74 MHz, -0.5 dBFS, with noise (dB) | at least 46 | model | 48.73 | 48.89 | 48.66 | 48.74 | 48.74 |
+| the same, five mismatch samples at tt (dB) | at least 46 | model | 48.41 to 48.67 | | | | |
+| SFDR of that record (dB) | stretch, at least 55 | model | 70.27 | 67.91 | 67.33 | 68.29 | |
 | 32-sample SNDR of the code record, noise off (dB) | recorded | model | 50.65 | 51.19 | 50.10 | 47.77 | 50.21 |
-| model against transistors, 32-sample SNDR (dB) | goal, at most 3 | model, extracted | 0.29 | 1.09 | 0.00 | 0.32 | 0.10 |
-| replica loops, phase margin (deg) | own row, at least 45 | schematic | 73.25 | 78.08 | 64.03 | 71.57 | |
-| replica loops, gain margin (dB) | own row, at least 6 | schematic | 12.26 | 12.13 | 11.26 | 13.24 | |
+| model against transistors, 32-sample SNDR (dB) | goal, at most 3 | model, extracted | 0.44 | 0.98 | 0.00 | 0.38 | 0.33 |
+| replica loops, phase margin (deg) | own row, at least 45 | schematic | 69.70 | 74.49 | 54.97 | 67.79 | |
+| replica loops, gain margin (dB) | own row, at least 6 | schematic | 11.16 | 11.05 | 10.15 | 11.88 | |
 | correction logic, failures / vectors | at most 0 / at least 1000 | RTL | 0 / 35343 | | | | |
 | correction logic, unknown outputs after reset | own row, 0 | RTL | 0 | | | | |
 | routed logic, setup / hold slack at slow and fast, 5% derate (ns) | at least 0 | flow | 7.423 / 0.212 | | | | |
 | routed logic, DRC and antenna violations | 0 | flow | 0 | | | | |
 
-In that CI run the model's block run of mismatch sample 5 was refused by
-its settled check. The stage-2 output common mode drifted 1.2 mV over the
-settled span at `reltol=1e-3`, and a rerun of the same deck at `reltol=1e-4`
-held it within 0.08 mV, so the transfer deck of the model was set to
-1e-4 (model failure notes, section 6), and later to 3e-4 (section 3.1).
-One `signoff sim` of `model` at the
-five corner points and the five samples on commit 4745d4f then gave every
-run a figure: SNDR with noise 48.43 to 48.58 dB over the five samples at tt
-and 48.68 to 48.88 dB at the corners (48.72 dB at slow-hot), and
-32-sample SNDR of 50.65, 50.82, 50.10, 47.77 and 50.21 dB at tt,
-slow-cold, fast-hot, fast-low-hot and slow-hot, within 0.72 dB of the
-transistors. Its ten runs took 3619 s of CPU, about 362 s each.
+The model's transfer deck runs at `reltol=3e-4` with a 0.2 ns largest
+step, after `reltol=1e-3` let the stage-2 common mode drift 1.2 mV on one
+mismatch sample (model failure notes, section 6, and section 3.1 below).
 
 The drawn core alone is checked by `signoff/mdac1.toml`: DRC in the PDK's
 KLayout deck, LVS, extraction of capacitance only and the residue settling
@@ -127,25 +133,21 @@ project, one slip a designer could make. Every one was caught in that CI run.
 
 | fault | slip | caught by |
 |---|---|---|
-| `ota2_nulling_resistor` | both nulling resistors of `ota2` drawn 1.4 um long instead of 14 um | `phase_margin_stage2`, 51.66 deg at fast-hot against at least 60 |
-| `flash_threshold_wiring` | the +Vref/2 network of the flash given the Cb switch gates of the middle network | `sndr` of the model, 43.12 to 43.25 dB against at least 46 |
+| `ota2_nulling_resistor` | both nulling resistors of `ota2` drawn 1.4 um long instead of 14 um | `phase_margin_stage2`, 51.65 deg at fast-hot against at least 60 |
+| `flash_threshold_wiring` | the +Vref/2 network of the flash given the Cb switch gates of the middle network | `sndr` of the model, 43.16 to 43.25 dB against at least 46 |
 | `logic_stage3_alignment` | stage 3 of `adc_correct` given one delay register instead of two | `logic_failures`, 20608 failures against at most 0 |
 | `dummy_on_sump` | bottom plates of the two array dummies of `mdac1_core` tied to the `sump` line instead of `vss` | LVS of `mdac1_core` |
 
 ## 3. Run times
 
 Each bench run is one ngspice run on one thread, except the flow, which uses
-two. The run of `.ci/run` on a clean clone of commit cf28279 took 3095 s of
-wall time on this 8-core machine. The spec check of the converter took
-2095 s and its fault check 796 s. The CPU time of every child that
-`.ci/run` printed at its end was 312.6 minutes, against the aim of
-3.5 hours (210 minutes), so the aim is missed and stands in
-`signoff/pending`. On a 2-core machine that CPU time would need about
-160 minutes, past the 120 minutes of one CI run. The model's transfer deck
-was set to `reltol=1e-4` after that run (section 1). A second clean-clone run of
-`.ci/run`, on commit 15e2fa8, took 2823 s of wall time and printed
-303.6 CPU-minutes, with `signoff/adc.toml` ending in SIGNOFF OPEN (the
-pending loop-gain row) and `signoff/mdac1.toml` in SIGNOFF PASS.
+two. The run of `.ci/run` on a clean clone of commit cf9777c took 2702 s of
+wall time on this 8-core machine and printed 296.7 CPU-minutes for all its
+children, against the aim of 3.5 hours (210 minutes). The aim is
+missed after three rounds of run-cost changes and stands in
+`signoff/pending` with that figure. On a 2-core machine that CPU time would
+need about 150 minutes, past the 120 minutes of one CI run. Earlier runs
+printed 312.6 CPU-minutes (commit cf28279) and 303.6 (commit 15e2fa8).
 
 The model converts a 65536-sample record in 0.05 to 0.09 s of CPU time (five
 repeats with the tt parameters of an earlier CI run). This is a benchmark
@@ -153,97 +155,78 @@ figure, and no test times it.
 
 ### 3.1 CPU time per run
 
-The CPU time of one run of each bench at tt is listed in the following
-table, before the latest changes for run cost (commit 8fac1d2) and after
-them. Each figure is the user and system time that `/usr/bin/time` gave for
-one `signoff sim signoff/adc.toml BENCH --corner tt --at temp=27 -j 1`,
-which makes exactly one ngspice run (`--samples 0` for `front` and `model`),
-on the extracted first stage. The runs shared the machine with up to eleven
-others, and one deck run twice with the same computation took 252 s and
-307 s (`front`), so the count of transient iterations that ngspice's
-`rusage` prints is given where a run wrote it. That count does not depend
-on the load.
+The CPU time of one run of each bench is listed in the following table,
+before the run-cost changes (commit 8fac1d2) and after them. Each figure is
+the user and system time that `/usr/bin/time` gave for one `signoff sim
+signoff/adc.toml BENCH --corner tt --at temp=27 -j 1`, which makes exactly
+one ngspice run (`--samples 0` for `front` and `model`), on the extracted
+first stage. The runs shared the machine with up to eleven others, and one
+deck run twice with the same computation took 252 s and 307 s (`front`), so
+only a pair of runs made side by side is compared below.
 
-| bench | runs in CI | before (s) | after (s) | transient iterations | change |
+| bench | runs in CI | before (s) | after (s) | change |
+|---|---|---|---|---|
+| `code` | 5 | 831 | 794 | largest step 0.15 ns (879 s at 0.1 ns in the same pair) |
+| `code60` | 1 | not run | 798 | none |
+| `front` | 9 | 252 | 303 | none, the computation is unchanged |
+| `settle` | 9 | 129 | 118 | none |
+| `loop` | 5 | 181 | 169 | KLU |
+| `loop2` | 8 | 310 | 193 | KLU, `reltol=3e-4`, largest step 0.2 ns, 12 periods instead of 14 (timed at 13) |
+| `startup` | 5 | 202 | 140 | 600 ns instead of 700 ns, then 500 ns |
+| `model` | 14 | 275 | 206 | transfer deck at `reltol=3e-4` and a largest step of 0.2 ns |
+
+The pairs behind the last two changes ran on commit 47b01bd: `loop2` at 13
+periods took 216 s at a 0.1 ns largest step and 193 s at 0.2 ns, and
+`model` 239 s and 206 s. `code` at slow-hot took 884 s at 0.1 ns and 805 s
+at 0.15 ns on commit 74e7802. The 600 ns `startup` took 140 s, and the
+500 ns run was not timed alone.
+
+No row, corner, sample or fault was dropped. Every loosened tolerance was
+compared on the same bench and corner, and no printed figure moved by more
+than a tenth of its margin. The figures that moved are listed in the
+following table.
+
+| bench, corner | change | figure | before | after | margin to the limit |
 |---|---|---|---|---|---|
-| `code` | 5 | 831 | 863 | 68860, unchanged | record start as one parameter |
-| `code60` | 1 | not run | 829 | not written | the same |
-| `front` | 9 | 252 | 307 | not written | the same |
-| `settle` | 9 | 129 | not run | not written | none |
-| `loop` | 5 | 181 | 166 | not written | KLU, warm-up as one period count |
-| `loop2` | 8 | 310 | 330 | 46455 to 32251 | `reltol=3e-4`, KLU, 13 periods instead of 14 |
-| `startup` | 5 | 202 | 149 | not written | 600 ns instead of 700 ns |
-| `model` | 14 | 275 | 219 | 64276 to 47064 | transfer deck at `reltol=3e-4` |
-| `model`, slow-hot | | 250 | 182 | 63800 to 45893 | the same |
+| `loop`, tt | KLU | settled check, zero residue (mV) | 0.889 | 0.877 | 0.111 |
+| `loop2`, tt | `reltol=3e-4` | settled check (mV) | 0.035 | 0.043 | 0.965 |
+| `loop2`, tt | `reltol=3e-4` | `cm_error_mv` | 4.83 | 4.81 | none on `loop2` |
+| `loop2`, tt | 0.2 ns step | settled check (mV) | 0.112 | 0.027 | 0.888 |
+| `loop2`, tt | 0.2 ns step | `cm_error_mv` | 4.87 | 4.80 | none on `loop2` |
+| `model`, tt | `reltol=3e-4` | `sndr_db` | 48.73 | 48.74 | 2.73 |
+| `model`, tt | `reltol=3e-4` | `sfdr_db` | 70.59 | 70.83 | 15.59 |
+| `model`, slow-hot | `reltol=3e-4` | settled check (mV) | 0.820 | 0.811 | 0.180 |
+| `model`, tt | 0.2 ns step | `sfdr_db` | 70.28 | 70.27 | 15.28 |
+| `model`, tt | 0.2 ns step | settled check (mV) | 0.084 | 0.089 | 0.916 |
+| `code`, tt | 0.15 ns step | settled check (mV) | 0.082 | 0.073 | 0.918 |
+| `code`, slow-hot | 0.15 ns step | settled check (mV) | 0.272 | 0.279 | 0.728 |
 
-The `loop2` iterations were counted on 14 periods with KLU at both
-settings, and that pair took 353 s and 205 s. The 330 s of the committed
-deck came from a run on a more loaded machine. The `model` iterations at tt
-were counted on mismatch sample 5 rerun alone. In `loop2` the eight
-operating points of the loop probes took 13 s to 74 s of a run, with
-gmin-stepping iteration counts that changed from one setting to the next.
+A 0.2 ns step in `code` moved its settled check at tt from 0.167 mV to
+0.266 mV, more than a tenth of its margin, and in `code60` moved the
+32-sample SNDR from 48.65 to 48.67 dB and the fitted delay from 30 to
+34 ps, so neither was taken. `front` with a 0.2 ns step stopped with a
+time step too small, and the trapezoidal method moved the `front` aperture
+delay by 2 ps, so neither was taken. In `loop` and `startup` the 0.2 ns
+step saved less than the spread between runs.
 
-Every printed figure of `code`, `code60`, `front` and `startup` and the
-loop gains and phase margins of `loop` and `loop2` came out unchanged. The
-figures that moved are listed in the following table. Each loosened
-`reltol` moved every figure by less than a tenth of its margin, and the
-planted `ota2_nulling_resistor` fault at fast-hot with the new `loop2` still
-gave 51.66 deg against at least 60.
+The counted windows were checked for an earlier start on the settled-check
+waveforms of one run per bench and corner on commit 74e7802 (tt, slow-cold,
+fast-hot, fast-low-hot and, for `code`, `loop` and `settle`, slow-hot). One
+period earlier the check would have moved 0.95 mV in `code` at slow-hot,
+1.04 mV in `loop` at fast-hot and 1.62 mV in `settle` at slow-hot, so
+those starts are kept. `loop2` moved at most 0.15 mV one period earlier and
+1.06 mV two periods earlier, so it runs 12 periods. The model's transfer
+run and `front` keep only the span after their start-up, and were not
+checked this way.
 
-| bench, corner | figure | before | after | margin to the limit |
-|---|---|---|---|---|
-| `loop`, tt | settled check, zero residue (mV) | 0.889 | 0.877 | 0.111 |
-| `loop2`, tt | settled check (mV) | 0.035 | 0.043 | 0.965 |
-| `loop2`, tt | `cm_error_mv` | 4.83 | 4.81 | none on `loop2` |
-| `model`, tt | `sndr_db` | 48.73 | 48.74 | 2.73 |
-| `model`, tt | `sfdr_db` | 70.59 | 70.83 | 15.59 |
-| `model`, tt | settled check (mV) | 0.073 | 0.070 | 0.927 |
-| `model`, slow-hot | `sfdr_db` | 66.56 | 66.64 | 11.56 |
-| `model`, slow-hot | settled check (mV) | 0.820 | 0.811 | 0.180 |
-
-The `loop` check moved with KLU alone, which loosens no tolerance. Its
-0.11 mV margin at tt is the cmfb1-paced start-up of `signoff/pending`.
-
-The committed `loop2` and `model` were also run once at slow-cold, fast-hot
-and fast-low-hot (commit 725d57d). `loop2` gave phase margins of 86.96,
-66.83 and 78.21 deg and common-mode phase margins of 80.82, 80.38 and
-81.47 deg, with settled checks of 0.020 to 0.145 mV. `model` gave SNDR of
-48.89, 48.69 and 48.68 dB and 32-sample SNDR of 51.19, 50.10 and 47.77 dB,
-with settled checks of 0.149 to 0.232 mV. Each is within 0.02 dB or 0.01 deg
-of the CI run on commit cf28279 in section 1.
-
-With the tt times above for every corner, the after time of `code` for
-`code60`, 220 s for `loop2` (the 310 s of the old deck with its transient,
-about 250 s, cut by the iteration ratio and by one period) and about
-7 minutes for the build, the layout checks, the flow and the tests, a CI
-run sums to about 285 CPU-minutes before and 254 after. Scaled to the
-303.6 CPU-minutes of the last CI run, that is about 271 CPU-minutes, so the
-210-minute aim is missed by about 60 minutes, and the 190-minute target by
-about 80. `code` and `code60` then take 83 minutes of the sum, `model` 51,
-`front` 38 and `loop2` 29.
-
-The start of the counted window is one value in each deck: `record_start`
-in `code`, `code60` and `front`, `periods` in `loop` and `loop2` and
-`WARMUP_PERIODS` in the model's block runs. At tt the `code` check would
-pass one period earlier with 0.30 mV, but at slow-hot it passes with 0.70 mV
-at the present start, and the transfer run with 0.82 mV, so no start was
-moved except that of `loop2`. If the stage common modes and `vcmx` settled
-within 100 ns, the decks could take the starts in the following table. At
-tt `vcmx` still moves 1.2 mV over the `code` span read from 162.5 ns.
-
-| deck | value now | run now (ns) | value then | run then (ns) |
-|---|---|---|---|---|
-| `code` | `record_start = 237.5n` | 1140 | `112.5n` | 1015 |
-| `code60` | `record_start = 241.667n` | 845 | `108.333n` | 711.7 |
-| `front` | `record_start = 250n` | 1052 | `125n` | 927 |
-| `loop` | `periods = 12` | 297.5 | 10 | 247.5 |
-| `loop2` | `periods = 13` | 335 | 9 | 235 |
-| model transfer | `WARMUP_PERIODS = 11` | 592.6 | 9 | 542.6 |
-
-A `code` run at tt with a largest time step of 0.2 ns instead of 0.1 ns
-took 753 s against 843 s (commit a13dbad) and printed the same figures to
-0.1 uW of power. Its settled check moved from 0.27 mV to 0.15 mV, more than
-a tenth of its 0.73 mV margin to the 1 mV limit, so the 0.1 ns step is kept.
+With the tt times above for every corner, a CI run sums to about
+248 CPU-minutes of simulation. A CI run on 8 cores spends more CPU time
+per run than these paired runs: in the CI run on commit cf9777c a `code`
+run took about 930 s and a `model` run about 280 s, and `loop2` at tt took
+328 s beside nine other runs. `code` and `code60` take about 80 minutes of the sum, `model`
+48, `front` 45 and `loop2` 26. Meeting the aim needs a cheaper `code` or
+`front` run, for which no further change was found that keeps every
+printed figure.
 
 ## 4. Use
 
