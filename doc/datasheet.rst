@@ -387,7 +387,9 @@ against the 3.5-hour aim. The spec check of ``signoff/adc.toml`` took
 2008 s and its fault check 516 s, and the whole of ``signoff/mdac1.toml``
 about 2 minutes. ``signoff/adc.toml`` ended in SIGNOFF FAIL only because
 ``signoff/pending`` still listed the loop-gain row that the run met, and
-the list was corrected after it. The run times per bench are in the README,
+the list was corrected after it. The same CI on commit 9657fd7, with the
+corrected list, ended in SIGNOFF PASS for both configurations, in 2804 s
+and 309.6 CPU-minutes. The run times per bench are in the README,
 section 3.
 
 Each planted fault is a patch that ``signoff run`` applies to a copy of the

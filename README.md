@@ -143,9 +143,12 @@ project, one slip a designer could make. Every one was caught in that CI run.
 Each bench run is one ngspice run on one thread, except the flow, which uses
 two. The run of `.ci/run` on a clean clone of commit cf9777c took 2702 s of
 wall time on this 8-core machine and printed 296.7 CPU-minutes for all its
-children, against the aim of 3.5 hours (210 minutes). The aim is
-missed after three rounds of run-cost changes and stands in
-`signoff/pending` with that figure. On a 2-core machine that CPU time would
+children, against the aim of 3.5 hours (210 minutes). A second
+clean-clone run on commit 9657fd7, which changed only the pending list and
+the documents, ended in SIGNOFF PASS for both configurations and took
+2804 s of wall time and 309.6 CPU-minutes for the same simulations. The aim
+is missed after three rounds of run-cost changes and stands in
+`signoff/pending` with the lower figure. On a 2-core machine that CPU time would
 need about 150 minutes, past the 120 minutes of one CI run. Earlier runs
 printed 312.6 CPU-minutes (commit cf28279) and 303.6 (commit 15e2fa8).
 
@@ -223,10 +226,10 @@ With the tt times above for every corner, a CI run sums to about
 248 CPU-minutes of simulation. A CI run on 8 cores spends more CPU time
 per run than these paired runs: in the CI run on commit cf9777c a `code`
 run took about 930 s and a `model` run about 280 s, and `loop2` at tt took
-328 s beside nine other runs. `code` and `code60` take about 80 minutes of the sum, `model`
-48, `front` 45 and `loop2` 26. Meeting the aim needs a cheaper `code` or
-`front` run, for which no further change was found that keeps every
-printed figure.
+328 s beside nine other runs. `code` and `code60` take about 80 minutes
+of the sum, `model` 48, `front` 45 and `loop2` 26. Meeting the aim needs a
+cheaper `code` or `front` run, and every further change tried on them
+above moved a printed figure or stopped the run.
 
 ## 4. Use
 
