@@ -19,8 +19,8 @@
 * Every clocked state leaves bootstrap and summing nodes floating, so no
 * operating point exists: the run powers up from zero (uic). The record
 * starts at a falling clock edge, its first sampling edge, and every read
-* instant and the end of the run follow from it. It can be moved by whole
-* clock periods once the start-up allows.
+* instant and the end of the run follow from it. On commit 74e7802 a start
+* one period earlier moved the settled check 0.95 mV at slow-hot.
 .param record_start = 237.5n
 .csparam record_start = {record_start}
 .option reltol=1e-3

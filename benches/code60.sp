@@ -19,8 +19,7 @@
 * Every clocked state leaves bootstrap and summing nodes floating, so no
 * operating point exists: the run powers up from zero (uic). The record
 * starts at a falling clock edge, its first sampling edge, and every read
-* instant and the end of the run follow from it. It can be moved by whole
-* clock periods once the start-up allows.
+* instant and the end of the run follow from it.
 .param record_start = 241.667n
 .csparam record_start = {record_start}
 .option reltol=1e-3

@@ -28,8 +28,7 @@ rclk     clk_src clk  50
 * Clocked states leave bootstrap and summing nodes floating, so there is no
 * operating point and the run is a power-up from zero (uic). The record
 * starts at a rising clock edge, and every read instant and the end of the
-* run follow from it. It can be moved by whole clock periods once the
-* start-up allows.
+* run follow from it.
 .param record_start = 250n
 .csparam record_start = {record_start}
 .option reltol=1e-3

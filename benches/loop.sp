@@ -15,10 +15,10 @@ xmdac1   inp inn r1p r1n ota1p ota1n hilatp hilatn lolatp lolatn
 
 * A number of clock periods from power-up, then the clock stays low, so
 * stage 1 holds and stage 2 samples; the state is taken 10 ns into that
-* hold, and the settled checks read the four periods before it. The count
-* can be changed once the start-up allows. The clock starts low, because
-* the AC operating point takes the source's value at time zero. The input
-* is set for each operating point below.
+* hold, and the settled checks read the four periods before it. On commit
+* 74e7802 one period fewer moved the check 1.04 mV at fast-hot. The clock
+* starts low, because the AC operating point takes the source's value at
+* time zero. The input is set for each operating point below.
 .param periods = 12
 .csparam periods = {periods}
 vsrcp    srcp    0  0.6

@@ -17,9 +17,8 @@ xcvcm    vcm   0     cap_cmim w=36.46u l=36.46u m=1
 * A number of clock periods from power-up, then the clock stays high:
 * stages 2 and 6 hold, stage 3 and the flash sample; the state is taken
 * 10 ns into that hold, and the settled checks read the four periods before
-* it. The count can be changed once the start-up allows. The clock starts
-* high, because the AC operating point takes the source's value at time
-* zero.
+* it. The clock starts high, because the AC operating point takes the
+* source's value at time zero.
 * On commit 74e7802 the settled checks moved at most 0.15 mV at the four
 * corners with twelve periods, and 1.06 mV at fast-hot with eleven.
 .param periods = 12
