@@ -96,3 +96,49 @@ Commit 74e7802 also holds the faster ``vbref2`` replica (amplifier failure
 notes, section 5), which sets the common mode of stage 2, the load of
 ``loop``.
 
+
+4. Every block bench on the present design
+==========================================
+
+All six block benches ran again at the four crossings on commit 569db85,
+whose circuits are those of the CI run named in the README: ``ota1`` with
+the short load cascode, the wider ``cmfb1`` switches and the faster
+``vbref2`` replica. Each crossing ran as one ``signoff sim`` of the six
+benches with the throw-away configuration of section 1, ``--samples 0``
+and the crossing's temperature set by ``--at``, on the extracted
+``mdac1_core``. Every run passed its settled check; the largest move over a
+counted span was 0.49 mV (``settle`` at tt_low_hot), against the 1 mV
+allowed. The figures are listed in the following table.
+
+==============================================  ===============  ===========  ==========  ===============
+figure (limit)                                  ff_high_hot_wcs  ss_cold_bcs  tt_low_hot  ss_high_hot_wcs
+==============================================  ===============  ===========  ==========  ===============
+loop gain at the peak residue (at least 50 dB)  54.97            60.23        52.50       57.55
+loop phase margin (at least 60 deg)             76.02            66.04        71.52       76.18
+loop cm phase margin (at least 45 deg)          74.29            67.42        75.40       76.11
+loop cm error (at most 10 mV)                   3.25             **11.23**    1.84        2.72
+settle error (at most 3.906 mV)                 0.1026           0.1295       0.1343      0.2093
+hold step (at most 0.5 V)                       0.467            0.484        0.465       0.468
+loop2 phase margin (at least 60 deg)            77.62            76.35        73.38       78.60
+loop2 cm phase margin (at least 45 deg)         80.87            79.82        81.71       81.59
+loop2 gain (dB)                                 55.80            60.62        53.92       58.19
+loop2 cm error (mV)                             5.75             18.61        4.13        10.36
+front difference (at most 25 mV)                4.02             10.52        6.60        6.79
+front aperture delay (ps)                       -11.1            66.7         29.2        47.0
+startup settle (at most 1000 ns)                162              124          174         162
+replica phase margin (at least 45 deg)          59.89            68.79        71.65       74.16
+replica gain margin (at least 6 dB)             11.62            10.72        11.83       12.61
+==============================================  ===============  ===========  ==========  ===============
+
+One figure misses its row. At ss_cold_bcs the stage-1 output common mode in
+hold sits 4.92 mV below ``vcm`` at zero residue and 11.23 mV below at the
++0.45 V residue, against the 10 mV of ``cm_error``. The settled check of
+that run moved 0.19 mV, so the level is the circuit's steady state, not its
+start-up. On the locked corners the CI run gives at most 6.49 mV (tt), and
+the earlier design gave 8.02 mV at this crossing (section 2). The miss
+stands in ``signoff/pending`` under ``cm_error_crossing`` until the stage-1
+common-mode loop is mended; no fix has been tried.
+
+The ``loop2`` common-mode error at ss_cold_bcs (18.61 mV) is again the
+largest of any ``loop2`` run, and no row gates it. Only the printed figures
+and the settled checks of these runs were read, not their waveforms.
