@@ -10,11 +10,11 @@ Block benches at the corner crossings
 The locked corners take process, supply, temperature and passives together.
 The specification's ranges also allow the crossings below, and every block
 bench (``loop``, ``loop2``, ``settle``, ``front``, ``startup`` and
-``replica``) was run once at each of them, outside CI, with the extracted
-``mdac1_core`` and every other block from its schematic. The runs used a
-throw-away configuration that includes ``signoff/adc.toml`` and adds these
-corners, on commit 4efd9a2, whose circuits are those of the CI run named in
-the README. Each ran as one ``signoff sim`` of the six benches with
+``replica``) was run at each of them, outside CI, with the extracted
+``mdac1_core`` and every other block from its schematic. Section 4 gives
+the present design, and sections 2 and 3 the earlier ``ota1``. The runs
+used a throw-away configuration that includes ``signoff/adc.toml`` and adds
+these corners. Each ran as one ``signoff sim`` of the six benches with
 ``--samples 0`` and the crossing's temperature set by ``--at``, so the rows
 pinned to 85 C ran at the crossing's own temperature and no mismatch sample
 ran.
@@ -33,11 +33,12 @@ tt_low_hot       tt       1.14 V  85 C   typical        1.14
 ss_high_hot_wcs  ss       1.26 V  85 C   wcs            1.26
 ===============  =======  ======  =====  =============  =====
 
-2. Results
-==========
+2. Results with the earlier ``ota1``
+====================================
 
-The figures of each bench against its row are listed below. Every figure
-meets its row, and "no figure" marks a run that gave none.
+The figures of each bench on commit 4efd9a2 against its row are listed
+below. Every figure meets its row, and "no figure" marks a run that gave
+none.
 
 ==============================================  ===============  ===========  ==========  ===============
 figure (limit)                                  ff_high_hot_wcs  ss_cold_bcs  tt_low_hot  ss_high_hot_wcs

@@ -89,12 +89,14 @@ run at slow-hot on a 6.25 MHz sine at -6 dBFS passed its check with
 
 The code test over ten fixed mismatch seeds at tt (`doc/mismatch.rst`) and
 the schematic figures of the earlier datasheets were made with an earlier
-`ota1` and were not repeated. The block benches were run once at four
-crossings of the specification's ranges (`doc/crossings.rst`) with the
-earlier `ota1`, where every figure met its row except that `loop` at tt,
-1.14 V, 85 C gave no figure. With the present `ota1` only `loop` was run
-again there, at two crossings, and gave 52.50 dB at tt, 1.14 V, 85 C and
-54.97 dB at ff, 1.26 V, 85 C with wcs passives.
+`ota1` and were not repeated. Every block bench (`loop`, `loop2`,
+`settle`, `front`, `startup` and `replica`) was run once at four crossings
+of the specification's ranges on commit 569db85, outside CI
+(`doc/crossings.rst`, section 4). Every figure there meets its row except
+the stage-1 output common mode of `loop` at ss, 1.14 V, -40 C with bcs
+passives, 11.23 mV against the 10 mV of the own row `cm_error`, which
+stands in `signoff/pending`. The loop gain there is at least 52.50 dB
+(tt, 1.14 V, 85 C).
 
 The rows of the model, the logic, the flow and the replica loops are listed
 in the following table, from the same CI run. The model takes its parameters
@@ -171,7 +173,7 @@ only a pair of runs made side by side is compared below.
 |---|---|---|---|---|
 | `code` | 5 | 831 | 794 | largest step 0.15 ns (879 s at 0.1 ns in the same pair) |
 | `code60` | 1 | not run | 798 | none |
-| `front` | 9 | 252 | 303 | none, the computation is unchanged |
+| `front` | 9 | 252 | 296 | largest step 0.15 ns (322 s at 0.1 ns in the same pair, commit 569db85, each the deck of a `signoff sim` folder run directly in ngspice) |
 | `settle` | 9 | 129 | 118 | none |
 | `loop` | 5 | 181 | 169 | KLU |
 | `loop2` | 8 | 310 | 193 | KLU, `reltol=3e-4`, largest step 0.2 ns, 12 periods instead of 14 (timed at 13) |
@@ -203,6 +205,12 @@ following table.
 | `model`, tt | 0.2 ns step | settled check (mV) | 0.084 | 0.089 | 0.916 |
 | `code`, tt | 0.15 ns step | settled check (mV) | 0.082 | 0.073 | 0.918 |
 | `code`, slow-hot | 0.15 ns step | settled check (mV) | 0.272 | 0.279 | 0.728 |
+| `front`, tt | 0.15 ns step | `sample_difference_mv` | 5.76 | 5.75 | 19.24 |
+| `front`, tt | 0.15 ns step | `aperture_ps` | 40.8 | 40.9 | none, recorded |
+| `front`, slow-cold | 0.15 ns step | `sample_difference_mv` | 10.77 | 10.80 | 14.23 |
+| `front`, slow-cold | 0.15 ns step | `aperture_ps` | 22.5 | 23.7 | none, recorded |
+| `front`, fast-hot | 0.15 ns step | `aperture_ps` | 22.0 | 22.2 | none, recorded |
+| `front`, fast-low-hot | 0.15 ns step | `aperture_ps` | -16.5 | -16.9 | none, recorded |
 
 A 0.2 ns step in `code` moved its settled check at tt from 0.167 mV to
 0.266 mV, more than a tenth of its margin, and in `code60` moved the
@@ -222,14 +230,72 @@ those starts are kept. `loop2` moved at most 0.15 mV one period earlier and
 run and `front` keep only the span after their start-up, and were not
 checked this way.
 
-With the tt times above for every corner, a CI run sums to about
-248 CPU-minutes of simulation. A CI run on 8 cores spends more CPU time
-per run than these paired runs: in the CI run on commit cf9777c a `code`
-run took about 930 s and a `model` run about 280 s, and `loop2` at tt took
-328 s beside nine other runs. `code` and `code60` take about 80 minutes
-of the sum, `model` 48, `front` 45 and `loop2` 26. Meeting the aim needs a
-cheaper `code` or `front` run, and every further change tried on them
-above moved a printed figure or stopped the run.
+### 3.2 Where the CPU time goes
+
+The runs behind this section were made outside CI on commit 569db85, with
+the extracted first stage, at tt unless a corner is named. They explain why
+the aim is out of reach with every row, corner, sample and fault kept.
+
+Almost all the time goes into device evaluation. `perf` on ngspice running
+the model's transfer deck, cut at 250 ns, put 59% of the samples in the
+evaluation of the PSP 103 model, 14% in the maths library it calls and 6%
+in its Jacobian load. Over the whole transfer deck ngspice spent 220 s of
+241 s loading the matrix and 12 s factoring and solving it. The `front`
+deck holds 793 MOSFETs and the `code` deck about 1900. The extracted
+`mdac1_core` holds 297 of them where its schematic holds 164, because
+Magic extracts each finger as a device of its own (the 20 devices of
+`ota1` have 121 fingers). A run therefore costs its Newton iterations times
+its devices.
+
+Most time points fall on the clock edges. The `code` run at tt took 14173
+time points over 1140 ns. The 5888 points at the 0.15 ns largest step cover
+883 ns, and the rest lie within 3 ns after an edge of `clk`, 9 ps apart
+on average in the first nanosecond after a falling edge, where the clock
+generator, the comparators and the logic switch. In `front` 6700 of 12510
+points sit at the largest step. The transfer deck rejected 24% of its time
+points on truncation error. The Newton limit `itl4` at 10, 20 or 40 gave
+the same 19821 iterations, so no point was rejected for convergence.
+
+Fewer runs side by side save nothing. One, two, four and eight copies of
+the cut transfer deck run side by side took 122 s, 110 to 111 s, 100 to
+112 s and 94 to 112 s each. Two runs of the same `code` deck on the same
+day took 1010 s and 794 s, so the spread between CI runs (296.7 and 309.6
+CPU-minutes for the same simulations) comes from the machine.
+
+About 122 of the 296.7 CPU-minutes of the CI run on commit cf9777c were
+spent before the counted windows, as the following table gives. Each share
+is the part of a run's simulated time before its window, with CI's CPU
+time per run.
+
+| bench | runs | CPU per run in CI (s) | share before the window | CPU-minutes |
+|---|---|---|---|---|
+| `code` | 5 | 930 | 237.5 of 1140 ns | 16.1 |
+| `code60` | 1 | 1018 | 241.7 of 845 ns | 4.9 |
+| `front` | 9 | 358 | 250 of 1052 ns | 12.8 |
+| `model` | 14 | 261 | 287.5 of 592.6 ns, in the transfer run (0.88 of the CPU) | 26.0 |
+| `loop` | 5 | 252 | both transients, 0.9 of the CPU | 18.9 |
+| `loop2` | 8 | 248 | the transient, 0.9 of the CPU | 29.8 |
+| `settle` | 9 | 127 | 287.5 of 390 ns | 14.0 |
+
+Even with no start-up at all the CI run would take about 174 CPU-minutes,
+so the aim asks for every counted window to start about three periods after
+power-up. A `front` run at slow-hot was started from an operating point
+instead of from zero, with every node shunted by 1 Tohm, and with the CMFB
+nodes tied to their replica references and the stage-1 summing nodes to
+`vcmx` through switches that open 10 ps after the start. Its bias lines were
+within 0.15 mV of their final levels from the fourth period, against the
+sixth from zero, and its output common modes within 0.2 mV from the sixth
+period, against the eighth. The stage-2 output common mode was still
+471 mV off in the first period and 9.6 mV off in the third. Two
+periods earlier in every bench would save about 23 CPU-minutes, which
+leaves the aim out of reach, so this start was not taken.
+
+Three further changes were timed against the same deck run beside it.
+`front` at a 0.15 ns largest step took 296 s against 322 s, and was taken
+(section 3.1). `code` without the bridges that turn the codes into
+voltages took 789 s against 794 s, and was not taken. `code60` at a
+0.15 ns largest step took 801 s of wall time against 858 s, but moved the
+fitted delay from 30 to 34 ps, as before, and was not taken.
 
 ## 4. Use
 
