@@ -238,7 +238,7 @@ the aim is out of reach with every row, corner, sample and fault kept.
 
 Almost all the time goes into device evaluation. `perf` on ngspice running
 the model's transfer deck, cut at 250 ns, put 59% of the samples in the
-evaluation of the PSP 103 model, 14% in the maths library it calls and 6%
+evaluation of the PSP 103 model, 15% in the maths library and 6%
 in its Jacobian load. Over the whole transfer deck ngspice spent 220 s of
 241 s loading the matrix and 12 s factoring and solving it. The `front`
 deck holds 793 MOSFETs and the `code` deck about 1900. The extracted
@@ -249,12 +249,13 @@ its devices.
 
 Most time points fall on the clock edges. The `code` run at tt took 14173
 time points over 1140 ns. The 5888 points at the 0.15 ns largest step cover
-883 ns, and the rest lie within 3 ns after an edge of `clk`, 9 ps apart
+883 ns, and the rest lie within 3 ns after an edge of `clk`, 20 ps apart
 on average in the first nanosecond after a falling edge, where the clock
 generator, the comparators and the logic switch. In `front` 6700 of 12510
 points sit at the largest step. The transfer deck rejected 24% of its time
 points on truncation error. The Newton limit `itl4` at 10, 20 or 40 gave
-the same 19821 iterations, so no point was rejected for convergence.
+the same 19821 iterations on the cut deck, so no point was rejected for
+convergence.
 
 Fewer runs side by side save nothing. One, two, four and eight copies of
 the cut transfer deck run side by side took 122 s, 110 to 111 s, 100 to
@@ -283,8 +284,8 @@ power-up. A `front` run at slow-hot was started from an operating point
 instead of from zero, with every node shunted by 1 Tohm, and with the CMFB
 nodes tied to their replica references and the stage-1 summing nodes to
 `vcmx` through switches that open 10 ps after the start. Its bias lines were
-within 0.15 mV of their final levels from the fourth period, against the
-sixth from zero, and its output common modes within 0.2 mV from the sixth
+within 0.15 mV of their final levels from the fifth period, against the
+seventh from zero, and its output common modes within 0.2 mV from the sixth
 period, against the eighth. The stage-2 output common mode was still
 471 mV off in the first period and 9.6 mV off in the third. Two
 periods earlier in every bench would save about 23 CPU-minutes, which
