@@ -138,7 +138,12 @@ that run moved 0.19 mV, so the level is the circuit's steady state, not its
 start-up. On the locked corners the CI run gives at most 6.49 mV (tt), and
 the earlier design gave 8.02 mV at this crossing (section 2). The miss
 stands in ``signoff/pending`` under ``cm_error_crossing`` until the stage-1
-common-mode loop is mended; no fix has been tried.
+common-mode loop is mended. One trial was made on a scratch branch: 2 pF
+of decoupling on ``vbncas`` in ``bias`` brought ``loop`` at ss_cold_bcs to
+7.22 mV, with its loop gain at 60.28 dB.
+The same change made ``loop`` at tt and at slow-cold refuse its settled
+check, with the stage-2 output common mode moving 2.83 mV and 3.38 mV over
+the counted span, so it was not taken.
 
 The ``loop2`` common-mode error at ss_cold_bcs (18.61 mV) is again the
 largest of any ``loop2`` run, and no row gates it. Only the printed figures

@@ -87,9 +87,12 @@ where it was 0.70 mV before the wider `cmfb1` switches and the faster
 run at slow-hot on a 6.25 MHz sine at -6 dBFS passed its check with
 0.27 mV (integration failure notes, section 2.14).
 
-The code test over ten fixed mismatch seeds at tt (`doc/mismatch.rst`) and
-the schematic figures of the earlier datasheets were made with an earlier
-`ota1` and were not repeated. Every block bench (`loop`, `loop2`,
+The code test over ten fixed mismatch seeds at tt (`doc/mismatch.rst`),
+run outside CI on commit af9ad32, gave 1 LSB of largest error on nine seeds
+and 2 LSB on seed 9, whose codes all sit one LSB above those without
+mismatch, against the 2 LSB bar, and 49.56 to 50.78 dB. The schematic
+figures of the earlier datasheets were made with an earlier `ota1` and were
+not repeated. Every block bench (`loop`, `loop2`,
 `settle`, `front`, `startup` and `replica`) was run once at four crossings
 of the specification's ranges on commit 569db85, outside CI
 (`doc/crossings.rst`, section 4). Every figure there meets its row except
