@@ -89,7 +89,7 @@ run at slow-hot on a 6.25 MHz sine at -6 dBFS passed its check with
 
 The code test over ten fixed mismatch seeds at tt (`doc/mismatch.rst`),
 run outside CI on commit af9ad32, gave 1 LSB of largest error on nine seeds
-and 2 LSB on seed 9, whose codes all sit one LSB above those without
+and 2 LSB on seed 9, whose codes sit one or two LSB above those without
 mismatch, against the 2 LSB bar, and 49.56 to 50.78 dB. The schematic
 figures of the earlier datasheets were made with an earlier `ota1` and were
 not repeated. Every block bench (`loop`, `loop2`,
