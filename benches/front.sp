@@ -46,10 +46,7 @@ save ph1 ph1e ph2 lat1 d0 d1 r1p r1n r2p r2n vbn vbp vcmx vbref1 vbref2 vrefp vr
 * The record is the 32 samples taken from its start; only that window is kept.
 let run_stop = record_start + 802n
 let keep_from = record_start - 20n
-* A 0.15 ns largest step cut the CPU time by a twelfth at tt. Against
-* 0.1 ns it moved the sample difference by at most 0.03 mV and the
-* aperture delay by at most 1.2 ps (slow-cold), at the four corners.
-tran 0.1n $&run_stop $&keep_from 0.15n uic
+tran 0.1n $&run_stop $&keep_from uic
 
 * The record repeats after 32 samples, so each level is read as it starts
 * and 32 periods later, and each stage output at the end of a hold.
