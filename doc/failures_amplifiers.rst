@@ -809,3 +809,54 @@ path of 5.1. Its error at 187 ns is -0.39 mV, of which about -0.15 mV is a
 quarter of the stage-1 error at 174.5 ns and the rest the refresh of that
 error from earlier periods. The transfer figure falls further only when the
 stage-1 common mode settles faster.
+
+6. Stage-1 output common mode at ss, 1.14 V, -40 C, bcs passives
+=================================================================
+
+6.1 Cause
+---------
+
+At the crossing ss_cold_bcs the ``loop`` bench gives -4.92 mV at zero
+residue and -11.23 mV at +0.45 V against the 10 mV of ``cm_error``
+(``loop``, commit e4378ad, extracted core). The replica is not the cause.
+Operating points of ``ota1`` with the bias cell and an ideal common-mode
+servo (schematic, not kept) put the ``cmfb`` level that ``ota1`` needs
+within 0.2 to 0.8 mV of ``vbref1`` at the four locked corners, slow-hot
+and the crossing, at both residues. The replica's second stage stands at
+``vbref1`` (0.51 V at the crossing) instead of ``vcm``, so ``x1`` sits
+4 mV above ``xp``, which through MK is worth only 0.33 mV.
+
+Copies of the ``loop`` deck with more nodes saved (extracted core, not
+kept) show that the error is set in the switched-capacitor loop. The held
+output common mode is kicked by the hold start, overshoots to +7 to
++14 mV and is still falling when it is read at 274.5 ns. ``vbncas``
+carries no decoupling and rings by about 3 mV over each hold. The load ML
+of ``ota1`` runs as a resistor under the short MK (0.10 V across it at the
+crossing), so its current follows ``vbncas``. One millivolt on the
+``vbncas`` of ``ota1`` alone needs 1.24 mV more ``cmfb`` at the crossing,
+against 0.84 mV at ss_cold, because the bcs resistor R5 puts ``vbncas``
+41 mV lower. With the CMFB charge held, that moves the output common mode.
+With ``vbncas`` from an ideal source the +0.45 V point gave -6.62 mV
+instead of -11.23 mV.
+
+The residue adds an odd share. In the drawn core ``outp`` couples 2.62 fF
+to ``cmfb`` and ``outn`` 1.58 fF, so the +0.45 V residue, the only sign
+``loop`` runs, leaves charge on the floating ``cmfb`` node. With 2 pF on
+``vbncas``, +0.45 V gave -7.23 mV, -0.45 V gave -1.78 mV, and the two
+couplings made equal gave -5.20 mV at +0.45 V. The remaining -4.4 mV at
+zero residue, left with every bias line ideal, is the charge balance of
+the CMFB switches and was not taken further.
+
+6.2 Fix
+-------
+
+A decoupling capacitor on ``vbncas`` in ``bias`` (``CNC``) was tried on the
+exploration decks at the crossing at +0.45 V: 0.5 pF gave -8.86 mV, 1 pF
+-7.80 mV, 1.5 pF -7.44 mV, 2 pF -7.23 mV and 4 pF -6.83 mV. The 2 pF
+design gave 7.22 mV in ``loop`` at the crossing (settled check 0.85 mV),
+but the same bench refused the run at tt and ss_cold. The stage-1 common
+mode moved 1.28 mV and 0.96 mV over the counted span, because the larger
+capacitor delays ``vbncas`` and with it the replica references by about a
+period at power-up. With 1 pF the zero-residue deck at tt moved 0.08 mV.
+The 1 pF design has not yet been run through the benches, so it is not
+part of the design.
