@@ -143,7 +143,9 @@ of decoupling on ``vbncas`` in ``bias`` brought ``loop`` at ss_cold_bcs to
 7.22 mV, with its loop gain at 60.28 dB.
 The same change made ``loop`` at tt and at slow-cold refuse its settled
 check, with the stage-2 output common mode moving 2.83 mV and 3.38 mV over
-the counted span, so it was not taken.
+the counted span, so it was not taken. With 1 pF ``loop`` gave 7.80 mV
+there with its check passed, but no other bench or corner has run with it
+(amplifier failure notes, section 6).
 
 The ``loop2`` common-mode error at ss_cold_bcs (18.61 mV) is again the
 largest of any ``loop2`` run, and no row gates it. Only the printed figures

@@ -857,6 +857,8 @@ design gave 7.22 mV in ``loop`` at the crossing (settled check 0.85 mV),
 but the same bench refused the run at tt and ss_cold. The stage-1 common
 mode moved 1.28 mV and 0.96 mV over the counted span, because the larger
 capacitor delays ``vbncas`` and with it the replica references by about a
-period at power-up. With 1 pF the zero-residue deck at tt moved 0.08 mV.
-The 1 pF design has not yet been run through the benches, so it is not
+period at power-up. With 1 pF ``loop`` gave 7.80 mV at the crossing, 4.32 mV at tt and
+5.78 mV at ss_cold (against 4.98 mV before), each with its settled check
+passed and its loop gain within 0.1 dB of before (scratch branch, extracted
+core). No other bench and no other corner was run with it, so it is not
 part of the design.

@@ -31,7 +31,7 @@ design review.
 ## 1. Results
 
 Every figure in this section comes from the `signoff run` of one run of
-`.ci/run` on a clean clone of commit cf9777c, with `mdac1_core` taken from
+`.ci/run` on a clean clone of commit 7273f83, with `mdac1_core` taken from
 its extracted layout (capacitance only) and every other block from its
 schematic, unless a sentence names another run. The typical corner is tt,
 1.2 V, 27 C. Slow-cold is ss, 1.14 V, -40 C and slow-hot ss, 1.14 V, 85 C,
@@ -146,16 +146,17 @@ project, one slip a designer could make. Every one was caught in that CI run.
 ## 3. Run times
 
 Each bench run is one ngspice run on one thread, except the flow, which uses
-two. The run of `.ci/run` on a clean clone of commit cf9777c took 2702 s of
-wall time on this 8-core machine and printed 296.7 CPU-minutes for all its
-children, against the aim of 3.5 hours (210 minutes). A second
-clean-clone run on commit 9657fd7, which changed only the pending list and
-the documents, ended in SIGNOFF PASS for both configurations and took
-2804 s of wall time and 309.6 CPU-minutes for the same simulations. The aim
-is missed after three rounds of run-cost changes and stands in
-`signoff/pending` with the lower figure. On a 2-core machine that CPU time would
-need about 150 minutes, past the 120 minutes of one CI run. Earlier runs
-printed 312.6 CPU-minutes (commit cf28279) and 303.6 (commit 15e2fa8).
+two. The run of `.ci/run` on a clean clone of commit 7273f83 took 2265 s of
+wall time on this 8-core machine and printed 252.3 CPU-minutes for all its
+children, against the aim of 3.5 hours (210 minutes), and ended in SIGNOFF PASS for both configurations.
+The run before it, on commit b6882d0 with `front` at a 0.15 ns largest
+step, took 2048 s and printed 223.8 CPU-minutes. Most of the drop from the
+296.7 CPU-minutes of the run on commit cf9777c came from the machine, not
+from the project: the `code` deck, unchanged between the two runs, took
+about 718 s a run against about 930 s, and `model` 196 s against 278 s.
+The aim is missed after four rounds of run-cost changes and stands in
+`signoff/pending`. Earlier runs printed 309.6 (commit 9657fd7), 312.6
+(commit cf28279) and 303.6 CPU-minutes (commit 15e2fa8).
 
 The model converts a 65536-sample record in 0.05 to 0.09 s of CPU time (five
 repeats with the tt parameters of an earlier CI run). This is a benchmark
@@ -176,7 +177,7 @@ only a pair of runs made side by side is compared below.
 |---|---|---|---|---|
 | `code` | 5 | 831 | 794 | largest step 0.15 ns (879 s at 0.1 ns in the same pair) |
 | `code60` | 1 | not run | 798 | none |
-| `front` | 9 | 252 | 296 | largest step 0.15 ns (322 s at 0.1 ns in the same pair, commit 569db85, each the deck of a `signoff sim` folder run directly in ngspice) |
+| `front` | 9 | 252 | 303 | none, the computation is unchanged |
 | `settle` | 9 | 129 | 118 | none |
 | `loop` | 5 | 181 | 169 | KLU |
 | `loop2` | 8 | 310 | 193 | KLU, `reltol=3e-4`, largest step 0.2 ns, 12 periods instead of 14 (timed at 13) |
@@ -208,12 +209,6 @@ following table.
 | `model`, tt | 0.2 ns step | settled check (mV) | 0.084 | 0.089 | 0.916 |
 | `code`, tt | 0.15 ns step | settled check (mV) | 0.082 | 0.073 | 0.918 |
 | `code`, slow-hot | 0.15 ns step | settled check (mV) | 0.272 | 0.279 | 0.728 |
-| `front`, tt | 0.15 ns step | `sample_difference_mv` | 5.76 | 5.75 | 19.24 |
-| `front`, tt | 0.15 ns step | `aperture_ps` | 40.8 | 40.9 | none, recorded |
-| `front`, slow-cold | 0.15 ns step | `sample_difference_mv` | 10.77 | 10.80 | 14.23 |
-| `front`, slow-cold | 0.15 ns step | `aperture_ps` | 22.5 | 23.7 | none, recorded |
-| `front`, fast-hot | 0.15 ns step | `aperture_ps` | 22.0 | 22.2 | none, recorded |
-| `front`, fast-low-hot | 0.15 ns step | `aperture_ps` | -16.5 | -16.9 | none, recorded |
 
 A 0.2 ns step in `code` moved its settled check at tt from 0.167 mV to
 0.266 mV, more than a tenth of its margin, and in `code60` moved the
@@ -295,8 +290,12 @@ periods earlier in every bench would save about 23 CPU-minutes, which
 leaves the aim out of reach, so this start was not taken.
 
 Three further changes were timed against the same deck run beside it.
-`front` at a 0.15 ns largest step took 296 s against 322 s, and was taken
-(section 3.1). `code` without the bridges that turn the codes into
+`front` at a 0.15 ns largest step took 296 s against 322 s (each the deck
+of a `signoff sim` folder run directly in ngspice). At the four corners it
+moved the sampled-value difference by at most 0.03 mV and the aperture
+delay by at most 1.2 ps, but in the CI run on commit b6882d0 the settled
+check of mismatch sample 2 moved 0.908 mV, where the 0.1 ns step gives
+0.006 mV, so the step was returned to 0.1 ns. `code` without the bridges that turn the codes into
 voltages took 789 s against 794 s, and was not taken. `code60` at a
 0.15 ns largest step took 801 s of wall time against 858 s, but moved the
 fitted delay from 30 to 34 ps, as before, and was not taken.
