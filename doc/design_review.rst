@@ -257,7 +257,8 @@ findings are listed in the following table.
        ``reltol=3e-4`` and larger largest steps where no printed figure
        moved by more than a tenth of its margin make the benches cheaper,
        with no row, corner, sample or fault dropped. The sum is still
-       252.3 CPU-minutes after four rounds and stands in
+       252.3 CPU-minutes after four rounds, the last of which kept no
+       change, and stands in
        ``signoff/pending``. Device evaluation takes about 80% of each
        run, and about 122 CPU-minutes go before the counted windows; the
        best start state tried saves two periods (README, section 3.2).

@@ -148,14 +148,15 @@ project, one slip a designer could make. Every one was caught in that CI run.
 Each bench run is one ngspice run on one thread, except the flow, which uses
 two. The run of `.ci/run` on a clean clone of commit 7273f83 took 2265 s of
 wall time on this 8-core machine and printed 252.3 CPU-minutes for all its
-children, against the aim of 3.5 hours (210 minutes), and ended in SIGNOFF PASS for both configurations.
+children, against the aim of 3.5 hours (210 minutes), and ended in SIGNOFF
+PASS for both configurations.
 The run before it, on commit b6882d0 with `front` at a 0.15 ns largest
 step, took 2048 s and printed 223.8 CPU-minutes. Most of the drop from the
 296.7 CPU-minutes of the run on commit cf9777c came from the machine, not
 from the project: the `code` deck, unchanged between the two runs, took
 about 718 s a run against about 930 s, and `model` 196 s against 278 s.
-The aim is missed after four rounds of run-cost changes and stands in
-`signoff/pending`. Earlier runs printed 309.6 (commit 9657fd7), 312.6
+The aim is missed after four rounds of run-cost work, the last of which
+kept no change (section 3.2), and stands in `signoff/pending`. Earlier runs printed 309.6 (commit 9657fd7), 312.6
 (commit cf28279) and 303.6 CPU-minutes (commit 15e2fa8).
 
 The model converts a 65536-sample record in 0.05 to 0.09 s of CPU time (five
@@ -295,8 +296,8 @@ of a `signoff sim` folder run directly in ngspice). At the four corners it
 moved the sampled-value difference by at most 0.03 mV and the aperture
 delay by at most 1.2 ps, but in the CI run on commit b6882d0 the settled
 check of mismatch sample 2 moved 0.908 mV, where the 0.1 ns step gives
-0.006 mV, so the step was returned to 0.1 ns. `code` without the bridges that turn the codes into
-voltages took 789 s against 794 s, and was not taken. `code60` at a
+0.006 mV, so the step was returned to 0.1 ns. `code` without the bridges
+that turn the codes into voltages took 789 s against 794 s, and was not taken. `code60` at a
 0.15 ns largest step took 801 s of wall time against 858 s, but moved the
 fitted delay from 30 to 34 ps, as before, and was not taken.
 
