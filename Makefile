@@ -78,8 +78,8 @@ MODEL_TT    := $(ADC_SPEC)/model/tt/model_parameters.json
 datasheet:
 	python3 scripts/plot_datasheet.py code $(ADC_SPEC)/code/tt/code.dat doc/code_tt.png \
 		--title "code test at tt, extracted first stage"
-	python3 scripts/plot_datasheet.py loop $(ADC_SPEC)/loop/tt/loop1p.dat doc/loop_tt.png \
-		--title "stage-1 loop gain in hold at tt, +0.45 V residue, extracted first stage"
+	python3 scripts/plot_datasheet.py loop $(ADC_SPEC)/loop/tt/loop1fp.dat doc/loop_tt.png \
+		--title "stage-1 loop gain in hold at tt, +0.5 V full-scale residue, extracted first stage"
 	python3 scripts/plot_datasheet.py settle $(ADC_SPEC)/settle/tt/settle.dat doc/settle_tt.png \
 		--title "first residue in the stretched hold at tt, extracted first stage"
 	python3 scripts/plot_model.py spectrum $(MODEL_TT) doc/model_spectrum.png \

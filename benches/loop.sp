@@ -15,11 +15,12 @@ xmdac1   inp inn r1p r1n ota1p ota1n hilatp hilatn lolatp lolatn
 
 * A number of clock periods from power-up, then the clock stays low, so
 * stage 1 holds and stage 2 samples; the state is taken 10 ns into that
-* hold, and the settled checks read the four periods before it. On commit
-* 74e7802 one period fewer moved the check 1.04 mV at fast-hot. The clock
+* hold, and the settled checks read the four periods before it. The
+* stage-2 output common mode of a full-scale point moved 1.19 mV over the
+* check at fast-low-hot with 12 periods, and 0.85 mV with 13. The clock
 * starts low, because the AC operating point takes the source's value at
 * time zero. The input is set for each operating point below.
-.param periods = 12
+.param periods = 14
 .csparam periods = {periods}
 vsrcp    srcp    0  0.6
 vsrcn    srcn    0  0.6
@@ -106,14 +107,15 @@ vfl13    fl13    0 0
 * Transients: one for each operating point
 * ----------------------------------------------------------------------------
 
-* The points are zero residue and +0.45 V, the largest residue of the code
-* sine. The circuit is symmetric, and a run with a third point at -0.45 V
-* gave the same figures as +0.45 V to 0.01 dB and 0.01 deg.
+* The points are zero residue, +0.45 V (the largest residue of the code
+* sine) and full scale at both signs (an input of 0.5 V differential, a
+* residue of 0.5 V), where the output stage has the least headroom.
 
-* Each transient leaves the floating nodes' levels in its own plot (tran1,
-* tran2). The AC analyses follow once both have run, because the gmin start
-* that they need breaks the initial point of a transient. Vectors made after
-* the last transient land in tran2, so they take names of their own.
+* Each transient leaves the floating nodes' levels in its own plot (tran1
+* to tran4). The AC analyses follow once every transient has run, because
+* the gmin start that they need breaks the initial point of a transient.
+* Vectors made after the last transient land in tran4, so they take names
+* of their own.
 
 * zero residue
 .control
@@ -239,6 +241,124 @@ let summing = (v(xmdac1.sump)[last] + v(xmdac1.sumn)[last]) / 2
 let residue = v(r1p)[last] - v(r1n)[last]
 .endc
 
+* full-scale input +0.5 V, residue +0.5 V
+.control
+set num_threads=1
+alter vsrcp dc = 0.85
+alter vsrcn dc = 0.35
+tran 0.1n $&run_stop uic
+
+* the input is constant, so every period repeats: levels and stage outputs
+* are read four periods apart
+let settle_count = 7
+let settle_span = 100n
+let settle1 = v(vbn)
+let settle2 = v(vbp)
+let settle3 = v(vcmx)
+let settle4 = v(vbref1)
+let settle5 = v(vbref2)
+let settle1_at = hold_start - 100n
+let settle2_at = hold_start - 100n
+let settle3_at = hold_start - 100n
+let settle4_at = hold_start - 100n
+let settle5_at = hold_start - 100n
+let settle6 = (v(r1p) + v(r1n))/2
+let settle6_at = hold_start - 113n
+let settle7 = (v(r2p) + v(r2n))/2
+let settle7_at = hold_start - 100.5n
+.endc
+.include settled.inc
+
+.control
+* stage-1 output common mode at the end of the last full hold
+let common = -1e30
+let hold_end = hold_start - 13n
+meas tran common find settle6 at=$&hold_end
+if common < -1e29
+  echo "loop: no stage-1 output common mode"
+  quit 1
+end
+let common_mv = (common - 0.6)*1e3
+echo "stage1 $&common_mv" >> common.dat
+
+let last = length(time) - 1
+let held = vector(13)
+let held[0] = v(xmdac1.xbooth.top)[last]
+let held[1] = v(hilatp)[last]
+let held[2] = v(hilatn)[last]
+let held[3] = v(lolatp)[last]
+let held[4] = v(lolatn)[last]
+let held[5] = v(hip)[last]
+let held[6] = v(hin)[last]
+let held[7] = v(lop)[last]
+let held[8] = v(lon)[last]
+let held[9] = v(xstage2.xbootp.top)[last]
+let held[10] = v(xstage2.xbootn.top)[last]
+let held[11] = v(xstage2.xboots.top)[last]
+let held[12] = v(xstage2.xbootr.top)[last]
+let summing = (v(xmdac1.sump)[last] + v(xmdac1.sumn)[last]) / 2
+let residue = v(r1p)[last] - v(r1n)[last]
+.endc
+
+* full-scale input -0.5 V, residue -0.5 V
+.control
+set num_threads=1
+alter vsrcp dc = 0.35
+alter vsrcn dc = 0.85
+tran 0.1n $&run_stop uic
+
+* the input is constant, so every period repeats: levels and stage outputs
+* are read four periods apart
+let settle_count = 7
+let settle_span = 100n
+let settle1 = v(vbn)
+let settle2 = v(vbp)
+let settle3 = v(vcmx)
+let settle4 = v(vbref1)
+let settle5 = v(vbref2)
+let settle1_at = hold_start - 100n
+let settle2_at = hold_start - 100n
+let settle3_at = hold_start - 100n
+let settle4_at = hold_start - 100n
+let settle5_at = hold_start - 100n
+let settle6 = (v(r1p) + v(r1n))/2
+let settle6_at = hold_start - 113n
+let settle7 = (v(r2p) + v(r2n))/2
+let settle7_at = hold_start - 100.5n
+.endc
+.include settled.inc
+
+.control
+* stage-1 output common mode at the end of the last full hold
+let common = -1e30
+let hold_end = hold_start - 13n
+meas tran common find settle6 at=$&hold_end
+if common < -1e29
+  echo "loop: no stage-1 output common mode"
+  quit 1
+end
+let common_mv = (common - 0.6)*1e3
+echo "stage1 $&common_mv" >> common.dat
+
+let last = length(time) - 1
+let held = vector(13)
+let held[0] = v(xmdac1.xbooth.top)[last]
+let held[1] = v(hilatp)[last]
+let held[2] = v(hilatn)[last]
+let held[3] = v(lolatp)[last]
+let held[4] = v(lolatn)[last]
+let held[5] = v(hip)[last]
+let held[6] = v(hin)[last]
+let held[7] = v(lop)[last]
+let held[8] = v(lon)[last]
+let held[9] = v(xstage2.xbootp.top)[last]
+let held[10] = v(xstage2.xbootn.top)[last]
+let held[11] = v(xstage2.xboots.top)[last]
+let held[12] = v(xstage2.xbootr.top)[last]
+let summing = (v(xmdac1.sump)[last] + v(xmdac1.sumn)[last]) / 2
+let residue = v(r1p)[last] - v(r1n)[last]
+.endc
+
 * ----------------------------------------------------------------------------
 * Loop probes at each operating point
 * ----------------------------------------------------------------------------
@@ -290,6 +410,56 @@ set probe = 1
 set drive = ota1
 set load = r1
 set probe_file = loop1p.dat
+.endc
+.include probe.inc
+
+.control
+alter vsrcp dc = 0.85
+alter vsrcn dc = 0.35
+let index = 0
+while index < 13
+  let value = tran3.held[index]
+  let number = index + 1
+  alter vfl{$&number} = $&value
+  let index = index + 1
+end
+let held_summing = tran3.summing
+alter vsum = $&held_summing
+let held_residue = tran3.residue
+alter vres = $&held_residue
+
+* the AC operating point starts from gmin stepping, because a direct
+* Newton start gives NaN at slow and cold
+option noopiter
+set probe = 1
+set drive = ota1
+set load = r1
+set probe_file = loop1fp.dat
+.endc
+.include probe.inc
+
+.control
+alter vsrcp dc = 0.35
+alter vsrcn dc = 0.85
+let index = 0
+while index < 13
+  let value = tran4.held[index]
+  let number = index + 1
+  alter vfl{$&number} = $&value
+  let index = index + 1
+end
+let held_summing = tran4.summing
+alter vsum = $&held_summing
+let held_residue = tran4.residue
+alter vres = $&held_residue
+
+* the AC operating point starts from gmin stepping, because a direct
+* Newton start gives NaN at slow and cold
+option noopiter
+set probe = 1
+set drive = ota1
+set load = r1
+set probe_file = loop1fn.dat
 .endc
 .include probe.inc
 

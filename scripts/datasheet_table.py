@@ -29,6 +29,12 @@ SOURCES = {
     "flow": "routed logic",
 }
 
+# operating points behind a figure that the locked wording does not name
+POINTS = {
+    "loop.gain_db": "zero, +0.45 V and full-scale (+-0.5 V) residues, the worst",
+    "loop.phase_margin_deg": "zero, +0.45 V and full-scale (+-0.5 V) residues, the worst",
+}
+
 
 class TableError(Exception):
     pass
@@ -137,7 +143,8 @@ def goal_rows(config, values):
 
 def about(row):
     if "about" in row:
-        return row["about"]
+        points = POINTS.get(row.get("figure"))
+        return f"{row['about']} ({points})" if points else row["about"]
     if "_transistor_" in row["name"]:
         return "32-sample SNDR of the code record, transistors"
     if "_model_" in row["name"]:

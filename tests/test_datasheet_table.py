@@ -35,13 +35,20 @@ def build(without=()):
     return datasheet_table.table(rows, values, "a known run")
 
 
+LOOP_GAIN = "loop gain (zero, +0.45 V and full-scale (+-0.5 V) residues, the worst)"
+
+
 def test_corners_go_to_their_columns():
-    row = entries(build(), "loop gain")
+    row = entries(build(), LOOP_GAIN)
     assert row == ["at least 50", "60.50", "63.25", "50.10", "50.60", "", "", "dB", "extracted stage 1"]
 
 
 def test_slow_hot_goes_to_its_column():
-    assert entries(build(), "loop gain, slow-hot")[1:6] == ["", "", "", "", "51.30"]
+    assert entries(build(), "loop gain, slow-hot (zero, +0.45 V and full-scale (+-0.5 V) residues, the worst)")[1:6] == ["", "", "", "", "51.30"]
+
+
+def test_row_of_another_bench_keeps_its_wording():
+    assert entries(build(), "residue offset")[0] == "at most 7.8"
 
 
 def test_recorded_row_without_bound():
