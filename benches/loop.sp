@@ -15,12 +15,12 @@ xmdac1   inp inn r1p r1n ota1p ota1n hilatp hilatn lolatp lolatn
 
 * A number of clock periods from power-up, then the clock stays low, so
 * stage 1 holds and stage 2 samples; the state is taken 10 ns into that
-* hold, and the settled checks read the four periods before it. The
-* stage-2 output common mode of a full-scale point moved 1.19 mV over the
-* check at fast-low-hot with 12 periods, and 0.85 mV with 13. The clock
-* starts low, because the AC operating point takes the source's value at
-* time zero. The input is set for each operating point below.
-.param periods = 14
+* hold, and the settled checks read the four periods before it. With 12
+* periods the stage-2 output common mode of the -0.5 V point moved 0.33 mV
+* over the check at fast-low-hot, and one period more is kept as margin.
+* The clock starts low, because the AC operating point takes the source's
+* value at time zero. The input is set for each operating point below.
+.param periods = 13
 .csparam periods = {periods}
 vsrcp    srcp    0  0.6
 vsrcn    srcn    0  0.6

@@ -169,7 +169,9 @@ at every corner.
 
 The aperture delay is the time from the falling edge of ``clk`` at the pin,
 at half of its high level, to the instant at which the source had the value
-that the first-stage MDAC holds. It is fitted with a free gain and offset
+that the first-stage MDAC holds. The figures hold with ``clk`` driven
+through 50 ohm by a 100 ps edge, and a faster edge at the pin gives a
+shorter delay. It is fitted with a free gain and offset
 from the MDAC's held charge at the end of each hold of the 32-sample record
 of ``front`` (Sampled values of the first stage, section 5). It has no
 limit, and the own row ``aperture_delay`` records it at every corner (table
@@ -215,8 +217,9 @@ parameters.
 5.4 First-stage loop gain
 -------------------------
 
-The first-stage loop gain in hold at the peak-residue point, with stage 2 as
-load, on the extracted core (``loop`` at tt of the CI run).
+The first-stage loop gain in hold at the +0.5 V residue of a full-scale
+input, the lowest of the bench's points, with stage 2 as load, on the
+extracted core (``loop`` at tt of the CI run).
 
 .. image:: loop_tt.png
 
@@ -541,3 +544,7 @@ in ``doc/design_review.rst``. The findings are summarised below.
      - serious
      - no model-agreement pair at the fourth corner
      - own pairs and goals at ``ff_low_hot`` and slow-hot
+   * - DR-31
+     - serious
+     - loop gain not probed at the full-scale residue
+     - ``loop`` at +-0.5 V of residue at every corner

@@ -303,6 +303,12 @@ findings are listed in the following table.
        counted window at every corner; one ``code`` run at slow-hot on an
        input other than the code sine (Amplifier reset, start-up and
        common mode, section 3).
+   * - DR-31
+     - A full-scale input gives a 0.5 V residue, which ``loop`` never
+       probed. There the loop gain was 49.52 dB at ``ff_low_hot``.
+     - serious
+     - None yet. Five attempts failed (amplifier failure notes, 7).
+     - ``loop`` at full scale, both signs; ``signoff/pending``.
 
 6. Review of the plan beyond the specification
 ==============================================

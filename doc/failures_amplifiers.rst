@@ -889,8 +889,10 @@ from 10.1 uS to 37.7 uS.
 7.2 Attempts
 ------------
 
-The attempts are listed in the following table. The first two were taken
-on the operating points alone, at ff_low_hot and 0.5 V of output.
+The attempts are listed in the following table. None is in the design, and
+``loop_gain`` stands in ``signoff/pending`` with the figure of the present
+design. The first two were taken on the operating points alone, at
+ff_low_hot and 0.5 V of output, and the others on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -909,74 +911,57 @@ on the operating points alone, at ff_low_hot and 0.5 V of output.
      - MOL on a gate line of half the ``vbp`` density, from a diode and a
        ``vbn`` sink inside ``ota1``, at twice the width
      - 1.2 dB, with the output stage at 209 uA instead of 167 uA, two
-       more devices, a new node to start up and twice the load area. Not taken for the same floor-plan reason.
+       more devices, a new node to start up and twice the load area. Not
+       taken for the same floor-plan reason.
    * - 3
      - MO 43.2 um by 0.2 um in 12 fingers (was 36 by 0.3 in 10), MOC
        29.36 um by 0.2 um in 8 fingers (was 25.69 by 0.4 in 7), the
-       replica MAO and MAOC of ``bias`` alike, then MK 18.5 um wide
-       (was 10) for the residue offset (7.4)
-     - 59.72 dB on the operating points (was 58.63) before the wider MK
-       and 59.72 dB with it. Taken.
+       replica MAO and MAOC of ``bias`` alike
+     - 59.72 dB on the operating points. ``loop`` gave 50.42 dB at
+       ff_low_hot and 50.43 dB at tt, 1.14 V, 85 C, but ``front`` at tt
+       gave up to 10.98 mV of residue offset against 7.8 mV (7.3).
+   * - 4
+     - As 3, with MK 18.5 um wide in 3.7 um fingers (was 10 um in 2 um)
+       and the replica MAK alike
+     - Residue offset 0.73 to 4.12 mV and 50.42 dB at ff_low_hot, but in
+       CI (commit 5da2fd6) ``settle`` and the model's transfer deck at
+       slow-hot refused their settled checks (stage-1 output common mode
+       1.82 and 2.11 mV), and the AC operating point of ``loop`` at
+       +0.45 V failed at ss_cold.
+   * - 5
+     - As 3, with MK 14 um wide and MAK alike
+     - Residue offset 0.02 to 7.13 mV, but ``settle`` at slow-hot refused
+       its settled check (1.04 mV).
 
-The short MOC has a threshold about 75 mV higher, so it stays nearer
-saturation at the low output (0.154 V against 0.173 V, gm/gds 6.4 against
-4.3). The short MO has a higher threshold too, so ``xp`` stays 13 mV higher
-for the load cascode MK while MO runs at a lower saturation voltage. Both
-fit the present row, so the core keeps its size. The shorter devices have a
-lower intrinsic gain, so the open-loop gain at zero residue falls by 0.9
-to 2.1 dB on the operating points, where it has margin.
-
-7.3 Figures
------------
-
-The ``loop`` figures with the full-scale points are listed in the following
-table, on the extracted core of the present design (``signoff sim`` with
-``-j 1``, working tree of the commit that took attempt 3). Each cell gives
-the loop gain (dB) at +0.45 V and at the worse full-scale point, then the
-phase margin (deg) at the worse full-scale point. The tt, ss_cold,
-slow-hot and tt_low_hot runs had 12 warm-up periods, the others 13.
-
-==========================  ========  ==========  ============
-Corner                      +0.45 V   full scale  phase margin
-==========================  ========  ==========  ============
-tt                          57.80     57.12       76.94
-ss_cold                     60.63     59.83       77.48
-ff_hot                      54.21     53.53       72.95
-ff_low_hot                  52.06     50.42       80.34
-slow-hot                    53.17     51.71       78.65
-tt, 1.14 V, 85 C (crossing) 51.90     50.43       75.42
-==========================  ========  ==========  ============
-
-The 50 dB row is met at every corner. The figures of the CI run are in the
-README. At the crossing ss_cold_bcs the stage-1 common-mode error at
-+0.45 V is 11.45 mV (11.23 mV on the earlier design) and at the new +0.5 V
-point 12.34 mV (12.23 mV), both against the 10 mV of ``cm_error`` and
-standing pending (section 6).
-
-7.4 Residue offset after attempt 3
-----------------------------------
-
-With attempt 3 alone, ``front`` at tt gave 1.47 to 10.98 mV of stage-1
-residue offset over the five mismatch samples, three of them over the
-7.8 mV of ``residue_offset_mismatch`` (was 1.53 to 6.94 mV), and 0.33 mV
-without mismatch. The new devices are not the cause. On the operating
-points a 1 mV threshold step moves the input-referred offset by 1 mV in
-MP1, 0.28 mV in MK1, 0.23 mV in ML1, 0.034 mV in MO1 and 0.003 mV in MOC1,
-with the same figures within 0.002 mV before and after the change. The
-extracted core has six more fingers, each a device with its own draw, so
-the five samples draw other values, and the wider spread is that of the
-design. MK, at 1.5 um2 of gate, was the smallest device with a large
-share. It is now 18.5 um wide in 3.7 um fingers, the widest that the row
-takes, and the replica MAK follows. This adds no device, and the same
-five samples then gave 0.73 to 4.12 mV. On the operating points it gave
-0.0 to 0.4 dB more loop gain at full scale at every corner.
-
-7.5 Warm-up of the loop deck
+7.3 Findings of the attempts
 ----------------------------
 
-With 12 warm-up periods the -0.5 V point refused its settled check at
-ff_low_hot on attempt 3: the stage-2 output common mode moved 1.19 mV over
-the counted span. Read 0.45 ns before each falling edge of ``clk``, it came
-within 0.1 mV of its final value at 237 ns, against 212 ns on the earlier
-design. With 13 periods and the wider MK of 7.4, the +0.5 V point moved
-0.85 mV there, so the deck runs 14 periods.
+The short MOC of attempt 3 has a threshold about 75 mV higher, so it stays
+nearer saturation at the low output (0.154 V against 0.173 V, gm/gds 6.4
+against 4.3), and the short MO keeps ``xp`` 13 mV higher for MK. The
+residue offset of attempt 3 does not come from the new devices. On the
+operating points a 1 mV threshold step moves the input-referred offset by
+1 mV in MP1, 0.28 mV in MK1, 0.23 mV in ML1, 0.034 mV in MO1 and 0.003 mV
+in MOC1, with the same figures within 0.002 mV on both designs. The
+extracted core has six more fingers, each a device with its own draw, so
+the five samples drew other values. The present design's spread of 1.53
+to 6.94 mV therefore rests on its particular draws, and a wider MK, the
+smallest device with a large share, is the lever. In attempts 4 and 5 the
+wider MK slowed the start-up of the stage-1 output common mode at slow-hot
+(``settle`` on attempt 3 alone gave 0.58 mV, on the present design
+0.57 mV).
+
+The remaining means are those of attempts 1 and 2, which need a longer
+``ota1`` row and so a new floor plan of the core, or warm-up periods added
+to ``settle`` and the transfer deck for attempt 4 or 5.
+
+7.4 The full-scale points of ``loop``
+-------------------------------------
+
+``loop`` now probes zero, +0.45 V and full scale at both signs, and its
+time-out is 20 minutes for the four transients. With 12 warm-up periods
+on the present design the -0.5 V point moved the stage-2 output common
+mode by 0.33 mV over the settled check at ff_low_hot, and by 1.19 mV on
+attempt 3. The deck runs 13 periods. At the crossing ss_cold_bcs it gives
+a stage-1 output common-mode error of 11.23 mV at +0.45 V and 12.23 mV at
++0.5 V on the present design, against the 10 mV of ``cm_error`` (section 6).

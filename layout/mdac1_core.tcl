@@ -981,13 +981,13 @@ set ota_pmos {
 }
 set ota_nmos {
     ml1  n 2    4    5  -33.0 {local -35.0} {vss -30.5}  {vbn -33.0}
-    mk1  n 3.7  0.15 5  -18.5 {xpn -19.3} {local -17.3}  {vbncas -18.5}
-    mo1  n 3.6  0.2  12 -10.7 {local -8.5} {vss -13.0}   {xbot -10.7}
-    moc1 n 3.67 0.2  8  -3.8  {outpn -1.8} {local -5.3}  {vbncas -3.8}
+    mk1  n 2    0.15 5  -18.5 {xpn -19.3} {local -17.3}  {vbncas -18.5}
+    mo1  n 3.6  0.3  10 -11.0 {local -8.5} {vss -13.0}   {xbot -11.0}
+    moc1 n 3.67 0.4  7  -3.8  {outpn -1.8} {local -5.3}  {vbncas -3.8}
     mr   n 1    0.13 1   0.0  {xpn -0.355} {xpn 0.355}   {- -}
-    moc2 n 3.67 0.2  8   3.8  {outpn 1.8} {local 5.3}    {vbncas 3.8}
-    mo2  n 3.6  0.2  12  10.7 {local 8.5} {vss 13.0}     {xbot 10.7}
-    mk2  n 3.7  0.15 5   18.5 {xpn 19.3} {local 17.7}    {vbncas 18.5}
+    moc2 n 3.67 0.4  7   3.8  {outpn 1.8} {local 5.3}    {vbncas 3.8}
+    mo2  n 3.6  0.3  10  11.0 {local 8.5} {vss 13.0}     {xbot 11.0}
+    mk2  n 2    0.15 5   18.5 {xpn 19.3} {local 17.7}    {vbncas 18.5}
     ml2  n 2    4    5   33.0 {local 35.0} {vss 30.5}    {vbn 33.0}
     mcc  n 2    0.5  2   47.0 {vcmtail 46.2} {local 47.1} {vbncas 47.0}
     mc   n 2    4    2   53.5 {local 50.5} {vss 53.6}    {- -}

@@ -197,7 +197,7 @@ C {lab_pin.sym} 720 1360 0 0 {name=l54 sig_type=std_logic lab=tail1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1540 0 0 {name=MAQ l=0.3u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 1540 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1540 0 0 {name=l56 sig_type=std_logic lab=dp1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1720 0 0 {name=MAK l=0.15u w=18.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1720 0 0 {name=MAK l=0.15u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1720 0 1 {name=l57 sig_type=std_logic lab=vbncas}
 C {lab_pin.sym} 720 1720 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1900 0 0 {name=MAL l=4u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -231,10 +231,10 @@ T {Miller 490 fF: 64 deg, 10 dB gain margin with or without the refresh load} 12
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1280 0 0 {name=MAOL l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 1280 0 1 {name=l68 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1920 1280 0 0 {name=l69 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1560 0 0 {name=MAOC l=0.2u w=14.68u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1560 0 0 {name=MAOC l=0.4u w=12.85u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 1560 0 1 {name=l70 sig_type=std_logic lab=vbncas}
 C {lab_pin.sym} 1920 1560 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1840 0 0 {name=MAO l=0.2u w=21.6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1840 0 0 {name=MAO l=0.3u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 1840 0 1 {name=l72 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1920 1840 0 0 {name=l73 sig_type=std_logic lab=vss}
 N 1920 1000 1920 1250 {lab=}
@@ -245,7 +245,7 @@ C {lab_pin.sym} 1920 1700 0 0 {name=l75 sig_type=std_logic lab=co1}
 N 1920 1590 1920 1700 {lab=}
 N 1920 1700 1920 1810 {lab=}
 N 1920 1870 1920 2100 {lab=}
-T {second stage at 80 uA, half of ota1 MO/MOC at their density (21.6 and 14.68 um at 0.2 um): keeps x at the MO gate level} 1940 1880 0 0 0.2 0.2 {}
+T {second stage at 80 uA, half the density-matched ota1 MO/MOC (18 and 12.85 um at 160 uA per 36 and 25.69 um): keeps x at the MO gate level} 1940 1880 0 0 0.2 0.2 {}
 N -500 2500 2900 2500 {lab=}
 C {lab_pin.sym} -500 2500 0 1 {name=l76 sig_type=std_logic lab=vdda}
 N -500 3600 2900 3600 {lab=}

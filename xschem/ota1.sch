@@ -56,7 +56,7 @@ N 220 -570 220 -500 {lab=}
 C {lab_pin.sym} 480 -500 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=MP1 l=0.4u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -280 0 0 {name=MQ1 l=0.3u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MK1 l=0.15u w=18.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MK1 l=0.15u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=ML1 l=4u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 -430 120 -500 {lab=}
 N 120 -370 120 -310 {lab=dp}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 120 -190 0 1 {name=l23 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 120 10 0 1 {name=l24 sig_type=std_logic lab=yp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 1 {name=MP2 l=0.4u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -280 0 1 {name=MQ2 l=0.3u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 1 {name=MK2 l=0.15u w=18.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 1 {name=MK2 l=0.15u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 40 0 1 {name=ML2 l=4u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 480 -430 480 -500 {lab=}
 N 480 -370 480 -310 {lab=dn}
@@ -102,8 +102,8 @@ N 300 -130 480 -130 {lab=xn}
 C {lab_pin.sym} 260 -160 0 0 {name=l36 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 300 -160 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=MOL1 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MOC1 l=0.2u w=29.36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 40 0 0 {name=MO1 l=0.2u w=43.2u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MOC1 l=0.4u w=25.69u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 40 0 0 {name=MO1 l=0.3u w=36u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 920 -630 920 -700 {lab=}
 N 920 70 920 200 {lab=}
 N 920 -570 920 -340 {lab=outp}
@@ -127,8 +127,8 @@ N 750 -340 920 -340 {lab=outp}
 N 920 -250 1100 -250 {lab=outp}
 C {lab_pin.sym} 1100 -250 0 1 {name=l47 sig_type=std_logic lab=outp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 1 {name=MOL2 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 1 {name=MOC2 l=0.2u w=29.36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 40 0 1 {name=MO2 l=0.2u w=43.2u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 1 {name=MOC2 l=0.4u w=25.69u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 40 0 1 {name=MO2 l=0.3u w=36u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1280 -630 1280 -700 {lab=}
 N 1280 70 1280 200 {lab=}
 N 1280 -570 1280 -340 {lab=outn}
@@ -158,11 +158,11 @@ T {cm tail: 3x the diode, 38 uA at tt} -60 -680 0 0 0.2 0.2 {}
 T {fixed tail: 4 vbp units, 40 uA} 240 -660 0 0 0.2 0.2 {}
 T {pair: 10 um2 for offset, 40 uA each at tt: the loads stand on 0.12 V under MK and carry less (DR-21)} 140 -440 0 0 0.2 0.2 {}
 T {pair cascode, gate at vss: keeps stage-1 swings off the inputs} 140 -330 0 0 0.2 0.2 {}
-T {load cascode: L 0.15 um for its higher threshold, so it stays saturated under the low xp of ff 1.14 V 85 C; 3.7 um fingers, the widest the row takes, for matching} 140 -60 0 0 0.2 0.2 {}
+T {load cascode: L 0.15 um (was 0.5) for its higher threshold, so it stays saturated under the low xp of ff 1.14 V 85 C; 10 um keeps the pair current (DR-21)} 140 -60 0 0 0.2 0.2 {}
 T {load: 5 vbn units, long L for low gm} 140 110 0 0 0.2 0.2 {}
 T {short xp to xn while sampling: 1 kohm at the boosted gate} 160 -80 0 0 0.2 0.2 {}
-T {second stage: 160 uA; 0.2 um for its higher threshold, so xp stays up for MK while MO runs at a lower knee; 12 fingers for gm} 940 110 0 0 0.2 0.2 {}
-T {output cascode: 0.2 um for its higher threshold, so it keeps its gain near the 0.35 V low output of a full-scale residue at ff 1.14 V 85 C} 940 -100 0 0 0.2 0.2 {}
+T {second stage: 160 uA, short L for a high Rz pole; 36 um (was 30) for gm at the lower current and a lower knee (DR-21)} 940 110 0 0 0.2 0.2 {}
+T {output cascode: 7 fingers at L 0.4 um (was 6 at 0.5) for a lower knee, so it stays saturated at the low output of the peak residue (DR-21)} 940 -100 0 0 0.2 0.2 {}
 T {output load: 16 vbp units (was 22), 160 uA for 235 V/us: less current, more ro at its 0.3 V knee at the high output (DR-21)} 940 -660 0 0 0.2 0.2 {}
 T {nulling 3.8 kohm: zero near the output pole} 560 -560 0 0 0.2 0.2 {}
 T {Miller 183 fF: 63 deg at ff hot} 560 -300 0 0 0.2 0.2 {}
