@@ -31,7 +31,7 @@ design review.
 ## 1. Results
 
 Every figure in this section comes from the `signoff run` of one run of
-`.ci/run` on a clean clone of commit 7273f83, with `mdac1_core` taken from
+`.ci/run` on a clean clone of commit 43019f5, with `mdac1_core` taken from
 its extracted layout (capacitance only) and every other block from its
 schematic, unless a sentence names another run. The typical corner is tt,
 1.2 V, 27 C. Slow-cold is ss, 1.14 V, -40 C and slow-hot ss, 1.14 V, 85 C,
@@ -51,27 +51,34 @@ nothing.
 | code test at 60 MS/s, largest error (LSB) | stretch, at most 2 | | 1 | | | | |
 | sampled-value difference (mV) | at most 25 | 15 | 5.76 | 10.77 | 4.18 | 4.87 | |
 | the same, five mismatch samples at tt (mV) | at most 25 | | 5.96 to 7.29 | | | | |
-| stage-1 aperture delay after the `clk` edge (ps) | recorded | | 40.8 | 22.5 | 22.0 | -16.5 | |
+| stage-1 aperture delay after the `clk` edge, `clk` driven through 50 ohm by a 100 ps edge (ps) | recorded | | 40.8 | 22.5 | 22.0 | -16.5 | |
 | stage-1 residue offset, five mismatch samples at tt (mV) | own row, at most 7.8 | | 1.53 to 6.94 | | | | |
 | first residue settling error (mV) | at most 3.906 | 2 at slow-hot | 0.019 | 0.102 | 0.026 | 0.160 | 0.368 |
 | hold step at the start of hold (V) | own row, at most 0.5 | | 0.471 | 0.493 | 0.466 | 0.466 | |
-| stage-1 loop gain at the worse residue point (dB) | at least 50 | 53 | 59.39 | 62.79 | 54.83 | 51.71 | 53.79 |
-| stage-1 phase margin (deg) | at least 60 | | 73.41 | 75.86 | 68.19 | 75.94 | 75.04 |
-| stage-1 common-mode phase margin (deg) | own row, at least 45 | | 71.64 | 72.97 | 72.23 | 75.73 | |
-| stage-1 output common mode against `vcm` (mV) | own row, at most 10 | | 6.49 | 4.98 | 2.56 | 3.25 | |
+| stage-1 loop gain, worst of zero, +0.45 V and full-scale (+-0.5 V) residues (dB) | at least 50 | 53 | 58.35 | 61.82 | 53.60 | 49.52, fails | 51.80 |
+| stage-1 phase margin, worst of the same residues (deg) | at least 60 | | 72.85 | 74.40 | 68.05 | 75.79 | 74.18 |
+| stage-1 common-mode phase margin (deg) | own row, at least 45 | | 71.45 | 72.97 | 72.05 | 75.73 | |
+| stage-1 output common mode against `vcm` (mV) | own row, at most 10 | | 7.13 | 5.19 | 2.82 | 3.50 | |
 | stages 2 and 6, phase margin (deg) | own row, at least 60 | | 77.03 | 86.96 | 66.82 | 78.21 | |
 | stages 2 and 6, common-mode phase margin (deg) | own row, at least 45 | | 80.35 | 80.85 | 80.40 | 81.49 | |
 | start-up from a 100 ns supply ramp (ns) | own row, at most 1000 | | 149 | 149 | 162 | 162 | 174 |
 
-Every transistor row and own row is met at every corner where it runs.
-The stage-1 loop gain at fast-low-hot is 51.71 dB against 50 dB, up from
-48.16 dB, with the load cascode of `ota1` at 0.15 um so that it stays
-saturated there (amplifier failure notes, section 4.4, the third recorded
-attempt). The 53 dB aim is still missed at that corner. The short cascode
-also raised the spread of the stage-1 residue offset over the five mismatch
-samples to 6.94 mV against 7.8 mV. The aperture delay is fitted to the
-first-stage MDAC's held charge against the source at the falling edges of
-`clk` (Sampled values of the first stage, section 5). The code test's own
+Every transistor row and own row is met at every corner where it runs,
+except one. The stage-1 loop gain at the full-scale residue fails at
+fast-low-hot, 49.52 dB at +0.5 V (49.57 dB at -0.5 V) against 50 dB, and
+stands in `signoff/pending` after five recorded attempts on the output
+stage of `ota1` (amplifier failure notes, section 7). At the +0.45 V
+residue, the peak of the code sine, it is 51.71 dB there. At full scale
+the outputs of `ota1` reach 0.35 and 0.85 V, where the output cascode and
+the output load leave saturation. The 53 dB aim is missed at fast-low-hot
+and slow-hot. The spread of the stage-1 residue offset over the five
+mismatch samples is 6.94 mV against 7.8 mV, and a trial output stage with
+more fingers, which drew other values for the same samples, reached
+10.98 mV (section 7.3 of the same notes). The aperture delay is fitted to
+the first-stage MDAC's held charge against the source at the falling edges
+of `clk` (Sampled values of the first stage, section 5). It holds with
+`clk` driven through 50 ohm by a 100 ps edge, as in every bench, and a
+faster edge at the pin gives a shorter delay. The code test's own
 delay fit cannot resolve a few tens of picoseconds and is printed only as
 `fit_delay_ps`. At fast-low-hot the code test reads 48.15 dB where the
 other corners read about 50 dB. Its codes differ by one LSB from those at
@@ -81,7 +88,7 @@ with the functions of `scripts/post_code.py`).
 
 Every counted window starts only once its settled check has passed. In
 this CI run the largest move over a check's span was 0.57 mV, in `settle`
-at slow-hot, against the 1 mV allowed, and 0.27 mV in `code` at slow-hot,
+at slow-hot, against the 1 mV allowed, and 0.28 mV in `code` at slow-hot,
 where it was 0.70 mV before the wider `cmfb1` switches and the faster
 `vbref2` replica (amplifier failure notes, sections 2.9 and 5). A `code`
 run at slow-hot on a 6.25 MHz sine at -6 dBFS passed its check with
@@ -98,8 +105,13 @@ of the specification's ranges on commit 569db85, outside CI
 (`doc/crossings.rst`, section 4). Every figure there meets its row except
 the stage-1 output common mode of `loop` at ss, 1.14 V, -40 C with bcs
 passives, 11.23 mV against the 10 mV of the own row `cm_error`, which
-stands in `signoff/pending`. The loop gain there is at least 52.50 dB
-(tt, 1.14 V, 85 C).
+stands in `signoff/pending`. Those runs took the loop gain at +0.45 V at
+most, where it was at least 52.50 dB (tt, 1.14 V, 85 C). With the
+full-scale points, the present `loop` deck and circuit at ss, 1.14 V,
+-40 C with bcs passives, run outside CI, gave 12.23 mV of common-mode error
+at +0.5 V and 11.23 mV at +0.45 V (amplifier failure notes, section 7.4).
+No other crossing was run with the full-scale points on the present
+circuit.
 
 The rows of the model, the logic, the flow and the replica loops are listed
 in the following table, from the same CI run. The model takes its parameters
@@ -146,11 +158,18 @@ project, one slip a designer could make. Every one was caught in that CI run.
 ## 3. Run times
 
 Each bench run is one ngspice run on one thread, except the flow, which uses
-two. The run of `.ci/run` on a clean clone of commit 7273f83 took 2265 s of
-wall time on this 8-core machine and printed 252.3 CPU-minutes for all its
-children, against the aim of 3.5 hours (210 minutes), and ended in SIGNOFF
-PASS for both configurations.
-The run before it, on commit b6882d0 with `front` at a 0.15 ns largest
+two. The run of `.ci/run` on a clean clone of commit 43019f5 took 4482 s of
+wall time on this 8-core machine and printed 488.3 CPU-minutes for all its
+children, against the aim of 3.5 hours (210 minutes). It ended in SIGNOFF
+OPEN for `signoff/adc.toml`, whose only open item is the pending loop gain
+at the full-scale residue, and SIGNOFF PASS for `signoff/mdac1.toml`. Most
+of the rise from the 252.3 CPU-minutes of the run on commit 7273f83 is the
+machine's: the `code`, `front` and `model` decks, unchanged between the two
+runs, took 1300 to 1520 s, 545 to 625 s and about 410 s a run from the
+start of a run to its last log line, against about 718 s, 300 s and 196 s.
+The four transients of `loop` at 13 periods, against two at 12, took 776
+to 909 s a run.
+The run on commit 7273f83 took 2265 s. The run before it, on commit b6882d0 with `front` at a 0.15 ns largest
 step, took 2048 s and printed 223.8 CPU-minutes. Most of the drop from the
 296.7 CPU-minutes of the run on commit cf9777c came from the machine, not
 from the project: the `code` deck, unchanged between the two runs, took
