@@ -872,7 +872,8 @@ part of the design.
 A full-scale input of 0.5 V differential gives a first residue of 0.5 V,
 and ``loop`` probed zero residue and +0.45 V only. The ``loop`` deck with
 its sources moved to full scale gave 49.52 dB at ff_low_hot on the design
-of commit 7273f83 (extracted core), against 51.71 dB at +0.45 V and the
+of commit 7273f83 (extracted core), as in the CI run on commit 43019f5,
+against 51.71 dB at +0.45 V and the
 50 dB of ``loop_gain``. The outputs of ``ota1`` then sit at 0.35 V and
 0.85 V.
 
@@ -880,7 +881,7 @@ Operating points of ``ota1`` with the bias cell, an ideal common-mode servo
 and an ideal differential servo that holds the outputs apart (schematic,
 ``ota_op_x``, not kept) give the open-loop gain at ff_low_hot as 66.36,
 60.87 and 58.63 dB at 0, 0.45 and 0.5 V of differential output. At 0.5 V
-both output devices lose their saturation. The load MOL on the high side
+both output devices sit at or past the edge of saturation. The load MOL on the high side
 has 0.29 V against a saturation voltage of 0.257 V, and its conductance
 rises from 12.9 uS at zero to 55.7 uS. The cascode MOC on the low side has
 0.143 V against 0.196 V, and the conductance of the MOC and MO stack rises

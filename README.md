@@ -165,7 +165,7 @@ OPEN for `signoff/adc.toml`, whose only open item is the pending loop gain
 at the full-scale residue, and SIGNOFF PASS for `signoff/mdac1.toml`. Most
 of the rise from the 252.3 CPU-minutes of the run on commit 7273f83 is the
 machine's: the `code`, `front` and `model` decks, unchanged between the two
-runs, took 1300 to 1520 s, 545 to 625 s and about 410 s a run from the
+runs, took 1310 to 1450 s, 545 to 625 s and about 410 s a run from the
 start of a run to its last log line, against about 718 s, 300 s and 196 s.
 The four transients of `loop` at 13 periods, against two at 12, took 776
 to 909 s a run.
