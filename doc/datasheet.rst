@@ -163,7 +163,8 @@ full-scale input. At the full-scale residue it fails at fast-low-hot with
 ``signoff/pending``. ``signoff/mdac1.toml`` ended in SIGNOFF PASS. The met
 rows with the least margin are the stage-1 residue offset over the mismatch
 samples (6.94 mV against 7.8 mV), the hold step at slow-cold (0.493 V
-against 0.5 V) and the loop gain at slow-hot (51.80 dB). The model's SNDR clears 46 dB by 2.4 to 2.9 dB, and
+against 0.5 V) and the loop gain at slow-hot (51.80 dB). The model's SNDR
+clears 46 dB by 2.4 to 2.9 dB, and
 the model agrees with the transistors on the 32-sample SNDR within 0.98 dB
 at every corner.
 
@@ -398,7 +399,7 @@ the list was corrected after it. The same CI on commit 9657fd7, with the
 corrected list, ended in SIGNOFF PASS for both configurations, in 2804 s
 and 309.6 CPU-minutes. The CI run on commit 43019f5, whose figures fill
 section 4, took 4482 s and 488.3 CPU-minutes, with the unchanged ``code``,
-``front`` and ``model`` decks 1.5 to 2 times as long a run as in the
+``front`` and ``model`` decks 1.4 to 2 times as long a run as in the
 earlier runs, and ended in SIGNOFF OPEN for ``signoff/adc.toml`` with the
 full-scale loop gain pending and SIGNOFF PASS for ``signoff/mdac1.toml``.
 The run times per bench are in the README, section 3.

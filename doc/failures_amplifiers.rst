@@ -893,7 +893,10 @@ from 10.1 uS to 37.7 uS.
 The attempts are listed in the following table. None is in the design, and
 ``loop_gain`` stands in ``signoff/pending`` with the figure of the present
 design. The first two were taken on the operating points alone, at
-ff_low_hot and 0.5 V of output, and the others on the extracted core.
+ff_low_hot and 0.5 V of output, with the schematic ``ota1``. The others
+ran as ``signoff sim`` on the extracted core, attempts 3 and 5 on working
+trees that were not committed and attempt 4 as commit 5da2fd6, in its CI
+run and in ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
@@ -965,4 +968,9 @@ on the present design the -0.5 V point moved the stage-2 output common
 mode by 0.33 mV over the settled check at ff_low_hot, and by 1.19 mV on
 attempt 3. The deck runs 13 periods. At the crossing ss_cold_bcs it gives
 a stage-1 output common-mode error of 11.23 mV at +0.45 V and 12.23 mV at
-+0.5 V on the present design, against the 10 mV of ``cm_error`` (section 6).
++0.5 V on the present design, against the 10 mV of ``cm_error`` (section 6),
+from ``signoff sim`` of ``loop`` with 13 periods on the extracted core and a
+throw-away configuration that adds the crossing as a corner. The 0.33 mV
+above came from the -0.5 V transient of the same deck at ff_low_hot with 12
+periods, run directly
+in ngspice on the netlists that ``signoff sim`` wrote.

@@ -91,8 +91,8 @@ converter pin to the instant at which the source had the value that the MDAC
 holds. It is taken from the 50 % crossing of ``clk`` at the pin, so it
 depends on the edge there. Every figure below is for ``clk`` driven through
 50 ohm by a 100 ps edge, as in every bench, and a faster edge at the pin
-gives a shorter delay. The held value h(k) of sample k is the MDAC value of section 1, and
-s is the differential source ``srcp - srcn`` ahead of the 50 ohm input
+gives a shorter delay. The held value h(k) of sample k is the MDAC value
+of section 1, and s is the differential source ``srcp - srcn`` ahead of the 50 ohm input
 resistors, as the deck writes it. With t(k) the falling edge of ``clk`` that
 starts sample k, the delay tau is fitted in least squares together with a
 gain g and an offset c::

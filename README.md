@@ -70,7 +70,8 @@ stands in `signoff/pending` after five recorded attempts on the output
 stage of `ota1` (amplifier failure notes, section 7). At the +0.45 V
 residue, the peak of the code sine, it is 51.71 dB there. At full scale
 the outputs of `ota1` reach 0.35 and 0.85 V, where the output cascode and
-the output load leave saturation. The 53 dB aim is missed at fast-low-hot
+the output load sit at or past the edge of saturation (operating points of
+the schematic `ota1`). The 53 dB aim is missed at fast-low-hot
 and slow-hot. The spread of the stage-1 residue offset over the five
 mismatch samples is 6.94 mV against 7.8 mV, and a trial output stage with
 more fingers, which drew other values for the same samples, reached
@@ -166,7 +167,8 @@ at the full-scale residue, and SIGNOFF PASS for `signoff/mdac1.toml`. Most
 of the rise from the 252.3 CPU-minutes of the run on commit 7273f83 is the
 machine's: the `code`, `front` and `model` decks, unchanged between the two
 runs, took 1310 to 1450 s, 545 to 625 s and about 410 s a run from the
-start of a run to its last log line, against about 718 s, 300 s and 196 s.
+start of a run to its last log line, against about 718 to 930 s, 300 s
+and 196 to 278 s of CPU time a run in the earlier runs (section 3.1).
 The four transients of `loop` at 13 periods, against two at 12, took 776
 to 909 s a run.
 The run on commit 7273f83 took 2265 s. The run before it, on commit b6882d0 with `front` at a 0.15 ns largest
