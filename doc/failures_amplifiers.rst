@@ -972,5 +972,4 @@ a stage-1 output common-mode error of 11.23 mV at +0.45 V and 12.23 mV at
 from ``signoff sim`` of ``loop`` with 13 periods on the extracted core and a
 throw-away configuration that adds the crossing as a corner. The 0.33 mV
 above came from the -0.5 V transient of the same deck at ff_low_hot with 12
-periods, run directly
-in ngspice on the netlists that ``signoff sim`` wrote.
+periods, run directly in ngspice on the netlists that ``signoff sim`` wrote.
